@@ -1,0 +1,272 @@
+Design review
+=============
+
+The plan in *cotally architecture* was given, with *cotally requirements*
+and nothing else, to reviewers who had no part in writing it. Concrete cases
+were worked through with the kit's rules and short schematic ngspice decks,
+and the results are set out in *Design review of the architecture* (sections
+Serious and Minor). The plan carries the fixes for R1 to R11 and M1 to M7. A
+second set of cases (S1 to S4, issue 7) was taken from a reading of the plan
+and of *cotally requirements*, and nothing was simulated for them.
+
+The first delivery contains the template, the steering-network generator,
+the Hdl21 netlister, the stick compiler, the LEF writer and the cells
+``cot_inv_1``, ``cot_tap`` and ``cot_maj3_1``. These are covered by the
+``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` checks of
+``signoff``. Where a cover belongs to a part that is not built yet, the table
+gives the step of *cotally architecture* (section Delivery order) that adds
+it. Until then the finding stands in ``signoff/pending``, which CI prints, so
+you can see at any time what is still open.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - MAJ3, T_3^5 and the Fibonacci gate are positive unate, so a
+       single-rail kit netlist of one of them is non-inverting and an odd
+       ring of it latches.
+     - Serious
+     - The kit references are mapped by Yosys and ABC from the complement of
+       each function. Each ring's odd stage count is chosen from its
+       fast-corner frequency, and rings are compared by stage delay.
+     - Cycle-count row of each kit reference ring in the ring bench (step 6).
+       It stands in ``signoff/pending`` until then.
+   * - R2
+     - A five-stage ``cot_maj3u_1`` ring with crossed rails locks up soon
+       after enable. The fast 0 overtakes the slow degraded 1, a stage sees
+       A and A_N both high, and every output stays at VDD at tt, ss and ff.
+     - Serious
+     - Every CPL cell except ``cot_maj3u_1`` carries the latch. Its ring
+       feeds Y_N to A and makes A_N with a local ``cot_inv_1``, and unlatched
+       outputs never drive a CPL pair directly.
+     - Cycle-count row of the ``cot_maj3u_1`` ring, with a stated minimum
+       (step 8). It stands in ``signoff/pending`` until then.
+   * - R3
+     - A Liberty prediction with both rails of a pair switching together
+       reads 8 to 12% slow, because in the ring the rising rail leads the
+       falling one by about a third of a stage.
+     - Serious
+     - The prediction follows each stage's rising output, which is the edge
+       that starts the next stage.
+     - Prediction-error rows at tt and ss and a hand calculation of one ring
+       (step 6). They stand in ``signoff/pending`` until then.
+   * - R4
+     - Swapping A and B of the Fibonacci gate changes nothing, because
+       E + D(C + AB) is symmetric in them. A swap planted in the vector also
+       moves the Verilog and Liberty, so ``logic`` cannot fail.
+     - Serious
+     - The fault exchanges C and D (weights 2 and 3) in the stick file and in
+       the netlister's pin binding. The Verilog and Liberty are written from
+       the vector alone.
+     - The Fibonacci ``[[fault]]`` entry that must fail ``logic`` (step 8).
+       It stands in ``signoff/pending`` until then.
+   * - R5
+     - A diagonal link cut on one rail only is rebuilt by the latch from the
+       other rail, so MAJ3 gives correct outputs in binary input order. Only
+       the step from 011 to 010 exposes the cut.
+     - Serious
+     - The logic fault cuts the link on both rails. A cut on one rail in the
+       stick file alone is kept as the ``lvs`` fault.
+     - The two ``[[fault]]`` entries, which must fail ``logic`` and ``lvs``
+       (step 8). They stand in ``signoff/pending`` until then.
+   * - R6
+     - With active 0.15 um from the cell side, a pMOS has only 0.15 um of
+       pSD enclosure at the edge (pSD.c), and an nMOS beside a tap's P+ tie
+       implant is 0.15 um from it (pSD.d). Both rules require 0.18 um.
+     - Serious
+     - Active is kept at least 0.18 um from each side. The value is
+       ``edges.active_to_side`` in ``spec/template.toml``, and the template
+       loader refuses a smaller one.
+     - ``drc`` and ``abutment`` on ``cot_inv_1``, ``cot_tap`` and
+       ``cot_maj3_1`` in this delivery.
+   * - R7
+     - When each ring is routed on its own, ``cot_maj3_1``, ``cot_maj3u_1``,
+       ``cot_xor2_1``, ``cot_fa_1`` and ``cot_fib5_1`` are missing from the
+       routed block, so ``routed`` fails and the die has no rings.
+     - Serious
+     - The test block holds every ring. It is both the ``[routed]`` block of
+       the cell configuration and the core of the die.
+     - ``routed`` (steps 4 and 9). It stands in ``signoff/pending`` until
+       then.
+   * - R8
+     - Characterisation at tt and ss needs about 7,100 transients of about
+       1 s each, which takes 59 minutes on 2 cores and about two hours if
+       every side state is swept.
+     - Serious
+     - Both edges share one transient and grid points share a run. Each
+       arc's slowest side state is found by a one-point scan, kit references
+       get a 3 x 3 grid, and budgets are stated for 2 cores.
+     - Wall time of each stage as logged by CI, starting with the
+       characteriser (step 3). It stands in ``signoff/pending`` until then.
+   * - R9
+     - The prediction row must hold at ff, which has no Liberty until late.
+       Ring stage counts depend on the flip-flop's toggle limit at ff, which
+       was planned after the rings.
+     - Serious
+     - Prediction rows run at tt and ss, and the ff row states why it is
+       absent. A toggle bench on the extracted ``cot_dff_1`` sets the stage
+       counts, and the flip-flop and divider come before the rings.
+     - The toggle bench (step 5) and the prediction rows (step 6). They stand
+       in ``signoff/pending`` until then.
+   * - R10
+     - The signed-off slow corner at 125 C is the kindest to a pass network.
+       At 1.08 V an unlatched MAJ3 is still at 46% of VDD 10 ns after an edge
+       at 25 C, and it never comes within 10% of a rail at 0 C or -40 C.
+     - Serious
+     - ``truth`` and ``swing`` run at -40 C and 125 C at both corners.
+       Unlatched cells that fail stay listed, and their datasheets give the
+       temperature range in which they work (see S4).
+     - The ``truth`` rows (step 8). They stand in ``signoff/pending`` until
+       then.
+   * - R11
+     - Writing the latch through the pass chain fails first at sf in the
+       cold. A T_3^5 ring with a 0.9 um latch stopped at sf, 1.08 V, -40 C
+       while tt and ss still ran.
+     - Serious
+     - Rings run at sf at -40 C and 125 C, and the speed study accepts a
+       variant only if its ring runs there.
+     - Cycle-count rows of the rings at sf (steps 6 and 7). They stand in
+       ``signoff/pending`` until then.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The device height across the two rows was given as 1.69 um with the
+       nMOS top at 0.96 um, although nMOS active may reach 0.99 um.
+     - Minor
+     - The nMOS band ends at 0.99 um (``nmos.top`` in
+       ``spec/template.toml``), which gives the stated 1.72 um.
+     - ``drc`` and ``abutment`` on ``cot_inv_1``, whose nMOS fills the band,
+       in this delivery.
+   * - M2
+     - T_3^5 and the Fibonacci gate chain five pass devices, not three.
+     - Minor
+     - Each threshold cell states its chain depth and restoring stages in
+       ``cells/library.toml``.
+     - The cell-list loader refuses a depth that disagrees with the generated
+       network, and the chain-depth unit test holds that check.
+   * - M3
+     - The steering nodes before p(n,T) and q(n,T) sit near 86% of VDD in a
+       working latched cell, so a 95% row on them would fail.
+     - Minor
+     - Only p(n,T) and q(n,T) carry the swing row.
+     - The ``swing`` row of each latched cell (step 8). It stands in
+       ``signoff/pending`` until then.
+   * - M4
+     - An unlatched node draws about 10,000 times the leakage of
+       ``sg13g2_inv_1``, not a million times. Its 0.80 V high is a 20 ns
+       value that keeps creeping.
+     - Minor
+     - The plan's figures are corrected. No check is needed, because these
+       figures are not limits.
+     - None. The leakage per state of ``cot_maj3u_1`` will be written by the
+       characteriser (step 8).
+   * - M5
+     - An unlatched cell takes about twice its 50% delay to settle within 10%
+       of a rail, so the default logic step is too short for it.
+     - Minor
+     - The logic step is set for each unlatched cell instead of being left at
+       the default.
+     - ``logic`` and the ``truth`` row of ``cot_maj3u_1`` (step 8). They
+       stand in ``signoff/pending`` until then.
+   * - M6
+     - With one nMOS row, MAJ3 needs about 38 um2 against 23.6 um2 for the
+       kit composite. Only the stepped NWell with two nMOS rows reaches
+       parity.
+     - Minor
+     - Area is part of the speed study, and a cell that misses the target
+       stays on the printed list.
+     - The speed and area study for MAJ3 and T_3^5 (step 7). It stands in
+       ``signoff/pending`` until then.
+   * - M7
+     - The kit composite for MAJ3 was described with an OA21, but it is built
+       with ``sg13g2_o21ai_1``.
+     - Minor
+     - The plan names ``sg13g2_o21ai_1``. No check is needed for a
+       correction of the text.
+     - None. The reference netlists are mapped by Yosys and ABC (step 6).
+
+Cases from the reading of the plan
+----------------------------------
+
+None of these cases could be simulated yet, because the parts they concern
+are not built. Each fix states the rule that the part must follow when it is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In the ``cot_xor2_1`` and ``cot_fa_1`` sum rings, B = 0 makes the first
+       stage non-inverting but forces no node, and the change injects a
+       second edge. Re-enabling before the edges die can leave three, so the
+       ring runs up to 210% of the divider's limit and the pad reading is
+       wrong.
+     - Serious
+     - Disabling must force the loop to one state, for example through a
+       non-inverting ``cot_maj3_1`` stage with C = 0 and B as the enable,
+       with B = 1 kept in an odd number of XOR stages.
+     - A ring bench row that disables and re-enables each XOR ring while it
+       runs (step 6, ``cot_fa_1`` at step 8). It stands in
+       ``signoff/pending`` until then.
+   * - S2
+     - ``cot_d2s_1`` accepts reduced swing on A and A_N, but no level is
+       given and no bench applies one. A cell of two plain inverters would
+       meet every row, yet at A = 0.56 V (ss, 1.08 V, -40 C) it could give a
+       slow or undefined Y and draw static current.
+     - Serious
+     - The lowest input high that ``cot_d2s_1`` accepts is stated for each
+       corner. A bench drives both input states at that level, -40 C
+       included, with limits on output level, delay and supply current.
+     - The input-level bench of ``cot_d2s_1`` (step 8). It stands in
+       ``signoff/pending`` until then.
+   * - S3
+     - A kit reference ring includes a ``sg13g2_nand2_1`` enable stage that
+       is much faster than the composites. Its stage delay then reads 12% too
+       fast with five stages and 20% with three, while the prediction row
+       still passes.
+     - Serious
+     - Where the enable stage is a different cell, its simulated rise and
+       fall delays are subtracted from the period before dividing by twice
+       the remaining stage count. This applies to kit and cotally rings
+       alike.
+     - Stage delay of the ``cot_inv_1``, ``cot_d2s_1`` and kit reference
+       rings in the ring bench (step 6). It stands in ``signoff/pending``
+       until then.
+   * - S4
+     - ``truth`` allows no failing pattern for a pass-network cell at ss,
+       -40 C, where an unlatched gate fails by design. ``cot_maj3u_1`` must
+       stay unlatched, so its rows would stay pending and no release could
+       ever be cut.
+     - Serious
+     - ``cot_maj3u_1`` gets its own ``truth`` and ring limits over an
+       operating range stated in its datasheet and in *cotally requirements*.
+       Results outside that range are reported as figures, and latched cells
+       keep every limit.
+     - The ``truth`` and ring rows of ``cot_maj3u_1`` (step 8), with its
+       datasheet at step 11. They stand in ``signoff/pending`` until then.

@@ -1,0 +1,622 @@
+"""Stick compiler"""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from cotally import template as template_module
+
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+TERM = re.compile(r"^(?:v(?P<track>\d+)(?P<across>\^)?|(?P<column>\d+)(?:@(?P<at>\d+))?(?P<metal2>\+)?)$")
+RAILS = ("VSS", "VDD")
+
+
+class StickError(ValueError):
+    pass
+
+
+@dataclass
+class Row:
+    kind: str
+    width: float
+    tokens: list
+    line: int
+
+
+@dataclass
+class Wire:
+    net: str
+    y: float
+    layer: str
+    terms: list
+    line: int
+
+
+@dataclass
+class Stick:
+    path: Path
+    name: str = ""
+    sites: int = 0
+    pins: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    joins: dict = field(default_factory=dict)
+    ties: list = field(default_factory=list)
+    lines: dict = field(default_factory=dict)
+
+    def fail(self, line, text):
+        raise StickError(f"{self.path}:{line}: {text}")
+
+    def nets(self):
+        found = set()
+        for row in self.rows:
+            found.update(token for token in row.tokens if NAME.match(token))
+        found.update(net for _, net, _ in self.ties)
+        return found
+
+
+def parse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StickError(f"{path}:0: no such stick file")
+    stick = Stick(path)
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.split("#", 1)[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        keyword = words[0]
+        if keyword == "cell" and len(words) == 2 and NAME.match(words[1]):
+            stick.name = words[1]
+        elif keyword == "sites" and len(words) == 2 and words[1].isdigit() and int(words[1]) > 0:
+            stick.sites = int(words[1])
+        elif keyword in ("pins", "labels") and len(words) > 1:
+            for word in words[1:]:
+                if not NAME.match(word):
+                    stick.fail(number, f"{word!r} is no net name")
+            getattr(stick, keyword).extend(words[1:])
+            for word in words[1:]:
+                stick.lines[word] = number
+        elif keyword in ("n", "p") and len(words) >= 4 and words[2] == ":":
+            width = number_of(stick, number, words[1])
+            tokens = words[3:]
+            for token in tokens:
+                if token not in (".", "~") and not NAME.match(token):
+                    stick.fail(number, f"unknown token {token!r}")
+            if stick.rows and len(tokens) != len(stick.rows[0].tokens):
+                stick.fail(number, f"ragged column: {len(tokens)} tokens where line {stick.rows[0].line} has {len(stick.rows[0].tokens)}")
+            if len(tokens) % 2 == 0:
+                stick.fail(number, "a row must start and end on a diffusion column (an odd number of tokens)")
+            stick.rows.append(Row(keyword, width, tokens, number))
+        elif keyword == "wire" and len(words) >= 5 and ":" in words:
+            colon = words.index(":")
+            head, terms = words[1:colon], words[colon + 1:]
+            if len(head) not in (2, 3) or not NAME.match(head[0]):
+                stick.fail(number, "a wire reads: wire NET Y [poly|metal2] : TERM ...")
+            layer = head[2] if len(head) == 3 else "metal1"
+            if layer not in ("metal1", "metal2", "poly"):
+                stick.fail(number, f"unknown wire layer {layer!r}")
+            parsed = []
+            for term in terms:
+                match = TERM.match(term)
+                if not match:
+                    stick.fail(number, f"unknown token {term!r}")
+                parsed.append(match.groupdict())
+            stick.wires.append(Wire(head[0], number_of(stick, number, head[1]), layer, parsed, number))
+        elif keyword == "join" and len(words) == 3 and words[2] == "metal2" and NAME.match(words[1]):
+            stick.joins[words[1]] = number
+        elif keyword == "tie" and len(words) == 3 and words[1] in ("n", "p") and words[2] in RAILS:
+            stick.ties.append((words[1], words[2], number))
+        else:
+            stick.fail(number, f"unknown token {keyword!r}" if keyword not in
+                       ("cell", "sites", "pins", "labels", "n", "p", "wire", "join", "tie") else f"garbled {keyword} line")
+    if not stick.name:
+        stick.fail(1, "no cell line")
+    if not stick.sites:
+        stick.fail(1, "no sites line")
+
+    # Nets that wires, pins and labels name must exist
+    nets = stick.nets()
+    for wire in stick.wires:
+        if wire.net not in nets:
+            stick.fail(wire.line, f"undefined net {wire.net!r}: no device or tie carries it")
+    for net in stick.pins + stick.labels:
+        if net not in nets:
+            stick.fail(stick.lines[net], f"undefined net {net!r}: no device or tie carries it")
+    for net, line in stick.joins.items():
+        if net not in nets:
+            stick.fail(line, f"undefined net {net!r}: no device or tie carries it")
+    return stick
+
+
+def number_of(stick, line, text):
+    try:
+        value = float(text)
+    except ValueError:
+        stick.fail(line, f"{text!r} is not a length in um")
+    if value <= 0:
+        stick.fail(line, f"{text!r} must be positive")
+    return value
+
+
+class Drawing:
+    """Shapes by layer, each with the net it belongs to"""
+
+    def __init__(self, template):
+        self.template = template
+        self.shapes = []
+
+    def box(self, layer, left, bottom, right, top, net=None):
+        snap = self.template.snap
+        self.shapes.append((layer, (snap(min(left, right)), snap(min(bottom, top)),
+                                    snap(max(left, right)), snap(max(bottom, top))), net))
+
+    def region(self, layer, net=None):
+        region = db.Region()
+        for name, (left, bottom, right, top), owner in self.shapes:
+            if name == layer and (net is None or owner == net):
+                region.insert(db.Box(um(left), um(bottom), um(right), um(top)))
+        return region.merged()
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Compiler:
+    def __init__(self, stick, template):
+        self.stick, self.t, self.r = stick, template, template.rules
+        self.drawing = Drawing(template)
+        r = self.r
+        self.half_pitch = r.contact_size / 2 + r.contact_to_gate + r.poly_width / 2
+        self.origin = template.edges.active_to_side + r.contact_in_active + r.contact_size / 2
+        self.width = stick.sites * template.row.site_width
+        self.pads = {}
+
+    def x(self, column):
+        return self.origin + column * self.half_pitch
+
+    def row_span(self, row):
+        if row.kind == "n":
+            bottom = self.t.nmos.bottom
+            top = bottom + row.width
+            if top > self.t.nmos.top + 1e-9:
+                self.stick.fail(row.line, f"nMOS width {row.width} does not fit the zone {self.t.nmos.bottom} to {self.t.nmos.top}")
+        else:
+            top = self.t.pmos.top
+            bottom = top - row.width
+            if bottom < self.t.pmos.bottom - 1e-9:
+                self.stick.fail(row.line, f"pMOS width {row.width} does not fit the zone {self.t.pmos.bottom} to {self.t.pmos.top}")
+        return bottom, top
+
+    def compile(self):
+        t, r, d = self.t, self.r, self.drawing
+        width, height = self.width, t.row.height
+
+        # Outline, rails, well and implant
+        d.box("prBoundary", 0, 0, width, height)
+        d.box("Metal1", 0, -t.rails.width / 2, width, t.rails.width / 2, "VSS")
+        d.box("Metal1", 0, height - t.rails.width / 2, width, height + t.rails.width / 2, "VDD")
+        d.box("NWell", -t.nwell.overhang, t.nwell.bottom, width + t.nwell.overhang, t.nwell.top)
+        ntie = any(kind == "n" for kind, _, _ in self.stick.ties)
+        d.box("pSD", 0, t.psd.bottom, width, t.taps.ntie_psd_stop if ntie else t.psd.top)
+
+        for kind, net, line in self.stick.ties:
+            self.tie(kind, net, line)
+        self.devices()
+        for wire in self.stick.wires:
+            self.wire(wire)
+        self.labels()
+        self.bounds()
+        return d
+
+    def devices(self):
+        r, d = self.r, self.drawing
+        rows = self.stick.rows
+        columns = len(rows[0].tokens) if rows else 0
+        last = self.x(columns - 1) + r.contact_size / 2 + r.contact_in_active if columns else 0
+        if last + self.t.edges.active_to_side > self.width + 1e-9:
+            self.stick.fail(rows[0].line, f"the devices need {last + self.t.edges.active_to_side:.3f} um, "
+                            f"more than {self.stick.sites} sites")
+        self.gates = {}
+        for kind in ("n", "p"):
+            lines = [row for row in rows if row.kind == kind]
+            for column in range(columns):
+                used = [row for row in lines if row.tokens[column] != "."]
+                nets = {row.tokens[column] for row in used}
+                if len(nets) > 1:
+                    self.stick.fail(used[1].line, f"column {column} holds {sorted(nets)} in two {kind} rows")
+            for row in lines:
+                self.active(row)
+        self.poly()
+        self.joins()
+
+    def active(self, row):
+        r, d, tokens = self.r, self.drawing, row.tokens
+        bottom, top = self.row_span(row)
+        edge = r.contact_size / 2 + r.contact_in_active
+        column = 0
+        while column < len(tokens):
+            if tokens[column] == ".":
+                column += 2
+                continue
+            start = column
+            while column + 2 < len(tokens) and tokens[column + 1] != "." and tokens[column + 2] != ".":
+                column += 2
+            if start == column:
+                self.stick.fail(row.line, f"diffusion at column {start} has no gate")
+            if tokens[start] == "~" or tokens[column] == "~":
+                self.stick.fail(row.line, f"an active strip must end on a contacted diffusion (columns {start} to {column})")
+            left, right = self.x(start) - edge, self.x(column) + edge
+            # A wider strip that shares its end contact with a narrower one stops at the contact's middle.
+            stub = r.active_extension - (self.half_pitch - r.poly_width / 2)
+            if self.shared_end(row, start, -1):
+                left = self.x(start) - stub
+            if self.shared_end(row, column, +1):
+                right = self.x(column) + stub
+            d.box("Activ", left, bottom, right, top)
+            for position in range(start, column + 1):
+                token = tokens[position]
+                if position % 2 == 0 and token != "~":
+                    self.contacts(row, position, token, bottom, top)
+                elif position % 2 == 1:
+                    self.gates.setdefault(position, []).append((row, token, bottom, top))
+            column += 2
+
+    def shared_end(self, row, column, direction):
+        """A narrower row line of the same kind that carries this diffusion on into the next gate"""
+        for other in self.stick.rows:
+            if other is row or other.kind != row.kind or other.width >= row.width:
+                continue
+            gate = column + direction
+            if other.tokens[column] == row.tokens[column] and 0 <= gate < len(other.tokens) and other.tokens[gate] != ".":
+                return True
+        return False
+
+    def contacts(self, row, column, net, bottom, top):
+        r, d = self.r, self.drawing
+        # Place the contacts of the narrowest line that shares this column
+        for other in self.stick.rows:
+            if other.kind == row.kind and other.tokens[column] == net and other.width < row.width:
+                return
+        pitch = r.contact_size + r.contact_space
+        count = int((top - bottom - 2 * r.contact_in_active - r.contact_size) // pitch + 1e-9) + 1
+        if count < 1:
+            self.stick.fail(row.line, f"width {row.width} is too narrow for a contact")
+        span = count * r.contact_size + (count - 1) * r.contact_space
+
+        # Sit the contacts at the rail side of the active, which keeps the middle of the cell free for wires.
+        # A column of several contacts takes its Metal1 endcaps along y, so it stands one grid step further in.
+        tall = (span + 2 * r.metal1_contact_endcap) * r.contact_size >= r.metal1_area - 1e-9 and count > 1
+        inset = r.contact_in_active + (self.t.rules.grid * 2 if tall else 0)
+        if span + inset + r.contact_in_active > top - bottom + 1e-9:
+            inset = ((top - bottom) - span) / 2
+        first = bottom + inset if row.kind == "n" else top - inset - span
+        x = self.x(column)
+        for index in range(count):
+            low = first + index * pitch
+            d.box("Cont", x - r.contact_size / 2, low, x + r.contact_size / 2, low + r.contact_size)
+        if tall:
+            half = r.contact_size / 2
+            low, high = first - r.metal1_contact_endcap, first + span + r.metal1_contact_endcap
+        else:
+            half = r.contact_size / 2 + r.metal1_contact_endcap + 0.025
+            grid = self.t.rules.grid
+            height = max(span, -(-r.metal1_area / (2 * half) // grid) * grid)
+            low, high = (first, first + height) if row.kind == "n" else (first + span - height, first + span)
+        low, high = self.t.snap(low), self.t.snap(high)
+        d.box("Metal1", x - half, low, x + half, high, net)
+        self.pads[(row.kind, column)] = (net, low, high, self.t.snap((low + high) / 2))
+        if net == "VSS" and row.kind == "n":
+            d.box("Metal1", x - r.contact_size / 2, 0, x + r.contact_size / 2, high, net)
+        if net == "VDD" and row.kind == "p":
+            d.box("Metal1", x - r.contact_size / 2, low, x + r.contact_size / 2, self.t.row.height, net)
+
+    def poly(self):
+        r, d = self.r, self.drawing
+        self.gate_spans = {}
+        for column, entries in self.gates.items():
+            x = self.x(column)
+            by_net = {}
+            for row, net, bottom, top in entries:
+                low, high = by_net.get(net, (bottom, top))
+                by_net[net] = (min(low, bottom), max(high, top))
+            if len(by_net) > 1:
+                (low_net, (_, low_top)), (high_net, (high_bottom, _)) = sorted(by_net.items(), key=lambda item: item[1][0])
+                if high_bottom - low_top < 2 * r.poly_endcap + r.poly_space - 1e-9:
+                    self.stick.fail(entries[0][0].line, f"gates {low_net} and {high_net} of column {column} are too close")
+            for net, (bottom, top) in by_net.items():
+                self.gate_spans[(column, net)] = [bottom - r.poly_endcap, top + r.poly_endcap]
+                d.box("GatPoly", x - r.poly_width / 2, bottom - r.poly_endcap, x + r.poly_width / 2, top + r.poly_endcap)
+
+    def joins(self):
+        r, d = self.r, self.drawing
+        for (kind, column), (net, low, high, middle) in list(self.pads.items()):
+            if kind != "n" or ("p", column) not in self.pads or self.pads[("p", column)][0] != net:
+                continue
+            upper = self.pads[("p", column)]
+            x = self.x(column)
+            if net in self.stick.joins:
+                self.via(x, middle, net, along="x")
+                self.via(x, upper[3], net, along="x")
+                self.metal2(x, middle, upper[3], net, landing=False)
+                d.box("Metal2", x - r.metal2_width / 2, middle - r.via1_size / 2 - r.via1_endcap,
+                      x + r.metal2_width / 2, upper[3] + r.via1_size / 2 + r.via1_endcap, net)
+            else:
+                d.box("Metal1", x - r.contact_size / 2, low, x + r.contact_size / 2, upper[2], net)
+
+    def via(self, x, y, net, along):
+        """Via1 with its Metal1 landing; along is the direction of the 0.05 um endcaps"""
+        r, d = self.r, self.drawing
+        half = r.via1_size / 2
+        long, short = half + r.via1_endcap, half + r.via1_in_metal
+        d.box("Via1", x - half, y - half, x + half, y + half)
+        if along == "x":
+            d.box("Metal1", x - long, y - short, x + long, y + short, net)
+        else:
+            d.box("Metal1", x - short, y - long, x + short, y + long, net)
+
+    def metal2(self, x, pad, track, net, landing=True):
+        """Metal2 from a diffusion via up or down to a track, with a pad along x at the track's via"""
+        r, d = self.r, self.drawing
+        half = r.via1_size / 2
+        reach, side = half + r.via1_endcap, half + r.metal2_via1_enclosure
+        if track > pad:
+            d.box("Metal2", x - r.metal2_width / 2, pad - reach, x + r.metal2_width / 2, track + side, net)
+        else:
+            d.box("Metal2", x - r.metal2_width / 2, track - side, x + r.metal2_width / 2, pad + reach, net)
+        if landing:
+            d.box("Metal2", x - reach, track - side, x + reach, track + side, net)
+
+    def track_x(self, index):
+        return self.t.tracks.vertical_offset + index * self.t.tracks.vertical_pitch
+
+    def wire(self, wire):
+        r, d, t = self.r, self.drawing, self.t
+        spans = []
+        for term in wire.terms:
+            if term["track"] is not None:
+                x = self.track_x(int(term["track"]))
+                if wire.layer != "metal1":
+                    self.stick.fail(wire.line, "only a Metal1 wire lands on a routing track")
+                along = "y" if term["across"] else "x"
+                self.via_landing(x, wire.y, wire.net, along)
+                reach = r.via1_size / 2 + (r.via1_in_metal if term["across"] else r.via1_endcap)
+                spans.append((x - reach, x + reach))
+                continue
+            column = int(term["column"])
+            if column >= len(self.stick.rows[0].tokens):
+                self.stick.fail(wire.line, f"column {column} is past the last column")
+            if column % 2 == 1:
+                spans.append(self.gate_term(wire, column, term))
+            else:
+                if wire.layer == "poly":
+                    self.stick.fail(wire.line, f"a poly wire cannot reach the diffusion of column {column}")
+                spans.append(self.diffusion_term(wire, column, term))
+        left, right = min(s[0] for s in spans), max(s[1] for s in spans)
+        if wire.layer == "metal1":
+            # Lengthen a short wire to the least Metal1 area, keeping the landings' height
+            pieces = db.Region(db.Box(um(left), um(wire.y - r.metal1_width / 2), um(right), um(wire.y + r.metal1_width / 2)))
+            pieces += d.region("Metal1", wire.net) & db.Region(db.Box(um(left), um(wire.y - 0.5), um(right), um(wire.y + 0.5)))
+            missing = r.metal1_area - pieces.merged().area() / 1e6
+            if missing > 0:
+                grow = self.t.snap(missing / r.metal1_width + 2 * self.t.rules.grid)
+                margin = self.t.edges.metal_to_side
+                toward_left = max(0.0, min(grow / 2, left - margin))
+                toward_right = max(0.0, min(grow - toward_left, self.width - margin - right))
+                left, right = left - (grow - toward_right), right + toward_right
+        if wire.layer == "metal2":
+            side = r.metal2_width / 2
+            d.box("Metal2", left, wire.y - side, right, wire.y + side, wire.net)
+        elif wire.layer == "poly":
+            d.box("GatPoly", left, wire.y - r.poly_width / 2, right, wire.y + r.poly_width / 2)
+            # An empty gate column under the strap can take the strap's contact
+            columns = [int(term["column"]) for term in wire.terms]
+            for column in range(min(columns), max(columns) + 1, 2):
+                if column not in self.gates:
+                    self.gate_spans[(column, wire.net)] = [wire.y - r.poly_width / 2, wire.y + r.poly_width / 2]
+        else:
+            d.box("Metal1", left, wire.y - r.metal1_width / 2, right, wire.y + r.metal1_width / 2, wire.net)
+
+    def via_landing(self, x, y, net, along):
+        """Metal1 room for a Via1 from above, on a routing track"""
+        r = self.r
+        long, short = r.via1_size / 2 + r.via1_endcap, r.via1_size / 2 + r.via1_in_metal
+        if along == "x":
+            self.drawing.box("Metal1", x - long, y - short, x + long, y + short, net)
+        else:
+            self.drawing.box("Metal1", x - short, y - long, x + short, y + long, net)
+
+    def gate_term(self, wire, column, term):
+        r, d = self.r, self.drawing
+        key = (column, wire.net)
+        if key not in self.gate_spans:
+            self.stick.fail(wire.line, f"column {column} has no gate of {wire.net}")
+        if term["metal2"] or wire.layer == "metal2":
+            self.stick.fail(wire.line, "a gate is reached in poly, not Metal2")
+        x = self.x(column)
+        span = self.gate_spans[key]
+        if wire.layer == "poly":
+            low, high = min(span[0], wire.y - r.poly_width / 2), max(span[1], wire.y + r.poly_width / 2)
+            d.box("GatPoly", x - r.poly_width / 2, low, x + r.poly_width / 2, high)
+            return (x - r.poly_width / 2, x + r.poly_width / 2)
+        pad = r.contact_size / 2 + r.contact_in_poly
+        low, high = min(span[0], wire.y - pad), max(span[1], wire.y + pad)
+        d.box("GatPoly", x - r.poly_width / 2, low, x + r.poly_width / 2, high)
+        at = self.x(int(term["at"])) if term["at"] is not None else x
+        d.box("GatPoly", min(x, at) - pad, wire.y - pad, max(x, at) + pad, wire.y + pad)
+        d.box("Cont", at - r.contact_size / 2, wire.y - r.contact_size / 2, at + r.contact_size / 2, wire.y + r.contact_size / 2)
+        reach = r.contact_size / 2 + r.metal1_contact_endcap
+        d.box("Metal1", at - reach, wire.y - r.contact_size / 2, at + reach, wire.y + r.contact_size / 2, wire.net)
+        return (at - reach, at + reach)
+
+    def diffusion_term(self, wire, column, term):
+        r, d = self.r, self.drawing
+        if term["at"] is not None:
+            self.stick.fail(wire.line, "only a gate can be contacted away from its column")
+        pads = [(kind, self.pads[(kind, column)]) for kind in ("n", "p")
+                if (kind, column) in self.pads and self.pads[(kind, column)][0] == wire.net]
+        if not pads:
+            self.stick.fail(wire.line, f"column {column} has no contacted diffusion of {wire.net}")
+        kind, (net, low, high, middle) = min(pads, key=lambda item: abs(item[1][3] - wire.y))
+        x = self.x(column)
+        if wire.layer == "metal2" and not term["metal2"]:
+            self.stick.fail(wire.line, f"a Metal2 wire reaches column {column} only through Metal2 (write {column}+)")
+        if term["metal2"]:
+            self.via(x, middle, net, along="x")
+            if wire.layer == "metal2":
+                self.metal2(x, middle, wire.y, net, landing=False)
+                return (x - r.metal2_width / 2, x + r.metal2_width / 2)
+            self.metal2(x, middle, wire.y, net)
+            self.via(x, wire.y, net, along="x")
+            return (x - r.via1_size / 2 - r.via1_endcap, x + r.via1_size / 2 + r.via1_endcap)
+        half = r.contact_size / 2
+        d.box("Metal1", x - half, min(low, wire.y - r.metal1_width / 2), x + half, max(high, wire.y + r.metal1_width / 2), net)
+        return (x - half, x + half)
+
+    def tie(self, kind, net, line):
+        r, d, t = self.r, self.drawing, self.t
+        if kind == "p":
+            left, right = t.edges.active_to_side, self.width - t.edges.active_to_side
+            bottom, top = t.taps.ptie_bottom, t.taps.ptie_top
+            d.box("pSD", 0, t.taps.ptie_psd_bottom, self.width, t.taps.ptie_psd_top)
+        else:
+            left, right = t.taps.ntie_inset, self.width - t.taps.ntie_inset
+            bottom, top = t.taps.ntie_bottom, t.taps.ntie_top
+            # The pSD band stays at the cell sides up to the top edge, so that it meets the neighbours' bands.
+            margin = t.taps.ntie_bottom - t.taps.ntie_psd_stop
+            d.box("pSD", 0, t.taps.ntie_psd_stop, left - margin, t.psd.top)
+            d.box("pSD", right + margin, t.taps.ntie_psd_stop, self.width, t.psd.top)
+        if right - left < r.active_width:
+            self.stick.fail(line, "the cell is too narrow for a tie")
+        d.box("Activ", left, bottom, right, top)
+        usable = (right - left) - 2 * r.contact_in_active
+        count = int((usable - r.contact_size) // (r.contact_size + r.contact_space) + 1e-9) + 1
+        if count < 1:
+            self.stick.fail(line, "the cell is too narrow for a tie contact")
+        span = count * r.contact_size + (count - 1) * r.contact_space
+        first = (left + right) / 2 - span / 2
+        y = (bottom + top) / 2
+        for index in range(count):
+            low = first + index * (r.contact_size + r.contact_space)
+            d.box("Cont", low, y - r.contact_size / 2, low + r.contact_size, y + r.contact_size / 2)
+        reach = r.metal1_contact_endcap
+        rail = 0 if net == "VSS" else t.row.height
+        d.box("Metal1", first - reach, min(rail, y - r.contact_size / 2), first + span + reach,
+              max(rail, y + r.contact_size / 2), net)
+
+    def labels(self):
+        d, r = self.drawing, self.r
+        self.label_points = {}
+        for net in self.stick.pins + self.stick.labels:
+            metal = d.region("Metal1", net)
+            if metal.is_empty():
+                self.stick.fail(self.stick.lines[net], f"net {net} has no Metal1 to label")
+            if net in self.stick.pins and net not in RAILS:
+                pieces = list(metal.each())
+                if len(pieces) > 1 and net not in self.stick.joins:
+                    self.stick.fail(self.stick.lines[net], f"pin {net} is in {len(pieces)} Metal1 pieces")
+                if not self.accessible(metal):
+                    self.stick.fail(self.stick.lines[net], f"pin {net} has no room for a Via1 on a vertical track")
+            if net in RAILS:
+                rail = um(0 if net == "VSS" else self.t.row.height)
+                pieces = [piece for piece in metal.each() if piece.bbox().bottom <= rail <= piece.bbox().top]
+            elif net in self.stick.pins:
+                pieces = list(metal.each())
+            else:
+                pieces = [next(metal.each())]
+            self.label_points[net] = [(self.inside_point(piece), piece) for piece in pieces]
+
+    def inside_point(self, polygon):
+        """A point well inside the piece, for its label"""
+        best = None
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if best is None or box.area() > best.area():
+                best = box
+        return best.center()
+
+    def accessible(self, metal):
+        r = self.r
+        long, short = r.via1_size / 2 + r.via1_endcap, r.via1_size / 2 + r.via1_in_metal
+        index = 0
+        while self.track_x(index) < self.width:
+            x = self.track_x(index)
+            for polygon in metal.each():
+                box = polygon.bbox()
+                for y in range(box.bottom, box.top + 1, 5):
+                    for dx, dy in ((short, long), (long, short)):
+                        probe = db.Region(db.Box(um(x - dx), y - um(dy), um(x + dx), y + um(dy)))
+                        if (probe - metal).is_empty():
+                            return True
+            index += 1
+        return False
+
+    def bounds(self):
+        margin = self.t.edges.metal_to_side
+        inner = db.Region(db.Box(um(margin), um(-1), um(self.width - margin), um(self.t.row.height + 1)))
+        rails = self.drawing.region("Metal1", "VSS") + self.drawing.region("Metal1", "VDD")
+        for layer in ("Metal1", "Metal2"):
+            region = self.drawing.region(layer)
+            outside = (region - inner) - (rails if layer == "Metal1" else db.Region())
+            if layer == "Metal1":
+                outside -= db.Region(db.Box(0, um(-self.t.rails.width / 2), um(self.width), um(self.t.rails.width / 2)))
+                outside -= db.Region(db.Box(0, um(self.t.row.height - self.t.rails.width / 2), um(self.width),
+                                            um(self.t.row.height + self.t.rails.width / 2)))
+            if not outside.is_empty():
+                box = next(outside.each()).bbox()
+                raise StickError(f"{self.stick.path}:1: {layer} at {box.left / 1000:.3f},{box.bottom / 1000:.3f} "
+                                 f"is closer than {margin} um to the cell side")
+
+
+def write_gds(stick, drawing, template, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(stick.name)
+    for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2", "prBoundary"):
+        region = drawing.region(name)
+        if not region.is_empty():
+            cell.shapes(layout.layer(*template.layer(name))).insert(region)
+    pin_layer = layout.layer(*template.layer("Metal1_pin"))
+    text_layer = layout.layer(*template.layer("Metal1_text"))
+    for net, points in drawing.label_points.items():
+        for point, piece in points:
+            cell.shapes(text_layer).insert(db.Text(net, db.Trans(point)))
+            if net in stick.pins:
+                cell.shapes(pin_layer).insert(piece)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def build(path, template, out):
+    stick = parse(path)
+    compiler = Compiler(stick, template)
+    drawing = compiler.compile()
+    drawing.label_points = compiler.label_points
+    target = Path(out) / f"{stick.name}.gds"
+    write_gds(stick, drawing, template, target)
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="compile stick diagrams to GDS")
+    parser.add_argument("--out", default=str(template_module.ROOT / "build" / "gds"))
+    parser.add_argument("sticks", nargs="+")
+    args = parser.parse_args(argv)
+    template = template_module.load()
+    try:
+        for path in args.sticks:
+            print(f"stick: wrote {build(path, template, args.out)}")
+    except (StickError, template_module.TemplateError) as error:
+        print(f"stick: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
