@@ -6,7 +6,7 @@ and nothing else, to reviewers who had no part in writing it. Concrete cases
 were worked through with the kit's rules and short schematic ngspice decks,
 and the results are set out in *Design review of the architecture* (sections
 Serious and Minor). The plan carries the fixes for R1 to R11 and M1 to M7. A
-second set of cases (S1 to S4, issue 7) was taken from a reading of the plan
+second set of cases (S1 to S4) was taken from a reading of the plan
 and of *cotally requirements*, and nothing was simulated for them.
 
 The first delivery contains the template, the steering-network generator,
@@ -265,8 +265,33 @@ built.
        ever be cut.
      - Serious
      - ``cot_maj3u_1`` gets its own ``truth`` and ring limits over an
-       operating range stated in its datasheet and in *cotally requirements*.
+       operating range stated in its datasheet and in its own specification
+       rows.
        Results outside that range are reported as figures, and latched cells
        keep every limit.
      - The ``truth`` and ring rows of ``cot_maj3u_1`` (step 8), with its
        datasheet at step 11. They stand in ``signoff/pending`` until then.
+
+Findings from the sign-off runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A tap whose pSD band stops at 2.12 um across its whole width leaves
+       the band of a neighbour and of the flipped row above touching only at
+       a corner, which the abutment run reported as pSD.a and pSD.b at the
+       tap's side.
+     - Minor
+     - The band of ``cot_tap`` still stops at 2.12 um over the N+ tie, but
+       it keeps a strip of pSD 0.41 um wide at each side up to the top edge
+       (``taps.ntie_inset`` in ``spec/template.toml``), so the tap is three
+       sites wide.
+     - ``abutment`` on every pair and flip of the three cells.

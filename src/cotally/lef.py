@@ -48,6 +48,8 @@ def site(template):
 
 
 def macro(gds, cell, template):
+    if not Path(gds).is_file():
+        raise LefError(f"{gds}: no such layout")
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(cell.name)

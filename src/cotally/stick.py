@@ -568,10 +568,14 @@ class Compiler:
                 outside -= db.Region(db.Box(0, um(-self.t.rails.width / 2), um(self.width), um(self.t.rails.width / 2)))
                 outside -= db.Region(db.Box(0, um(self.t.row.height - self.t.rails.width / 2), um(self.width),
                                             um(self.t.row.height + self.t.rails.width / 2)))
+            if layer == "Metal2":
+                # Keep Metal2 its half space from the top and bottom edges, where the flipped row has its own
+                band = self.r.metal2_space / 2
+                outside += region - db.Region(db.Box(um(-1), um(band), um(self.width + 1), um(self.t.row.height - band)))
             if not outside.is_empty():
                 box = next(outside.each()).bbox()
                 raise StickError(f"{self.stick.path}:1: {layer} at {box.left / 1000:.3f},{box.bottom / 1000:.3f} "
-                                 f"is closer than {margin} um to the cell side")
+                                 f"leaves a neighbouring cell less than its space")
 
 
 def write_gds(stick, drawing, template, path):

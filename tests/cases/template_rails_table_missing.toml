@@ -1,0 +1,107 @@
+# cotally template variant: the [rails] table removed
+# Lengths are in um. Every generator reads its numbers from this file.
+
+[row]
+height = 2.94
+site = "cotally7t"
+site_width = 0.48
+symmetry = "Y"
+
+[tracks]
+horizontal_layers = ["Metal1", "Metal3", "Metal5"]
+horizontal_pitch = 0.42
+horizontal_offset = 0.0
+vertical_layers = ["Metal2", "Metal4"]
+vertical_pitch = 0.48
+vertical_offset = 0.24
+
+[nwell]
+bottom = 1.30
+top = 3.25
+overhang = 0.31
+
+[psd]
+bottom = 1.30
+top = 2.94
+
+[nmos]
+bottom = 0.30
+top = 0.99
+
+[pmos]
+bottom = 1.61
+top = 2.64
+
+[gate_contact]
+bottom = 1.13
+top = 1.47
+
+[edges]
+active_to_side = 0.18
+metal_to_side = 0.09
+
+[devices]
+nmos = "sg13_lv_nmos"
+pmos = "sg13_lv_pmos"
+length = 0.13
+
+[taps]
+cell = "cot_tap"
+max_pitch = 30.0
+ptie_bottom = 0.20
+ptie_top = 0.60
+ptie_psd_bottom = 0.16
+ptie_psd_top = 0.80
+ntie_bottom = 2.20
+ntie_top = 2.64
+ntie_psd_stop = 2.12
+ntie_inset = 0.49
+
+# Drawing rules of the kit that the generators use
+[rules]
+grid = 0.005
+active_width = 0.15
+active_space = 0.21
+poly_width = 0.13
+poly_space = 0.18
+poly_endcap = 0.18
+poly_to_active = 0.07
+contact_size = 0.16
+contact_space = 0.18
+contact_in_active = 0.07
+contact_in_poly = 0.07
+poly_contact_to_active = 0.14
+contact_to_gate = 0.11
+active_extension = 0.23
+metal1_width = 0.16
+metal1_space = 0.18
+metal1_contact_endcap = 0.05
+metal1_area = 0.09
+via1_size = 0.19
+via1_in_metal = 0.01
+via1_endcap = 0.05
+metal2_width = 0.20
+metal2_space = 0.21
+metal2_via1_enclosure = 0.005
+nwell_to_nactive = 0.31
+nwell_over_pactive = 0.31
+psd_over_pactive = 0.18
+psd_to_nactive = 0.18
+psd_width = 0.31
+nwell_over_ntie = 0.24
+nwell_to_ptie = 0.24
+latchup_tie_distance = 20.0
+
+# GDS layer and datatype of the kit
+[layers]
+Activ = [1, 0]
+GatPoly = [5, 0]
+Cont = [6, 0]
+pSD = [14, 0]
+NWell = [31, 0]
+Metal1 = [8, 0]
+Metal1_pin = [8, 2]
+Metal1_text = [8, 25]
+Via1 = [19, 0]
+Metal2 = [10, 0]
+prBoundary = [189, 4]

@@ -1,0 +1,46 @@
+# cotally
+
+cotally is a cell library for IHP SG13G2 on a dense 7-track row (2.94 um, site `cotally7t` of 0.48 x 2.94 um). It carries complementary pass-transistor (CPL) threshold gates after *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (sections 3 and 4), the template cells around them, and later the test structures that measure their toggle rate on silicon. Its question for arithmetic teams is whether these gates are worth adopting at 1.2 V.
+
+Each threshold cell is described by its vector `[w1..wn; T]` in `cells/library.toml`. The steering network, the schematic netlist and the Liberty function follow from the vector, while the layout is drawn apart from a stick diagram in `cells/{cell}.stick`. The template numbers (rails, NWell and pSD edges, device zones, tap policy) live once in `spec/template.toml`.
+
+## Commands
+
+You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. Python 3.11 is taken from the machine, and the Makefile makes two virtual environments from pinned requirements.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view into `build/` |
+| `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
+| `make views` | copies the built netlists and LEF over the committed ones, after you change a cell |
+
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`.
+
+The project's sign-off is `signoff`, a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which is the state of the library until every cell, bench and fault of the plan is built.
+
+## Views
+
+| View | Source | Made by | Where |
+|---|---|---|---|
+| Schematic netlist | `cells/library.toml` | `src/cotally/netlist.py`, Hdl21 7.0.0 with ihp-hdl21 7.0.0 in `.venv-hdl21` | `spice/{cell}.spice`, committed |
+| Layout | `cells/{cell}.stick` | `src/cotally/stick.py` with klayout.db | `build/gds/{cell}.gds`, not committed |
+| LEF | the layout | `src/cotally/lef.py` | `lef/{cell}.lef` and the site in `lef/cotally7t.lef`, committed |
+| Extracted netlist | the layout | `signoff extract signoff/cotally.toml` | `build/extracted/`, not committed |
+
+Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. `signoff` holds each committed view equal to the one just built (`rebuilt`). The stick format is described in `doc/stick_format.md`, and the plan's review with the cover of each finding in `doc/design_review.rst`.
+
+## Cells
+
+| Cell | Function | Inputs | Outputs | Sites | Area (um2) | Kit cell | Kit area (um2) |
+|---|---|---|---|---|---|---|---|
+| `cot_inv_1` | inverter | A | Y | 3 | 4.23 | `sg13g2_inv_1` | 5.44 |
+| `cot_tap` | well and substrate ties | | | 3 | 4.23 | | |
+| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 27 | 38.10 | composite of `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` | 23.6 |
+
+The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit, and the kit areas come from the SIZE lines of the kit's `sg13g2_stdcell.lef` (the composite's figure is the sum of its three cells). Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. `cot_maj3_1` has one nMOS row, chain depth 3 and no restoring stage. Its latch nets `P` (p(3,2)) and `Q` (q(3,2)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row.
+
+## Reading the results
+
+`signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json`, with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
+
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors and the LEF writer. Their inputs are in `tests/cases/`.
