@@ -286,12 +286,25 @@ Findings from the sign-off runs
      - Covered by
    * - D1
      - A tap whose pSD band stops at 2.12 um across its whole width leaves
-       the band of a neighbour and of the flipped row above touching only at
-       a corner, which the abutment run reported as pSD.a and pSD.b at the
-       tap's side.
+       the bands of its neighbours and of the flipped row above touching only
+       at corners, which the abutment run reported as pSD.a and pSD.b. Side
+       strips of pSD up to the top edge still failed pSD.b when taps in the
+       two rows stood 0.48 um apart.
      - Minor
-     - The band of ``cot_tap`` still stops at 2.12 um over the N+ tie, but
-       it keeps a strip of pSD 0.41 um wide at each side up to the top edge
-       (``taps.ntie_inset`` in ``spec/template.toml``), so the tap is three
-       sites wide.
-     - ``abutment`` on every pair and flip of the three cells.
+     - The N+ tie of ``cot_tap`` moves down to y 1.90 to 2.34 um and the pSD
+       band stays whole along the cell's edges, with a hole 0.08 um around the
+       tie (``taps`` in ``spec/template.toml``). The tap is three sites wide.
+       The change was given, with the requirements and the plan, to a reviewer
+       who had no part in it, who worked NW.e, pSD.a, pSD.b, pSD.l, Cnt.g1 and
+       LU.a against it and found them held.
+     - ``abutment`` on every pair and flip of the library's cells, taps
+       included, and ``drc`` on ``cot_tap``.
+   * - D2
+     - The tap policy bounds the distance between taps but not from a row's
+       ends, so a 30 um row with one tap at its start leaves active about
+       28 um from a tie, past LU.a.
+     - Minor
+     - The platform's tap insertion must put a tap within 20 um of each row
+       end as well as at most 30 um apart.
+     - ``routed`` and its DRC on the test block (step 4). It stands in
+       ``signoff/pending`` until then.

@@ -15,7 +15,7 @@ MACRO cot_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.590 2.340 0.850 2.790 ;
+        RECT 0.590 2.040 0.850 2.790 ;
         RECT 0.000 2.790 1.440 3.090 ;
     END
   END VDD

@@ -39,3 +39,18 @@ def test_name_without_cot_prefix_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LibraryError, match="no such cell list"):
         library.load(tmp_path / "absent.toml")
+
+
+# Multiplexer counts
+
+def test_th35_depth_and_multiplexers_match_library():
+    cell = library.load()["cot_th35_1"]
+    network = cell.network()
+    assert cell.chain_depth == network.depth == 5
+    assert cell.multiplexers == len(network.muxes("p")) == len(network.muxes("q")) == 9
+
+
+def test_wrong_multiplexer_count_fails(tmp_path):
+    path = edited_copy(tmp_path, "multiplexers = 9\n", "multiplexers = 8\n")
+    with pytest.raises(LibraryError, match=r"cot_th35_1\.multiplexers is 8, but its network has 9 a rail"):
+        library.load(path)

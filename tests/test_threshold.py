@@ -2,6 +2,7 @@
 
 import pytest
 
+from cotally import threshold
 from cotally.threshold import VectorError, build, parse_vector
 
 VECTORS = ["[1,1,1;2]", "[1,1,1,1,1;3]", "[1,1,2,3,5;5]"]
@@ -110,3 +111,18 @@ def test_parse_vector_without_brackets_and_one_semicolon_fails(text):
 def test_parse_vector_with_a_non_integer_fails(text):
     with pytest.raises(VectorError, match="not a whole number"):
         parse_vector(text)
+
+
+# XOR2 network
+
+@pytest.mark.parametrize("bits", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_xor_network_gives_xor_and_xnor(bits):
+    network = threshold.xor2()
+    a, b = bits
+    assert network.evaluate(bits, "p") == (a != b)
+    assert network.evaluate(bits, "q") == (a == b)
+
+
+def test_xor_network_gates_its_first_column_from_the_supplies():
+    first = [mux for mux in threshold.xor2().muxes("p") if mux.column == 1]
+    assert [(mux.input_on, mux.input_off) for mux in first] == [("VDD", "VSS")]

@@ -11,6 +11,9 @@ from cotally import library, template as template_module
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 
+CLASSES = {"tap": " WELLTAP", "fill": " SPACER"}
+
+
 class LefError(ValueError):
     pass
 
@@ -34,10 +37,12 @@ def directions(cell):
     found = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
     for name in getattr(cell, "inputs", []):
         found[name] = ("INPUT", "SIGNAL")
-        if cell.function == "threshold":
+        if cell.function in ("threshold", "xor"):
             found[f"{name}_N"] = ("INPUT", "SIGNAL")
     for name in getattr(cell, "outputs", []):
         found[name] = ("OUTPUT", "SIGNAL")
+    if cell.function == "tie":
+        found.update(HI=("OUTPUT", "SIGNAL"), LO=("OUTPUT", "SIGNAL"))
     return found
 
 
@@ -85,7 +90,7 @@ def macro(gds, cell, template):
         raise LefError(f"{cell.name}: no pin shape for {', '.join(missing)}")
 
     lines = [f"MACRO {cell.name}",
-             f"  CLASS CORE{' WELLTAP' if cell.function == 'tap' else ''} ;",
+             f"  CLASS CORE{CLASSES.get(cell.function, '')} ;",
              "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {template.row.site} ;"]
     for port in cell.ports:

@@ -7,7 +7,8 @@ from cotally import threshold
 from cotally.template import ROOT
 
 LIBRARY = ROOT / "cells" / "library.toml"
-FUNCTIONS = {"inverter", "tap", "threshold"}
+FUNCTIONS = {"inverter", "buffer", "tie", "tap", "fill", "threshold", "xor"}
+NETWORKS = {"threshold", "xor"}
 
 
 class LibraryError(ValueError):
@@ -20,12 +21,10 @@ class Cell:
         self.__dict__.update(values)
 
     def network(self):
+        if self.function == "xor":
+            return threshold.xor2()
         weights, limit = threshold.parse_vector(self.vector)
         return threshold.build(weights, limit)
-
-    @property
-    def has_logic(self):
-        return self.function != "tap"
 
 
 def load(path=LIBRARY):
@@ -45,9 +44,10 @@ def load(path=LIBRARY):
         if "ports" not in values:
             raise LibraryError(f"{path}: {name} has no ports")
         cell = Cell(name, values)
-        if cell.function == "threshold":
+        if cell.function in NETWORKS:
             for key in ("vector", "inputs", "outputs", "latch", "chain_depth", "restoring_stages",
-                        "pass_w", "out_wn", "out_wp"):
+                        "pass_w", "out_wn", "out_wp") if cell.function == "threshold" else (
+                        "inputs", "outputs", "latch", "chain_depth", "restoring_stages", "pass_w", "out_wn", "out_wp"):
                 if key not in values:
                     raise LibraryError(f"{path}: {name} has no {key}")
             network = cell.network()
@@ -55,5 +55,8 @@ def load(path=LIBRARY):
                 raise LibraryError(f"{path}: {name} names {len(cell.inputs)} inputs for a vector of {network.inputs}")
             if cell.chain_depth != network.depth:
                 raise LibraryError(f"{path}: {name}.chain_depth is {cell.chain_depth}, but its network chains {network.depth} devices")
+            if "multiplexers" in values and values["multiplexers"] != len(network.muxes("p")):
+                raise LibraryError(f"{path}: {name}.multiplexers is {values['multiplexers']}, "
+                                   f"but its network has {len(network.muxes('p'))} a rail")
         cells[name] = cell
     return cells

@@ -47,7 +47,23 @@ def inverter(cell, length):
     return builder.module
 
 
-def tap(cell, length):
+def buffer(cell, length):
+    builder = Builder(cell.name, cell.ports, length)
+    builder.device("mpa", "p", cell.wp_in, "A", "X", "VDD")
+    builder.device("mna", "n", cell.wn_in, "A", "X", "VSS")
+    builder.device("mpy", "p", cell.wp, "X", "Y", "VDD")
+    builder.device("mny", "n", cell.wn, "X", "Y", "VSS")
+    return builder.module
+
+
+def tie(cell, length):
+    builder = Builder(cell.name, cell.ports, length)
+    builder.device("mphi", "p", cell.wp, "LO", "HI", "VDD")
+    builder.device("mnlo", "n", cell.wn, "HI", "LO", "VSS")
+    return builder.module
+
+
+def empty(cell, length):
     return Builder(cell.name, cell.ports, length).module
 
 
@@ -83,7 +99,8 @@ def threshold_cell(cell, length):
     return builder.module
 
 
-BUILDERS = {"inverter": inverter, "tap": tap, "threshold": threshold_cell}
+BUILDERS = {"inverter": inverter, "buffer": buffer, "tie": tie, "tap": empty, "fill": empty,
+            "threshold": threshold_cell, "xor": threshold_cell}
 
 
 def write(cell, folder, template):

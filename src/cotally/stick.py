@@ -57,6 +57,7 @@ class Stick:
         for row in self.rows:
             found.update(token for token in row.tokens if NAME.match(token))
         found.update(net for _, net, _ in self.ties)
+        found.update(RAILS)
         return found
 
 
@@ -203,8 +204,8 @@ class Compiler:
         d.box("Metal1", 0, -t.rails.width / 2, width, t.rails.width / 2, "VSS")
         d.box("Metal1", 0, height - t.rails.width / 2, width, height + t.rails.width / 2, "VDD")
         d.box("NWell", -t.nwell.overhang, t.nwell.bottom, width + t.nwell.overhang, t.nwell.top)
-        ntie = any(kind == "n" for kind, _, _ in self.stick.ties)
-        d.box("pSD", 0, t.psd.bottom, width, t.taps.ntie_psd_stop if ntie else t.psd.top)
+        if not any(kind == "n" for kind, _, _ in self.stick.ties):
+            d.box("pSD", 0, t.psd.bottom, width, t.psd.top)
 
         for kind, net, line in self.stick.ties:
             self.tie(kind, net, line)
@@ -422,6 +423,22 @@ class Compiler:
                     self.gate_spans[(column, wire.net)] = [wire.y - r.poly_width / 2, wire.y + r.poly_width / 2]
         else:
             d.box("Metal1", left, wire.y - r.metal1_width / 2, right, wire.y + r.metal1_width / 2, wire.net)
+            self.close_notches(wire, spans)
+
+    def close_notches(self, wire, spans):
+        """Bridge a landing and a neighbouring term closer than the Metal1 space, at the landing's height"""
+        r = self.r
+        half = r.via1_size / 2 + r.via1_in_metal
+        for term, (low, high) in zip(wire.terms, spans):
+            if term["track"] is None or term["across"]:
+                continue
+            for other, (start, end) in zip(wire.terms, spans):
+                if other is term:
+                    continue
+                if 0 < start - high < r.metal1_space:
+                    self.drawing.box("Metal1", high, wire.y - half, start, wire.y + half, wire.net)
+                if 0 < low - end < r.metal1_space:
+                    self.drawing.box("Metal1", end, wire.y - half, low, wire.y + half, wire.net)
 
     def via_landing(self, x, y, net, along):
         """Metal1 room for a Via1 from above, on a routing track"""
@@ -488,10 +505,13 @@ class Compiler:
         else:
             left, right = t.taps.ntie_inset, self.width - t.taps.ntie_inset
             bottom, top = t.taps.ntie_bottom, t.taps.ntie_top
-            # The pSD band stays at the cell sides up to the top edge, so that it meets the neighbours' bands.
-            margin = t.taps.ntie_bottom - t.taps.ntie_psd_stop
-            d.box("pSD", 0, t.taps.ntie_psd_stop, left - margin, t.psd.top)
-            d.box("pSD", right + margin, t.taps.ntie_psd_stop, self.width, t.psd.top)
+            # Keep the pSD band whole along the cell's edges, with a hole around the tie, so that it meets the
+            # bands of the neighbours and of the flipped row wherever they stand.
+            margin = t.taps.ntie_psd_margin
+            d.box("pSD", 0, t.psd.bottom, self.width, bottom - margin)
+            d.box("pSD", 0, top + margin, self.width, t.psd.top)
+            d.box("pSD", 0, bottom - margin, left - margin, top + margin)
+            d.box("pSD", right + margin, bottom - margin, self.width, top + margin)
         if right - left < r.active_width:
             self.stick.fail(line, "the cell is too narrow for a tie")
         d.box("Activ", left, bottom, right, top)

@@ -20,7 +20,7 @@ KEYS = {
     "edges": ["active_to_side", "metal_to_side"],
     "devices": ["nmos", "pmos", "length"],
     "taps": ["cell", "max_pitch", "ptie_bottom", "ptie_top", "ptie_psd_bottom", "ptie_psd_top",
-             "ntie_bottom", "ntie_top", "ntie_psd_stop", "ntie_inset"],
+             "ntie_bottom", "ntie_top", "ntie_psd_margin", "ntie_inset"],
     "rules": ["grid", "active_width", "active_space", "poly_width", "poly_space", "poly_endcap",
               "poly_to_active", "contact_size", "contact_space", "contact_in_active", "contact_in_poly",
               "poly_contact_to_active", "contact_to_gate", "active_extension", "metal1_width", "metal1_space",
@@ -157,9 +157,14 @@ def check(template):
          f"taps.max_pitch {t.taps.max_pitch} puts an active more than {r.latchup_tie_distance} from a tie")
     need(t.taps.ptie_psd_bottom <= t.taps.ptie_bottom and t.taps.ptie_psd_top >= t.taps.ptie_top, "the P+ tie is outside its pSD")
     need(t.taps.ntie_bottom - t.nwell.bottom >= r.nwell_over_ntie - 1e-9, "the N+ tie is too near the NWell edge")
-    need(t.taps.ntie_psd_stop < t.taps.ntie_bottom, "the pSD band must stop below the N+ tie")
+    margin = t.taps.ntie_psd_margin
+    need(margin > 0, "taps.ntie_psd_margin must keep the pSD off the N+ tie")
+    need(t.taps.ntie_bottom - margin - t.psd.bottom >= r.psd_width - 1e-9,
+         "the pSD below the N+ tie is narrower than its minimum width")
+    need(t.psd.top - t.taps.ntie_top - margin >= r.psd_width - 1e-9,
+         "the pSD above the N+ tie is narrower than its minimum width")
     need(t.nwell.bottom - t.taps.ptie_top >= r.nwell_to_ptie - 1e-9, "the P+ tie is too near the NWell")
-    need(t.taps.ntie_inset - (t.taps.ntie_bottom - t.taps.ntie_psd_stop) >= r.psd_width - 1e-9,
+    need(t.taps.ntie_inset - margin >= r.psd_width - 1e-9,
          "taps.ntie_inset leaves the pSD beside the N+ tie narrower than its minimum width")
     need(t.taps.ntie_inset >= t.edges.active_to_side - 1e-9, "taps.ntie_inset puts the N+ tie too near the cell side")
 

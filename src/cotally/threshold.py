@@ -26,6 +26,7 @@ class Network:
     weights: tuple
     threshold: int
     rails: dict = field(default_factory=dict)
+    parity: bool = False
 
     @property
     def inputs(self):
@@ -43,14 +44,17 @@ class Network:
         return self.rails[rail][-1].output
 
     def function(self, bits):
+        if self.parity:
+            return sum(bits) % 2
         return int(sum(w for w, x in zip(self.weights, bits) if x) >= self.threshold)
 
     def evaluate(self, bits, rail="p"):
         """Logic level that the rail's output node takes for the input bits"""
         if len(bits) != self.inputs:
             raise VectorError(f"{self.inputs} inputs expected, got {len(bits)}")
+        # Both rails, column by column, since an XOR column reads the other rail
         level = {HIGH: 1, LOW: 0}
-        for mux in self.rails[rail]:
+        for mux in sorted((mux for muxes in self.rails.values() for mux in muxes), key=lambda mux: mux.column):
             source = mux.input_on if bits[mux.column - 1] else mux.input_off
             level[mux.output] = level[source]
         return level[self.output(rail)]
@@ -131,3 +135,13 @@ def build(weights, threshold, output_names=("P", "Q")):
         network.rails[rail] = muxes
     return network
 
+
+
+def xor2(output_names=("P", "Q")):
+    """Two-column XOR with a gated first column: P = B q1 + B' p1 and Q = B p1 + B' q1"""
+    network = Network((1, 1), 1, parity=True)
+    network.rails["p"] = [Mux("p", 1, 1, node_name("p", 1, 1), HIGH, LOW),
+                          Mux("p", 2, 1, output_names[0], node_name("q", 1, 1), node_name("p", 1, 1))]
+    network.rails["q"] = [Mux("q", 1, 1, node_name("q", 1, 1), LOW, HIGH),
+                          Mux("q", 2, 1, output_names[1], node_name("p", 1, 1), node_name("q", 1, 1))]
+    return network

@@ -55,9 +55,9 @@ ptie_bottom = 0.20
 ptie_top = 0.60
 ptie_psd_bottom = 0.16
 ptie_psd_top = 0.80
-ntie_bottom = 2.20
-ntie_top = 2.64
-ntie_psd_stop = 2.12
+ntie_bottom = 1.90
+ntie_top = 2.34
+ntie_psd_margin = 0.08
 ntie_inset = 0.49
 
 # Drawing rules of the kit that the generators use
