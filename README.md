@@ -31,13 +31,19 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. `signoff
 
 ## Cells
 
-| Cell | Function | Inputs | Outputs | Sites | Area (um2) | Kit cell | Kit area (um2) |
+| Cell | Function | Inputs | Outputs | Sites | Area (um2) | Kit reference | Kit area (um2) |
 |---|---|---|---|---|---|---|---|
 | `cot_inv_1` | inverter | A | Y | 3 | 4.23 | `sg13g2_inv_1` | 5.44 |
+| `cot_buf_1` | buffer | A | Y | 5 | 7.06 | `sg13g2_buf_1` | 7.26 |
+| `cot_tie` | constant outputs | | HI, LO | 3 | 4.23 | `sg13g2_tiehi` and `sg13g2_tielo` | 14.52 |
 | `cot_tap` | well and substrate ties | | | 3 | 4.23 | | |
-| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 27 | 38.10 | composite of `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` | 23.6 |
+| `cot_fill_1`, `cot_fill_2`, `cot_fill_4` | fill | | | 1, 2, 4 | 1.41, 2.82, 5.64 | `sg13g2_fill_1`, `_2`, `_4` | 1.81, 3.63, 7.26 |
+| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 27 | 38.10 | Yosys and ABC map of NOT MAJ3 | 21.77 |
+| `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 18 | 25.40 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
 
-The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit, and the kit areas come from the SIZE lines of the kit's `sg13g2_stdcell.lef` (the composite's figure is the sum of its three cells). Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. `cot_maj3_1` has one nMOS row, chain depth 3 and no restoring stage. Its latch nets `P` (p(3,2)) and `Q` (q(3,2)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row.
+The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the MAJ3 reference is the area that `stat -liberty` reports after Yosys 0.69 and ABC map NOT MAJ3 onto the kit's typical Liberty (`sg13g2_a21o_1` and `sg13g2_o21ai_1`). `cot_th35_1` has its cell-list entry and network, and its layout is still open in `signoff/pending`.
+
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row and within 20 um of each row end.
 
 ## Reading the results
 
