@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef views test signoff check clean
+.PHONY: all venv spice gds lef views reference test signoff check clean
 .DELETE_ON_ERROR:
 
 all: spice gds lef
@@ -56,6 +56,11 @@ build/lef/.built: $(GDS) cells/library.toml src/cotally/lef.py
 views: all
 	cp $(SPICE) spice/
 	cp build/lef/*.lef lef/
+
+# Kit reference areas of the threshold cells
+reference: $(VENV)/.installed
+	@mkdir -p build
+	$(PYTHON) -m cotally.reference | tee build/reference.txt
 
 test: $(VENV)/.installed
 	$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests

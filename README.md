@@ -13,6 +13,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make` | builds every view into `build/` |
 | `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
 | `make views` | copies the built netlists and LEF over the committed ones, after you change a cell |
+| `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`.
 
@@ -41,7 +42,7 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. `signoff
 | `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 27 | 38.10 | Yosys and ABC map of NOT MAJ3 | 21.77 |
 | `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 18 | 25.40 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
 
-The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the MAJ3 reference is the area that `stat -liberty` reports after Yosys 0.69 and ABC map NOT MAJ3 onto the kit's typical Liberty (`sg13g2_a21o_1` and `sg13g2_o21ai_1`). `cot_th35_1` has its cell-list entry and network, and its layout is still open in `signoff/pending`.
+The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2). `cot_th35_1` has its cell-list entry and network, and its layout is still open in `signoff/pending`.
 
 Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row and within 20 um of each row end.
 
