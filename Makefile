@@ -11,10 +11,13 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef views reference test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog views reference test signoff check clean
 .DELETE_ON_ERROR:
 
-all: spice gds lef
+LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
+LIBS := build/lib/cotally_typ_1p20V_25C.lib build/lib/cotally_slow_1p08V_125C.lib
+
+all: spice gds lef lib verilog
 
 # Virtual environments
 venv: $(VENV)/.installed $(HDL21)/.installed
@@ -52,10 +55,39 @@ build/lef/.built: $(GDS) cells/library.toml src/cotally/lef.py
 	$(PYTHON) -m cotally.lef --gds build/gds --out $(@D) $(CELLS)
 	touch $@
 
+# Extracted netlists, which the characteriser simulates
+extract: build/extracted/.built
+
+build/extracted/.built: $(GDS) spice/*.spice signoff/cotally.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/cotally.toml $(CELLS)
+	touch $@
+
+# Tables at every corner of the specification
+char: build/char/.built
+
+build/char/.built: build/extracted/.built src/cotally/characterise.py src/cotally/logic.py cells/library.toml signoff/cotally.limits.toml
+	$(STAGE) "characterisation" $(PYTHON) -m cotally.characterise --out build/char $(LOGIC)
+	touch $@
+
+# Liberty and Verilog views
+lib: $(LIBS)
+
+$(LIBS) &: build/char/.built src/cotally/liberty.py lef/*.lef
+	$(PYTHON) -m cotally.liberty --results build/char --out build/lib $(CELLS)
+
+verilog: build/verilog/cotally.v
+
+build/verilog/cotally.v: lib/cotally_typ_1p20V_25C.lib src/cotally/verilog.py src/cotally/logic.py cells/library.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m cotally.verilog --lib lib/cotally_typ_1p20V_25C.lib --out build/verilog $(CELLS)
+
 # Copy the built views over the committed ones
 views: all
-	cp $(SPICE) spice/
+	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
+	cp $(LIBS) lib/
+	mkdir -p verilog && cp build/verilog/cotally.v verilog/
 
 # Kit reference areas of the threshold cells
 reference: $(VENV)/.installed
