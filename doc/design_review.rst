@@ -105,8 +105,11 @@ Serious findings
      - Both edges share one transient and grid points share a run. Each
        arc's slowest side state is found by a one-point scan, kit references
        get a 3 x 3 grid, and budgets are stated for 2 cores.
-     - Wall time of each stage as logged by CI, starting with the
-       characteriser (step 3). It stands in ``signoff/pending`` until then.
+     - The characteriser's own wall-time line in CI's log. It runs both
+       edges in one transient, many grid points in one ngspice run and the
+       one-point scan, and took 130 s on 8 workers for the five cells with
+       logic at tt and ss. The kit references are not built yet and stand in
+       ``signoff/pending``.
    * - R9
      - The prediction row must hold at ff, which has no Liberty until late.
        Ring stage counts depend on the flip-flop's toggle limit at ff, which
@@ -125,8 +128,9 @@ Serious findings
      - ``truth`` and ``swing`` run at -40 C and 125 C at both corners.
        Unlatched cells that fail stay listed, and their datasheets give the
        temperature range in which they work (see S4).
-     - The ``truth`` rows (step 8). They stand in ``signoff/pending`` until
-       then.
+     - The ``maj3_truth``, ``xor2_truth``, ``maj3_latch_swing`` and
+       ``xor2_latch_swing`` rows at tt and ss, each at -40, 25 and 125 C,
+       which pass. The rows of later cells stand in ``signoff/pending``.
    * - R11
      - Writing the latch through the pass chain fails first at sf in the
        cold. A T_3^5 ring with a 0.9 um latch stopped at sf, 1.08 V, -40 C
@@ -169,8 +173,8 @@ Minor findings
        working latched cell, so a 95% row on them would fail.
      - Minor
      - Only p(n,T) and q(n,T) carry the swing row.
-     - The ``swing`` row of each latched cell (step 8). It stands in
-       ``signoff/pending`` until then.
+     - The ``maj3_latch_swing`` and ``xor2_latch_swing`` rows, which read
+       p(n,T) and q(n,T) only. The ``cot_th35_1`` row waits for its layout.
    * - M4
      - An unlatched node draws about 10,000 times the leakage of
        ``sg13g2_inv_1``, not a million times. Its 0.80 V high is a 20 ns

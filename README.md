@@ -10,9 +10,9 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view into `build/` |
+| `make` | builds every view into `build/`: netlists, layouts, LEF, extracted netlists, tables at tt and ss, Liberty and Verilog |
 | `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
-| `make views` | copies the built netlists and LEF over the committed ones, after you change a cell |
+| `make views` | copies the built netlists, LEF, Liberty and Verilog over the committed ones, after you change a cell |
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`.
@@ -27,8 +27,10 @@ The project's sign-off is `signoff`, a tool the project needs and does not conta
 | Layout | `cells/{cell}.stick` | `src/cotally/stick.py` with klayout.db | `build/gds/{cell}.gds`, not committed |
 | LEF | the layout | `src/cotally/lef.py` | `lef/{cell}.lef` and the site in `lef/cotally7t.lef`, committed |
 | Extracted netlist | the layout | `signoff extract signoff/cotally.toml` | `build/extracted/`, not committed |
+| Liberty | the extracted netlist | `src/cotally/characterise.py` (ngspice) and `src/cotally/liberty.py` | `lib/cotally_typ_1p20V_25C.lib`, `lib/cotally_slow_1p08V_125C.lib`, committed |
+| Verilog with specify | the cell list and the typical Liberty | `src/cotally/verilog.py` | `verilog/cotally.v`, committed |
 
-Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. `signoff` holds each committed view equal to the one just built (`rebuilt`). The stick format is described in `doc/stick_format.md`, and the plan's review with the cover of each finding in `doc/design_review.rst`.
+Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The characteriser runs ngspice in batch mode with one thread a run and as many runs at once as there are cores, each in its own folder under `build/char/runs/`. It uses the kit's thresholds (delay at 50%, slew from 20% to 80%), a straight input ramp and a 5 x 5 grid of input slew (15 ps to 1.3 ns) and load (1 fF to 100 fF). Both edges of an arc share one transient and all grid points share one run, and an arc with several sensitising side states takes the slowest, found by a one-point scan. Dual-rail pairs switch together, as `legal` states in `signoff/cotally.toml`. The Verilog function of a threshold cell is a weighted sum against its threshold, written from the vector alone, and each specify delay is the middle entry of its Liberty table. `signoff` holds each committed view equal to the one just built (`rebuilt`). The stick format is described in `doc/stick_format.md`, and the plan's review with the cover of each finding in `doc/design_review.rst`.
 
 ## Cells
 
@@ -45,6 +47,19 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. `signoff
 The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2). `cot_th35_1` has its cell-list entry and network, and its layout is still open in `signoff/pending`.
 
 Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row and within 20 um of each row end.
+
+## Benches
+
+The project's own benches run in `signoff run` over the specification's corners, each at -40, 25 and 125 C as well.
+
+| Row | Bench | Limit | What it prints |
+|---|---|---|---|
+| `maj3_latch_swing` | `benches/swing.sp` | at least 95% of VDD | the lower of P and Q of `cot_maj3_1` when high, after the latch settles |
+| `xor2_latch_swing` | `benches/swing.sp` | at least 95% of VDD | the same for `cot_xor2_1` |
+| `maj3_truth` | `benches/truth.sp` | none | patterns of `cot_maj3_1` whose Y and Y_N are not within 10% of the right rail 5 ns after the inputs change |
+| `xor2_truth` | `benches/truth.sp` | none | the same for `cot_xor2_1` |
+
+The planted fault `tests/faults/latch_uncoupled.patch` ties both latch pMOS gates of `cot_maj3_1` to VDD in the stick file and the netlister, and `signoff run` checks that `maj3_latch_swing` then fails.
 
 ## Reading the results
 
