@@ -11,13 +11,15 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef extract char lib verilog views reference test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog platform block views reference test signoff check clean
 .DELETE_ON_ERROR:
 
 LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
 LIBS := build/lib/cotally_typ_1p20V_25C.lib build/lib/cotally_slow_1p08V_125C.lib
 
-all: spice gds lef lib verilog
+BLOCK := build/block/results/ihp-sg13g2/cotally_block/base
+
+all: spice gds lef lib verilog block
 
 # Virtual environments
 venv: $(VENV)/.installed $(HDL21)/.installed
@@ -73,8 +75,8 @@ build/char/.built: build/extracted/.built src/cotally/characterise.py src/cotall
 # Liberty and Verilog views
 lib: $(LIBS)
 
-$(LIBS) &: build/char/.built src/cotally/liberty.py lef/*.lef
-	$(PYTHON) -m cotally.liberty --results build/char --out build/lib $(CELLS)
+$(LIBS) &: build/char/.built src/cotally/liberty.py build/lef/.built
+	$(PYTHON) -m cotally.liberty --results build/char --lef build/lef --out build/lib $(CELLS)
 
 verilog: build/verilog/cotally.v
 
@@ -82,8 +84,26 @@ build/verilog/cotally.v: lib/cotally_typ_1p20V_25C.lib src/cotally/verilog.py sr
 	@mkdir -p $(@D)
 	$(PYTHON) -m cotally.verilog --lib lib/cotally_typ_1p20V_25C.lib --out build/verilog $(CELLS)
 
+# OpenROAD platform parts from the template
+platform: build/platform/.built
+
+build/platform/.built: spec/template.toml src/cotally/platform.py lef/*.lef $(VENV)/.installed
+	$(PYTHON) -m cotally.platform --lef lef --out $(@D) $(CELLS)
+	touch $@
+
+# Test block, placed and routed with the cells as drawn
+block: $(BLOCK)/6_final.gds
+
+build/block/cotally_block.v: src/cotally/rings.py $(VENV)/.installed
+	$(PYTHON) -m cotally.rings --out $(@D)
+
+$(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/block/*
+	$(STAGE) "place and route" $(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/designs/block/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
+	  NUM_CORES=$(shell nproc)
+
 # Copy the built views over the committed ones
-views: all
+views: spice gds lef lib verilog
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
 	cp $(LIBS) lib/

@@ -95,8 +95,9 @@ Serious findings
      - Serious
      - The test block holds every ring. It is both the ``[routed]`` block of
        the cell configuration and the core of the die.
-     - ``routed`` (steps 4 and 9). It stands in ``signoff/pending`` until
-       then.
+     - ``routed`` passes on the test block, which holds the ``cot_maj3_1``
+       and ``cot_xor2_1`` rings and every drawn row cell. The rings of later
+       cells join it as they are drawn.
    * - R8
      - Characterisation at tt and ss needs about 7,100 transients of about
        1 s each, which takes 59 minutes on 2 cores and about two hours if
@@ -235,9 +236,10 @@ built.
      - Disabling must force the loop to one state, for example through a
        non-inverting ``cot_maj3_1`` stage with C = 0 and B as the enable,
        with B = 1 kept in an odd number of XOR stages.
-     - A ring bench row that disables and re-enables each XOR ring while it
-       runs (step 6, ``cot_fa_1`` at step 8). It stands in
-       ``signoff/pending`` until then.
+     - The block's XOR ring closes through a non-inverting ``cot_maj3_1``
+       enable stage, and its gate-level test disables the running ring, checks
+       that it stops, and re-enables it at its first period. The ring bench on
+       the extracted layout is not built and stands in ``signoff/pending``.
    * - S2
      - ``cot_d2s_1`` accepts reduced swing on A and A_N, but no level is
        given and no bench applies one. A cell of two plain inverters would
@@ -308,7 +310,9 @@ Findings from the sign-off runs
        ends, so a 30 um row with one tap at its start leaves active about
        28 um from a tie, past LU.a.
      - Minor
-     - The platform's tap insertion must put a tap within 20 um of each row
-       end as well as at most 30 um apart.
-     - ``routed`` and its DRC on the test block (step 4). It stands in
-       ``signoff/pending`` until then.
+     - The platform places ``cot_tap`` 29 um apart in each row, offset by
+       half that in alternate rows, so that every active has a tie within
+       20 um in its own row or the next. The kit's latch-up rules judge it on
+       every routed block.
+     - ``routed`` runs the kit's latch-up rules (LU.a, LU.b) on the block,
+       whose taps alternate between rows, and they pass.

@@ -61,16 +61,16 @@ module cot_maj3_1 (
 );
   // A_N, B_N, C_N must carry the complements of A, B, C and take no part in the function
   assign Y = ({1'b0, A} + {1'b0, B} + {1'b0, C}) >= 2'd2;
-  assign Y_N = ~Y;
+  assign Y_N = ({1'b0, A} + {1'b0, B} + {1'b0, C}) < 2'd2;
 
   specify
     // Delays in ns: cell_rise and cell_fall at entry [2][2], the middle of index_1 and index_2
-    (A + => Y) = (0.363339, 0.402522);
-    (B + => Y) = (0.336227, 0.363585);
-    (C + => Y) = (0.274792, 0.309840);
-    (A - => Y_N) = (0.336987, 0.413558);
-    (B - => Y_N) = (0.307057, 0.387047);
-    (C - => Y_N) = (0.264947, 0.319113);
+    (A + => Y) = (0.379307, 0.424371);
+    (B + => Y) = (0.347172, 0.382149);
+    (C + => Y) = (0.289906, 0.335163);
+    (A - => Y_N) = (0.351948, 0.436332);
+    (B - => Y_N) = (0.317584, 0.404840);
+    (C - => Y_N) = (0.277933, 0.340719);
   endspecify
 endmodule
 
@@ -106,13 +106,13 @@ module cot_xor2_1 (
 
   specify
     // Delays in ns: cell_rise and cell_fall at entry [2][2], the middle of index_1 and index_2
-    if (!B) (A => Y) = (0.268028, 0.312978);
-    if (B) (A => Y) = (0.257481, 0.318708);
-    if (!A) (B => Y) = (0.234187, 0.288328);
-    if (A) (B => Y) = (0.239552, 0.286629);
-    if (!B) (A => Y_N) = (0.253462, 0.314172);
-    if (B) (A => Y_N) = (0.263601, 0.309136);
-    if (!A) (B => Y_N) = (0.232615, 0.279110);
-    if (A) (B => Y_N) = (0.231873, 0.285955);
+    if (!B) (A => Y) = (0.274168, 0.323152);
+    if (B) (A => Y) = (0.266328, 0.330280);
+    if (!A) (B => Y) = (0.239758, 0.297614);
+    if (A) (B => Y) = (0.243013, 0.294141);
+    if (!B) (A => Y_N) = (0.259863, 0.324422);
+    if (B) (A => Y_N) = (0.269617, 0.320527);
+    if (!A) (B => Y_N) = (0.237421, 0.289278);
+    if (A) (B => Y_N) = (0.234480, 0.292561);
   endspecify
 endmodule

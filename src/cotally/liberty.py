@@ -30,9 +30,9 @@ def table(name, template, slews, loads, values, indent):
     return lines
 
 
-def cell_size(name):
+def cell_size(name, folder):
     """Width and height in um from the cell's LEF"""
-    path = ROOT / "lef" / f"{name}.lef"
+    path = Path(folder) / f"{name}.lef"
     if not path.is_file():
         raise LibertyError(f"{path}: no LEF, so the cell has no area")
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
@@ -81,8 +81,8 @@ def when_text(state, logic):
     return "&".join(parts)
 
 
-def cell_lines(name, cell, result, slews, loads):
-    width, height = cell_size(name)
+def cell_lines(name, cell, result, slews, loads, lef):
+    width, height = cell_size(name, lef)
     logic = logic_module.Logic(cell)
     lines = [f"  cell ({name}) {{", f"    area : {width * height:.4f};"]
     if cell.function == "tap":
@@ -142,7 +142,7 @@ def cell_lines(name, cell, result, slews, loads):
     return lines
 
 
-def write(results_path, out_path, cells):
+def write(results_path, out_path, cells, lef):
     path = Path(results_path)
     if not path.is_file():
         raise LibertyError(f"{path}: no characterisation results")
@@ -158,7 +158,7 @@ def write(results_path, out_path, cells):
         result = data["cells"].get(cell_name)
         if result is None and cell.function not in ("tap", "fill"):
             raise LibertyError(f"{path}: no results for {cell_name}")
-        lines += cell_lines(cell_name, cell, result, slews, loads)
+        lines += cell_lines(cell_name, cell, result, slews, loads, lef)
     lines.append("}")
     out = Path(out_path) / f"{name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -170,13 +170,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the Liberty views")
     parser.add_argument("--results", default=str(ROOT / "build" / "char"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     cells = library.load()
     chosen = {name: cells[name] for name in args.cells}
     try:
         for corner in NAMES:
-            print(f"liberty: wrote {write(Path(args.results) / f'{corner}.json', args.out, chosen)}")
+            print(f"liberty: wrote {write(Path(args.results) / f'{corner}.json', args.out, chosen, args.lef)}")
     except LibertyError as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

@@ -380,6 +380,12 @@ class Compiler:
     def wire(self, wire):
         r, d, t = self.r, self.drawing, self.t
         spans = []
+        if wire.layer == "poly":
+            # An empty gate column under the strap can take the strap's contact
+            columns = [int(term["column"]) for term in wire.terms if term["column"] is not None]
+            for column in range(min(columns, default=0), max(columns, default=-1) + 1, 2):
+                if column not in self.gates:
+                    self.gate_spans[(column, wire.net)] = [wire.y - r.poly_width / 2, wire.y + r.poly_width / 2]
         for term in wire.terms:
             if term["track"] is not None:
                 x = self.track_x(int(term["track"]))
@@ -416,11 +422,6 @@ class Compiler:
             d.box("Metal2", left, wire.y - side, right, wire.y + side, wire.net)
         elif wire.layer == "poly":
             d.box("GatPoly", left, wire.y - r.poly_width / 2, right, wire.y + r.poly_width / 2)
-            # An empty gate column under the strap can take the strap's contact
-            columns = [int(term["column"]) for term in wire.terms]
-            for column in range(min(columns), max(columns) + 1, 2):
-                if column not in self.gates:
-                    self.gate_spans[(column, wire.net)] = [wire.y - r.poly_width / 2, wire.y + r.poly_width / 2]
         else:
             d.box("Metal1", left, wire.y - r.metal1_width / 2, right, wire.y + r.metal1_width / 2, wire.net)
             self.close_notches(wire, spans)
@@ -533,6 +534,7 @@ class Compiler:
     def labels(self):
         d, r = self.drawing, self.r
         self.label_points = {}
+        blocked = []
         for net in self.stick.pins + self.stick.labels:
             metal = d.region("Metal1", net)
             if metal.is_empty():
@@ -542,7 +544,7 @@ class Compiler:
                 if len(pieces) > 1 and net not in self.stick.joins:
                     self.stick.fail(self.stick.lines[net], f"pin {net} is in {len(pieces)} Metal1 pieces")
                 if not self.accessible(metal):
-                    self.stick.fail(self.stick.lines[net], f"pin {net} has no room for a Via1 on a vertical track")
+                    blocked.append(net)
             if net in RAILS:
                 rail = um(0 if net == "VSS" else self.t.row.height)
                 pieces = [piece for piece in metal.each() if piece.bbox().bottom <= rail <= piece.bbox().top]
@@ -551,6 +553,9 @@ class Compiler:
             else:
                 pieces = [next(metal.each())]
             self.label_points[net] = [(self.inside_point(piece), piece) for piece in pieces]
+        if blocked:
+            self.stick.fail(self.stick.lines[blocked[0]], f"pins {', '.join(blocked)} have no room for a Via1 on a "
+                            "vertical track clear of the cell's Metal2")
 
     def inside_point(self, polygon):
         """A point well inside the piece, for its label"""
@@ -562,14 +567,24 @@ class Compiler:
         return best.center()
 
     def accessible(self, metal):
+        """A Via1 on a vertical track fits the pin, with room for its Metal2 pad beside the cell's own Metal2"""
         r = self.r
         long, short = r.via1_size / 2 + r.via1_endcap, r.via1_size / 2 + r.via1_in_metal
+        pad_x, pad_y = r.metal2_width / 2, r.via1_size / 2 + r.via1_endcap
+        metal2 = self.drawing.region("Metal2")
+        band = r.metal2_space / 2
         index = 0
         while self.track_x(index) < self.width:
             x = self.track_x(index)
             for polygon in metal.each():
                 box = polygon.bbox()
                 for y in range(box.bottom, box.top + 1, 5):
+                    if not band * 1000 + pad_y * 1000 <= y <= (self.t.row.height - band - pad_y) * 1000:
+                        continue
+                    pad = db.Region(db.Box(um(x - pad_x - r.metal2_space), y - um(pad_y + r.metal2_space),
+                                           um(x + pad_x + r.metal2_space), y + um(pad_y + r.metal2_space)))
+                    if not (pad & metal2).is_empty():
+                        continue
                     for dx, dy in ((short, long), (long, short)):
                         probe = db.Region(db.Box(um(x - dx), y - um(dy), um(x + dx), y + um(dy)))
                         if (probe - metal).is_empty():

@@ -234,7 +234,7 @@ def functions(cell, logic):
         for weight, name in zip(weights, logic.inputs):
             term = f"{{{width - 1}'b0, {name}}}" if width > 1 else name
             terms.append(term if weight == 1 else f"{width}'d{weight} * {term}")
-        return {"Y": f"({' + '.join(terms)}) >= {width}'d{limit}", "Y_N": "~Y"}
+        return {"Y": f"({' + '.join(terms)}) >= {width}'d{limit}", "Y_N": f"({' + '.join(terms)}) < {width}'d{limit}"}
     return {}
 
 

@@ -1,0 +1,2 @@
+# Parasitics per layer
+source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl

@@ -1,0 +1,270 @@
+"""Ring oscillator block tests"""
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cotally import library, rings
+from cotally.rings import RingError
+
+TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
+BENCH = TESTS / "cases" / "rings_bench.v"
+MODELS = ROOT / "verilog" / "cotally.v"
+DRAWN = sorted(path.stem for path in (ROOT / "cells").glob("*.stick"))
+WINDOWS = ["disabled", "maj3_enabled", "xor2_enabled", "xor2_stopped", "xor2_restarted"]
+RINGS = ["maj3", "xor2"]
+MINIMUM_EDGES = 6
+
+
+def run(command, folder):
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+
+
+def instances(text):
+    """Cell and connections of each instance, by name"""
+    found = {}
+    for cell, name, body in re.findall(r"^  (cot_\w+) (\w+) \((.*)\);$", text, re.M):
+        found[name] = (cell, dict(re.findall(r"\.(\w+)\((\w*)\)", body)))
+    return found
+
+
+@pytest.fixture(scope="module")
+def block():
+    return rings.block()
+
+
+# Gate-level simulation
+
+@pytest.fixture(scope="module", params=[(7, 7), (3, 5)], ids=lambda counts: f"maj3_{counts[0]}_xor2_{counts[1]}")
+def simulated(request, tmp_path_factory):
+    maj3, xor2 = request.param
+    folder = tmp_path_factory.mktemp("rings")
+    out = folder / "build" / "block"
+    assert rings.main(["--out", str(out), "--maj3", str(maj3), "--xor2", str(xor2)]) == 0
+    print(f"rings: simulating {maj3} cot_maj3_1 and {xor2} cot_xor2_1 stages with specify delays")
+    compiled = run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", str(BENCH), str(out / rings.FILE),
+                    str(MODELS)], folder)
+    assert compiled.returncode == 0, compiled.stderr
+    assert compiled.stderr == "", compiled.stderr
+    simulation = run(["vvp", "-n", "bench.vvp"], folder)
+    assert simulation.returncode == 0, simulation.stderr
+
+    # Read windows, edges and unknown levels
+    result = {"stages": {"maj3": maj3, "xor2": xor2 + 1}, "windows": {}, "rises": {ring: [] for ring in RINGS},
+              "unknown": [], "released": None}
+    for line in simulation.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["rise"]:
+            result["rises"][fields[1]].append(float(fields[2]))
+        elif fields[:1] == ["unknown"]:
+            result["unknown"].append(float(fields[1]))
+        elif fields[:1] == ["released"]:
+            result["released"] = float(fields[1])
+        elif fields[:1] == ["window"]:
+            name, start, end, en_maj3, en_xor2, out_maj3, out_xor2 = fields[1:]
+            result["windows"][name] = {"start": float(start), "end": float(end),
+                                       "enabled": {"maj3": en_maj3 == "1", "xor2": en_xor2 == "1"},
+                                       "level": {"maj3": out_maj3, "xor2": out_xor2}}
+    assert list(result["windows"]) == WINDOWS, simulation.stdout
+    return result
+
+
+def edges(result, window, ring):
+    span = result["windows"][window]
+    return [time for time in result["rises"][ring] if span["start"] <= time <= span["end"]]
+
+
+def period(result, window, ring):
+    times = edges(result, window, ring)
+    return (times[-1] - times[0]) / (len(times) - 1)
+
+
+@pytest.mark.parametrize("ring", RINGS)
+@pytest.mark.parametrize("window", WINDOWS)
+def test_enabled_ring_toggles_and_disabled_ring_stays_still(simulated, window, ring):
+    enabled = window in (f"{ring}_enabled", f"{ring}_restarted")
+    span = simulated["windows"][window]
+    assert span["enabled"][ring] == enabled
+    found = edges(simulated, window, ring)
+    print(f"rings: {ring} {'enabled' if enabled else 'disabled'} in {window}, {len(found)} rising edges "
+          f"from {span['start']:.0f} to {span['end']:.0f} ns")
+    if enabled:
+        assert len(found) >= MINIMUM_EDGES
+    else:
+        assert found == []
+        assert span["level"][ring] == "0"
+
+
+def test_outputs_are_known_once_the_seed_is_released(simulated):
+    assert simulated["released"] is not None
+    late = [time for time in simulated["unknown"] if time >= simulated["released"]]
+    assert late == []
+
+
+@pytest.mark.parametrize("ring", RINGS)
+def test_enabled_ring_runs_one_edge_round_the_loop(simulated, ring):
+    times = edges(simulated, f"{ring}_enabled", ring)
+    spacings = [later - earlier for earlier, later in zip(times, times[1:])]
+    stages = simulated["stages"][ring]
+    found = period(simulated, f"{ring}_enabled", ring)
+    print(f"rings: {ring} ring period {found:.3f} ns over {stages} stages, {found / (2 * stages):.3f} ns a stage")
+    assert max(spacings) - min(spacings) < 0.002
+
+
+def test_restarted_xor2_ring_keeps_its_period(simulated):
+    first = period(simulated, "xor2_enabled", "xor2")
+    again = period(simulated, "xor2_restarted", "xor2")
+    print(f"rings: xor2 ring period {first:.3f} ns, {again:.3f} ns after the restart")
+    assert again == pytest.approx(first, abs=0.002)
+
+
+def test_stopped_xor2_ring_settles_low(simulated):
+    span = simulated["windows"]["xor2_stopped"]
+    assert not span["enabled"]["xor2"]
+    assert edges(simulated, "xor2_stopped", "xor2") == []
+    assert span["level"]["xor2"] == "0"
+
+
+# Yosys
+
+def test_yosys_links_the_block(tmp_path):
+    path = rings.write(tmp_path / "block")
+    print("rings: linking the block with the cell models in yosys")
+    script = (f"read_verilog {MODELS} {path}; hierarchy -top {rings.MODULE} -check; check -assert; "
+              f"tee -q -o stat.json stat -json")
+    result = run(["yosys", "-q", "-p", script], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    counts = json.loads((tmp_path / "stat.json").read_text())["modules"][f"\\{rings.MODULE}"]["num_cells_by_type"]
+    assert counts == {"cot_buf_1": 2, "cot_inv_1": 2, "cot_maj3_1": 8, "cot_tie": 2, "cot_xor2_1": 7}
+
+
+def test_every_drawn_logic_cell_is_in_the_block(block):
+    cells = library.load()
+    logic = [name for name in DRAWN if cells[name].function not in ("tap", "fill")]
+    used = {cell for cell, _ in instances(block).values()}
+    assert logic and set(logic) <= used, sorted(set(logic) - used)
+
+
+# Netlist text
+
+def test_first_line_says_generated_and_not_to_edit(block):
+    first = block.splitlines()[0]
+    assert first.startswith("// Generated by src/cotally/rings.py")
+    assert "do not edit" in first
+
+
+def test_ports_are_the_enables_and_outputs(block):
+    header = block.split(f"module {rings.MODULE} (", 1)[1].split(");", 1)[0]
+    assert re.findall(r"(input|output|inout) (\w+)", header) == [
+        ("input", "en_maj3"), ("input", "en_xor2"), ("output", "out_maj3"), ("output", "out_xor2")]
+
+
+def test_instances_leave_supplies_unconnected(block):
+    for name, (_, pins) in instances(block).items():
+        assert "VDD" not in pins and "VSS" not in pins, name
+
+
+def test_each_ring_has_its_own_tie_and_enable_inverter(block):
+    found = instances(block)
+    for ring in RINGS:
+        assert found[f"{ring}_tie"] == ("cot_tie", {"HI": f"{ring}_hi", "LO": f"{ring}_lo"})
+        assert found[f"{ring}_enable_inverter"] == ("cot_inv_1", {"A": f"en_{ring}", "Y": f"en_{ring}_n"})
+    assert sum(cell == "cot_tie" for cell, _ in found.values()) == len(RINGS)
+
+
+def test_maj3_stages_cross_the_rails(block):
+    found = instances(block)
+    for stage in range(rings.STAGES):
+        last = (stage - 1) % rings.STAGES
+        cell, pins = found[f"maj3_stage_{stage}"]
+        assert cell == "cot_maj3_1"
+        assert (pins["A"], pins["A_N"]) == (f"maj3_y_n_{last}", f"maj3_y_{last}")
+        assert (pins["C"], pins["C_N"]) == ("maj3_lo", "maj3_hi")
+        side = ("en_maj3", "en_maj3_n") if stage == 0 else ("maj3_hi", "maj3_lo")
+        assert (pins["B"], pins["B_N"]) == side, stage
+    assert found["maj3_output_buffer"][1] == {"A": f"maj3_y_{rings.STAGES - 1}", "Y": "out_maj3"}
+
+
+def test_xor2_ring_closes_through_a_maj3_enable_stage(block):
+    found = instances(block)
+    last = rings.STAGES - 1
+    assert found["xor2_enable_stage"] == ("cot_maj3_1", {
+        "A": f"xor2_y_{last}", "A_N": f"xor2_y_n_{last}", "B": "en_xor2", "B_N": "en_xor2_n",
+        "C": "xor2_lo", "C_N": "xor2_hi", "Y": "xor2_enable_y", "Y_N": "xor2_enable_y_n"})
+    for stage in range(rings.STAGES):
+        cell, pins = found[f"xor2_stage_{stage}"]
+        rails = ("xor2_enable_y", "xor2_enable_y_n") if stage == 0 else (f"xor2_y_{stage - 1}", f"xor2_y_n_{stage - 1}")
+        assert cell == "cot_xor2_1"
+        assert (pins["A"], pins["A_N"], pins["B"], pins["B_N"]) == (*rails, "xor2_hi", "xor2_lo"), stage
+    assert found["xor2_output_buffer"][1] == {"A": "xor2_enable_y", "Y": "out_xor2"}
+
+
+def test_stage_counts_set_the_ring_lengths():
+    found = instances(rings.block([("cot_maj3_1", 9), ("cot_xor2_1", 3)]))
+    assert sum(name.startswith("maj3_stage_") for name in found) == 9
+    assert sum(name.startswith("xor2_stage_") for name in found) == 3
+
+
+def test_one_ring_makes_a_block_with_its_own_ports():
+    text = rings.block([("cot_xor2_1", 5)])
+    assert re.findall(r"^  (input|output) (\w+)", text, re.M) == [("input", "en_xor2"), ("output", "out_xor2")]
+    assert "maj3_stage" not in text
+
+
+# Refused rings
+
+@pytest.mark.parametrize("stages, text", [
+    (6, "the cot_maj3_1 ring needs an odd stage count to oscillate, not 6"),
+    (4, "the cot_maj3_1 ring needs an odd stage count to oscillate, not 4"),
+    (1, "the cot_maj3_1 ring needs at least 3 stages, not 1"),
+    (2, "the cot_maj3_1 ring needs at least 3 stages, not 2"),
+    (-3, "the cot_maj3_1 ring needs at least 3 stages, not -3"),
+    (7.0, r"the cot_maj3_1 ring needs a whole number of stages, not 7\.0"),
+])
+def test_bad_stage_count_fails(stages, text):
+    with pytest.raises(RingError, match=text):
+        rings.block([("cot_maj3_1", stages), ("cot_xor2_1", 7)])
+
+
+def test_even_xor2_count_names_the_xor2_ring():
+    with pytest.raises(RingError, match="the cot_xor2_1 ring needs an odd stage count to oscillate, not 8"):
+        rings.block([("cot_maj3_1", 7), ("cot_xor2_1", 8)])
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(RingError, match="no ring for nokit_cell; the generator rings cot_maj3_1 and cot_xor2_1"):
+        rings.block([("nokit_cell", 7)])
+
+
+def test_inverter_fails_until_its_enable_exists():
+    with pytest.raises(RingError, match="no ring for cot_inv_1: its enable is a cot_nand2_1 stage"):
+        rings.block([("cot_maj3_1", 7), ("cot_inv_1", 7)])
+
+
+def test_repeated_cell_fails():
+    with pytest.raises(RingError, match="cot_xor2_1 is listed twice"):
+        rings.block([("cot_xor2_1", 7), ("cot_xor2_1", 9)])
+
+
+def test_empty_ring_list_fails():
+    with pytest.raises(RingError, match="at least one ring"):
+        rings.block([])
+
+
+# Command line
+
+def test_main_prints_the_file_and_stage_counts(capsys, tmp_path):
+    assert rings.main(["--out", str(tmp_path), "--maj3", "9"]) == 0
+    path = tmp_path / rings.FILE
+    assert f"rings: wrote {path} with 9 cot_maj3_1 and 7 cot_xor2_1 stages" in capsys.readouterr().out
+    assert path.read_text() == rings.block([("cot_maj3_1", 9), ("cot_xor2_1", 7)])
+
+
+def test_main_refuses_an_even_count_and_writes_nothing(capsys, tmp_path):
+    assert rings.main(["--out", str(tmp_path / "block"), "--xor2", "6"]) == 1
+    assert "rings: the cot_xor2_1 ring needs an odd stage count to oscillate, not 6" in capsys.readouterr().err
+    assert not (tmp_path / "block").exists()

@@ -41,12 +41,27 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The char
 | `cot_tie` | constant outputs | | HI, LO | 3 | 4.23 | `sg13g2_tiehi` and `sg13g2_tielo` | 14.52 |
 | `cot_tap` | well and substrate ties | | | 3 | 4.23 | | |
 | `cot_fill_1`, `cot_fill_2`, `cot_fill_4` | fill | | | 1, 2, 4 | 1.41, 2.82, 5.64 | `sg13g2_fill_1`, `_2`, `_4` | 1.81, 3.63, 7.26 |
-| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 27 | 38.10 | Yosys and ABC map of NOT MAJ3 | 21.77 |
-| `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 18 | 25.40 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
+| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 33 | 46.57 | Yosys and ABC map of NOT MAJ3 | 21.77 |
+| `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 21 | 29.64 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
 
 The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2). `cot_th35_1` has its cell-list entry and network, and its layout is still open in `signoff/pending`.
 
+The CPL cells route their steering nodes on Metal2 inside the cell (declared as OBS), so each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
+
 Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row and within 20 um of each row end.
+
+## Test block
+
+`make block` writes the block's netlist (`src/cotally/rings.py`), the generated parts of the OpenROAD platform in `flow/platform/` (`src/cotally/platform.py` writes the tracks, supply grid and tap rule from `spec/template.toml`), and places and routes the block with OpenROAD-flow-scripts into `build/block/`. The netlist is taken as written: no synthesis runs, and every instance and signal net is marked dont_touch before the repair steps. `signoff run` judges the result as `[routed]`, with the kit's DRC and LVS on the merged GDS.
+
+| Ring | Stages | Live input | Side inputs | Enable |
+|---|---|---|---|---|
+| `cot_maj3_1` | 7, rails crossed | A and A_N | B = 1, C = 0 from `cot_tie` | B of the first stage, B_N from a `cot_inv_1` |
+| `cot_xor2_1` | 7, each inverting with B = 1 | A and A_N | B = 1 from `cot_tie` | a non-inverting `cot_maj3_1` stage with C = 0, whose B is the enable |
+
+Each ring drives a block output through a `cot_buf_1`, and taps and fill come from the flow. Disabling either ring forces it to one state. You can open the routed block in KLayout with the kit's layer colours:
+
+    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/cotally_block/base/6_final.gds
 
 ## Benches
 
