@@ -1,6 +1,6 @@
 # cotally
 
-cotally is a cell library for IHP SG13G2 on a dense 7-track row (2.94 um, site `cotally7t` of 0.48 x 2.94 um). It carries complementary pass-transistor (CPL) threshold gates after *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (sections 3 and 4), the template cells around them, and later the test structures that measure their toggle rate on silicon. Its question for arithmetic teams is whether these gates are worth adopting at 1.2 V.
+cotally is a cell library for IHP SG13G2 on a dense 7-track row (2.94 um, site `cotally7t` of 0.48 x 2.94 um). It carries complementary pass-transistor (CPL) threshold gates after *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (sections 3 and 4), the template cells around them, and the test structures that measure their toggle rate on silicon. Its question for arithmetic teams is whether these gates are worth adopting at 1.2 V.
 
 Each threshold cell is described by its vector `[w1..wn; T]` in `cells/library.toml`. The steering network, the schematic netlist and the Liberty function follow from the vector, while the layout is drawn apart from a stick diagram in `cells/{cell}.stick`. The template numbers (rails, NWell and pSD edges, device zones, tap policy) live once in `spec/template.toml`.
 
@@ -10,7 +10,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view into `build/`: netlists, layouts, LEF, extracted netlists, tables at tt and ss, Liberty and Verilog |
+| `make` | builds every view into `build/`: netlists, layouts, LEF, extracted netlists, tables at tt and ss, Liberty, Verilog and the routed test block |
 | `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
 | `make views` | copies the built netlists, LEF, Liberty and Verilog over the committed ones, after you change a cell |
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
@@ -48,11 +48,11 @@ The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotall
 
 The CPL cells route their steering nodes on Metal2 inside the cell (declared as OBS), so each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, and `cot_tap` must stand at most every 30 um of row and within 20 um of each row end.
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must stand at most every 30 um of row, with every active within 20 um of a tie.
 
 ## Test block
 
-`make block` writes the block's netlist (`src/cotally/rings.py`), the generated parts of the OpenROAD platform in `flow/platform/` (`src/cotally/platform.py` writes the tracks, supply grid and tap rule from `spec/template.toml`), and places and routes the block with OpenROAD-flow-scripts into `build/block/`. The netlist is taken as written: no synthesis runs, and every instance and signal net is marked dont_touch before the repair steps. `signoff run` judges the result as `[routed]`, with the kit's DRC and LVS on the merged GDS.
+`make block` writes the block's netlist (`src/cotally/rings.py`) and the generated parts of the OpenROAD platform (`src/cotally/platform.py` writes the tracks, supply grid, tap rule and merged LEF from `spec/template.toml` into `build/platform/`, beside the platform's fixed files in `flow/platform/`), and places and routes the block with OpenROAD-flow-scripts into `build/block/`. The netlist is taken as written: no synthesis runs, and every instance and signal net is marked dont_touch before the repair steps. `signoff run` judges the result as `[routed]`, with the kit's DRC and LVS on the merged GDS.
 
 | Ring | Stages | Live input | Side inputs | Enable |
 |---|---|---|---|---|
