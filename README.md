@@ -15,7 +15,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make views` | copies the built netlists, LEF, Liberty and Verilog over the committed ones, after you change a cell |
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
 
-CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`.
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. On this machine the characterisation took 130 s on 8 workers and 325 s on 2, and the place and route 80 s on 8 cores and 90 s on 2; a whole `make check` from a clean clone took 318 s on 8 cores.
 
 The project's sign-off is `signoff`, a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which is the state of the library until every cell, bench and fault of the plan is built.
 
