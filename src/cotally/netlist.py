@@ -9,7 +9,7 @@ import hdl21 as h
 import ihp_hdl21
 from hdl21.prefix import µ
 
-from cotally import library, template as template_module, threshold
+from cotally import library, template as template_module
 
 COMMAND = "make spice"
 

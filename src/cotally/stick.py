@@ -196,7 +196,7 @@ class Compiler:
         return bottom, top
 
     def compile(self):
-        t, r, d = self.t, self.r, self.drawing
+        t, d = self.t, self.drawing
         width, height = self.width, t.row.height
 
         # Outline, rails, well and implant
@@ -217,7 +217,7 @@ class Compiler:
         return d
 
     def devices(self):
-        r, d = self.r, self.drawing
+        r = self.r
         rows = self.stick.rows
         columns = len(rows[0].tokens) if rows else 0
         last = self.x(columns - 1) + r.contact_size / 2 + r.contact_in_active if columns else 0
@@ -378,7 +378,7 @@ class Compiler:
         return self.t.tracks.vertical_offset + index * self.t.tracks.vertical_pitch
 
     def wire(self, wire):
-        r, d, t = self.r, self.drawing, self.t
+        r, d = self.r, self.drawing
         spans = []
         if wire.layer == "poly":
             # An empty gate column under the strap can take the strap's contact
@@ -532,7 +532,7 @@ class Compiler:
               max(rail, y + r.contact_size / 2), net)
 
     def labels(self):
-        d, r = self.drawing, self.r
+        d = self.drawing
         self.label_points = {}
         blocked = []
         for net in self.stick.pins + self.stick.labels:
