@@ -9,11 +9,12 @@ Serious and Minor). The plan carries the fixes for R1 to R11 and M1 to M7. A
 second set of cases (S1 to S4) was taken from a reading of the plan
 and of *cotally requirements*, and nothing was simulated for them.
 
-The first delivery contains the template, the steering-network generator,
-the Hdl21 netlister, the stick compiler, the LEF writer and the cells
-``cot_inv_1``, ``cot_tap`` and ``cot_maj3_1``. These are covered by the
-``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` checks of
-``signoff``. Where a cover belongs to a part that is not built yet, the table
+The library now holds the template, the steering-network generator, the
+Hdl21 netlister, the stick compiler, the LEF writer, the characteriser with
+its Liberty and Verilog writers, the swing and truth benches, the latch fault,
+the OpenROAD platform and a routed test block, with the cells ``cot_inv_1``,
+``cot_buf_1``, ``cot_tie``, ``cot_tap``, the fill cells, ``cot_maj3_1`` and
+``cot_xor2_1``. Where a cover belongs to a part that is not built yet, the table
 gives the step of *cotally architecture* (section Delivery order) that adds
 it. Until then the finding stands in ``signoff/pending``, which CI prints, so
 you can see at any time what is still open.
@@ -87,7 +88,7 @@ Serious findings
        ``edges.active_to_side`` in ``spec/template.toml``, and the template
        loader refuses a smaller one.
      - ``drc`` and ``abutment`` on ``cot_inv_1``, ``cot_tap`` and
-       ``cot_maj3_1`` in this delivery.
+       ``cot_maj3_1``, and on every cell drawn since.
    * - R7
      - When each ring is routed on its own, ``cot_maj3_1``, ``cot_maj3u_1``,
        ``cot_xor2_1``, ``cot_fa_1`` and ``cot_fib5_1`` are missing from the
@@ -160,8 +161,8 @@ Minor findings
      - Minor
      - The nMOS band ends at 0.99 um (``nmos.top`` in
        ``spec/template.toml``), which gives the stated 1.72 um.
-     - ``drc`` and ``abutment`` on ``cot_inv_1``, whose nMOS fills the band,
-       in this delivery.
+     - ``drc`` and ``abutment`` on ``cot_inv_1`` and ``cot_buf_1``, whose
+       nMOS fills the band.
    * - M2
      - T_3^5 and the Fibonacci gate chain five pass devices, not three.
      - Minor
@@ -201,7 +202,9 @@ Minor findings
      - Area is part of the speed study, and a cell that misses the target
        stays on the printed list.
      - The speed and area study for MAJ3 and T_3^5 (step 7). It stands in
-       ``signoff/pending`` until then.
+       ``signoff/pending`` until then. The drawn ``cot_maj3_1`` has one nMOS
+       row and measures 46.6 um2 in the sign-off run, with six sites of gaps
+       that leave Metal2 free for its pin vias.
    * - M7
      - The kit composite for MAJ3 was described with an OA21, but it is built
        with ``sg13g2_o21ai_1``.
