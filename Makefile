@@ -80,9 +80,9 @@ $(LIBS) &: build/char/.built src/cotally/liberty.py build/lef/.built
 
 verilog: build/verilog/cotally.v
 
-build/verilog/cotally.v: lib/cotally_typ_1p20V_25C.lib src/cotally/verilog.py src/cotally/logic.py cells/library.toml
+build/verilog/cotally.v: build/lib/cotally_typ_1p20V_25C.lib src/cotally/verilog.py src/cotally/logic.py cells/library.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m cotally.verilog --lib lib/cotally_typ_1p20V_25C.lib --out build/verilog $(CELLS)
+	$(PYTHON) -m cotally.verilog --lib build/lib/cotally_typ_1p20V_25C.lib --out build/verilog $(CELLS)
 
 # OpenROAD platform parts from the template
 platform: build/platform/.built

@@ -313,9 +313,41 @@ Findings from the sign-off runs
        ends, so a 30 um row with one tap at its start leaves active about
        28 um from a tie, past LU.a.
      - Minor
-     - The platform places ``cot_tap`` 29 um apart in each row, offset by
-       half that in alternate rows, so that every active has a tie within
-       20 um in its own row or the next. The kit's latch-up rules judge it on
-       every routed block.
+     - The platform closes both ends of every row with ``cot_tap`` and places
+       it at most 40 um apart inside the row, offset by half that in
+       alternate rows (see D4). The kit's latch-up rules judge it on every
+       routed block.
      - ``routed`` runs the kit's latch-up rules (LU.a, LU.b) on the block,
        whose taps alternate between rows, and they pass.
+   * - D3
+     - With Metal1 and Metal2 alone, ``cot_th35_1`` does not close in one
+       nMOS row, because seven to eight steering nets run side by side in its
+       middle against five tracks, and a stepped-NWell layout with two nMOS
+       rows leaves only one free Metal1 track in its 1.29 um channel.
+     - Serious
+     - Cells that cannot close otherwise route steering nodes on Metal3 straps
+       on the row's Metal3 tracks between y 1.26 and 2.10 um, reached by a
+       Metal2 drop and a Via2 whose Metal3 pad runs along the strap, and
+       declared as Metal3 OBS. The change was given, with the requirements and
+       the plan, to a reviewer who had no part in it. It held for Metal3 and
+       Via2 widths, spaces and enclosures, abutment and density, and its
+       findings were that a pin must still be reachable from the router
+       (the stick compiler refuses a pin without a Via1 spot whose Metal2 pad
+       is 0.21 um clear of the cell's Metal2), that the Via2 pad must run
+       along the strap, that straps keep off track 2.52 beside the Metal2
+       strap, and that straps stay on tracks.
+     - ``drc``, ``lvs``, ``abutment`` and ``lef`` on ``cot_th35_1``, and
+       ``routed`` on the block that holds its ring.
+   * - D4
+     - ``cot_th35_1`` is 30.24 um wide, but taps 29.04 um apart leave
+       27.6 um between them, so detailed placement of the test block failed.
+     - Serious
+     - The template's tap pitch goes from 30 um to 40 um, which leaves
+       37.44 um between taps. The change was given, with the requirements and
+       the plan, to a reviewer who had no part in it, who found interior rows
+       within 19.4 um of their own ties and about 10 um of the paired row's,
+       but an unpaired well at a row end 38.9 um from a tie, past LU.a. The
+       fix, taken, is a tap at both ends of every row (``-endcap_master``),
+       which keeps every case within 19.4 um of the row's own ties.
+     - ``routed`` with its latch-up rules on the test block, which now holds
+       the ``cot_th35_1`` ring.

@@ -15,8 +15,8 @@ ROOT = TESTS.parent
 BENCH = TESTS / "cases" / "rings_bench.v"
 MODELS = ROOT / "verilog" / "cotally.v"
 DRAWN = sorted(path.stem for path in (ROOT / "cells").glob("*.stick"))
-WINDOWS = ["disabled", "maj3_enabled", "xor2_enabled", "xor2_stopped", "xor2_restarted"]
-RINGS = ["maj3", "xor2"]
+WINDOWS = ["disabled", "maj3_enabled", "xor2_enabled", "xor2_stopped", "xor2_restarted", "th35_enabled"]
+RINGS = ["maj3", "xor2", "th35"]
 MINIMUM_EDGES = 6
 
 
@@ -39,13 +39,14 @@ def block():
 
 # Gate-level simulation
 
-@pytest.fixture(scope="module", params=[(7, 7), (3, 5)], ids=lambda counts: f"maj3_{counts[0]}_xor2_{counts[1]}")
+@pytest.fixture(scope="module", params=[(7, 7, 7), (3, 5, 5)],
+                ids=lambda counts: "_".join(f"{ring}_{count}" for ring, count in zip(RINGS, counts)))
 def simulated(request, tmp_path_factory):
-    maj3, xor2 = request.param
+    maj3, xor2, th35 = request.param
     folder = tmp_path_factory.mktemp("rings")
     out = folder / "build" / "block"
-    assert rings.main(["--out", str(out), "--maj3", str(maj3), "--xor2", str(xor2)]) == 0
-    print(f"rings: simulating {maj3} cot_maj3_1 and {xor2} cot_xor2_1 stages with specify delays")
+    assert rings.main(["--out", str(out), "--maj3", str(maj3), "--xor2", str(xor2), "--th35", str(th35)]) == 0
+    print(f"rings: simulating {maj3} cot_maj3_1, {xor2} cot_xor2_1 and {th35} cot_th35_1 stages with specify delays")
     compiled = run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", str(BENCH), str(out / rings.FILE),
                     str(MODELS)], folder)
     assert compiled.returncode == 0, compiled.stderr
@@ -54,7 +55,8 @@ def simulated(request, tmp_path_factory):
     assert simulation.returncode == 0, simulation.stderr
 
     # Read windows, edges and unknown levels
-    result = {"stages": {"maj3": maj3, "xor2": xor2 + 1}, "windows": {}, "rises": {ring: [] for ring in RINGS},
+    result = {"stages": {"maj3": maj3, "xor2": xor2 + 1, "th35": th35}, "windows": {},
+              "rises": {ring: [] for ring in RINGS},
               "unknown": [], "released": None}
     for line in simulation.stdout.splitlines():
         fields = line.split()
@@ -65,10 +67,12 @@ def simulated(request, tmp_path_factory):
         elif fields[:1] == ["released"]:
             result["released"] = float(fields[1])
         elif fields[:1] == ["window"]:
-            name, start, end, en_maj3, en_xor2, out_maj3, out_xor2 = fields[1:]
+            name, start, end = fields[1:4]
+            enables, levels = fields[4:4 + len(RINGS)], fields[4 + len(RINGS):]
+            assert len(levels) == len(RINGS), line
             result["windows"][name] = {"start": float(start), "end": float(end),
-                                       "enabled": {"maj3": en_maj3 == "1", "xor2": en_xor2 == "1"},
-                                       "level": {"maj3": out_maj3, "xor2": out_xor2}}
+                                       "enabled": {ring: enable == "1" for ring, enable in zip(RINGS, enables)},
+                                       "level": dict(zip(RINGS, levels))}
     assert list(result["windows"]) == WINDOWS, simulation.stdout
     return result
 
@@ -139,7 +143,8 @@ def test_yosys_links_the_block(tmp_path):
     result = run(["yosys", "-q", "-p", script], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     counts = json.loads((tmp_path / "stat.json").read_text())["modules"][f"\\{rings.MODULE}"]["num_cells_by_type"]
-    assert counts == {"cot_buf_1": 2, "cot_inv_1": 2, "cot_maj3_1": 8, "cot_tie": 2, "cot_xor2_1": 7}
+    print(f"rings: yosys counts {counts}")
+    assert counts == {"cot_buf_1": 3, "cot_inv_1": 3, "cot_maj3_1": 8, "cot_th35_1": 7, "cot_tie": 3, "cot_xor2_1": 7}
 
 
 def test_every_drawn_logic_cell_is_in_the_block(block):
@@ -160,7 +165,8 @@ def test_first_line_says_generated_and_not_to_edit(block):
 def test_ports_are_the_enables_and_outputs(block):
     header = block.split(f"module {rings.MODULE} (", 1)[1].split(");", 1)[0]
     assert re.findall(r"(input|output|inout) (\w+)", header) == [
-        ("input", "en_maj3"), ("input", "en_xor2"), ("output", "out_maj3"), ("output", "out_xor2")]
+        ("input", "en_maj3"), ("input", "en_xor2"), ("input", "en_th35"),
+        ("output", "out_maj3"), ("output", "out_xor2"), ("output", "out_th35")]
 
 
 def test_instances_leave_supplies_unconnected(block):
@@ -203,16 +209,47 @@ def test_xor2_ring_closes_through_a_maj3_enable_stage(block):
     assert found["xor2_output_buffer"][1] == {"A": "xor2_enable_y", "Y": "out_xor2"}
 
 
+def test_th35_stages_cross_the_rails(block):
+    found = instances(block)
+    for stage in range(rings.STAGES):
+        last = (stage - 1) % rings.STAGES
+        cell, pins = found[f"th35_stage_{stage}"]
+        assert cell == "cot_th35_1"
+        assert (pins["A"], pins["A_N"]) == (f"th35_y_n_{last}", f"th35_y_{last}")
+        assert (pins["C"], pins["C_N"]) == ("th35_hi", "th35_lo")
+        assert (pins["D"], pins["D_N"], pins["E"], pins["E_N"]) == ("th35_lo", "th35_hi", "th35_lo", "th35_hi")
+        side = ("en_th35", "en_th35_n") if stage == 0 else ("th35_hi", "th35_lo")
+        assert (pins["B"], pins["B_N"]) == side, stage
+        assert (pins["Y"], pins["Y_N"]) == (f"th35_y_{stage}", f"th35_y_n_{stage}")
+    assert found["th35_output_buffer"][1] == {"A": f"th35_y_{rings.STAGES - 1}", "Y": "out_th35"}
+
+
+def test_th35_ring_leaves_the_other_rings_as_they_were(block):
+    found = instances(block)
+    before = instances(rings.block([("cot_maj3_1", rings.STAGES), ("cot_xor2_1", rings.STAGES)]))
+    assert {name: found[name] for name in before} == before
+    added = sorted(set(found) - set(before))
+    print(f"rings: the th35 ring adds {len(added)} instances")
+    assert all(name.startswith("th35_") for name in added)
+
+
 def test_stage_counts_set_the_ring_lengths():
-    found = instances(rings.block([("cot_maj3_1", 9), ("cot_xor2_1", 3)]))
+    found = instances(rings.block([("cot_maj3_1", 9), ("cot_xor2_1", 3), ("cot_th35_1", 5)]))
     assert sum(name.startswith("maj3_stage_") for name in found) == 9
     assert sum(name.startswith("xor2_stage_") for name in found) == 3
+    assert sum(name.startswith("th35_stage_") for name in found) == 5
 
 
 def test_one_ring_makes_a_block_with_its_own_ports():
     text = rings.block([("cot_xor2_1", 5)])
     assert re.findall(r"^  (input|output) (\w+)", text, re.M) == [("input", "en_xor2"), ("output", "out_xor2")]
     assert "maj3_stage" not in text
+
+
+def test_th35_ring_alone_makes_a_block_with_its_own_ports():
+    text = rings.block([("cot_th35_1", 3)])
+    assert re.findall(r"^  (input|output) (\w+)", text, re.M) == [("input", "en_th35"), ("output", "out_th35")]
+    assert "maj3_stage" not in text and "xor2_stage" not in text
 
 
 # Refused rings
@@ -235,8 +272,18 @@ def test_even_xor2_count_names_the_xor2_ring():
         rings.block([("cot_maj3_1", 7), ("cot_xor2_1", 8)])
 
 
+@pytest.mark.parametrize("stages, text", [
+    (8, "the cot_th35_1 ring needs an odd stage count to oscillate, not 8"),
+    (2, "the cot_th35_1 ring needs at least 3 stages, not 2"),
+    (1, "the cot_th35_1 ring needs at least 3 stages, not 1"),
+])
+def test_bad_th35_count_names_the_th35_ring(stages, text):
+    with pytest.raises(RingError, match=text):
+        rings.block([("cot_maj3_1", 7), ("cot_xor2_1", 7), ("cot_th35_1", stages)])
+
+
 def test_unknown_cell_fails():
-    with pytest.raises(RingError, match="no ring for nokit_cell; the generator rings cot_maj3_1 and cot_xor2_1"):
+    with pytest.raises(RingError, match="no ring for nokit_cell; the generator rings cot_maj3_1, cot_xor2_1 and cot_th35_1"):
         rings.block([("nokit_cell", 7)])
 
 
@@ -260,11 +307,28 @@ def test_empty_ring_list_fails():
 def test_main_prints_the_file_and_stage_counts(capsys, tmp_path):
     assert rings.main(["--out", str(tmp_path), "--maj3", "9"]) == 0
     path = tmp_path / rings.FILE
-    assert f"rings: wrote {path} with 9 cot_maj3_1 and 7 cot_xor2_1 stages" in capsys.readouterr().out
-    assert path.read_text() == rings.block([("cot_maj3_1", 9), ("cot_xor2_1", 7)])
+    assert f"rings: wrote {path} with 9 cot_maj3_1, 7 cot_xor2_1 and 7 cot_th35_1 stages" in capsys.readouterr().out
+    assert path.read_text() == rings.block([("cot_maj3_1", 9), ("cot_xor2_1", 7), ("cot_th35_1", 7)])
+
+
+def test_main_sets_the_th35_count(capsys, tmp_path):
+    assert rings.main(["--out", str(tmp_path), "--th35", "5"]) == 0
+    path = tmp_path / rings.FILE
+    assert f"rings: wrote {path} with 7 cot_maj3_1, 7 cot_xor2_1 and 5 cot_th35_1 stages" in capsys.readouterr().out
+    assert path.read_text() == rings.block([("cot_maj3_1", 7), ("cot_xor2_1", 7), ("cot_th35_1", 5)])
 
 
 def test_main_refuses_an_even_count_and_writes_nothing(capsys, tmp_path):
     assert rings.main(["--out", str(tmp_path / "block"), "--xor2", "6"]) == 1
     assert "rings: the cot_xor2_1 ring needs an odd stage count to oscillate, not 6" in capsys.readouterr().err
+    assert not (tmp_path / "block").exists()
+
+
+@pytest.mark.parametrize("stages, text", [
+    ("4", "the cot_th35_1 ring needs an odd stage count to oscillate, not 4"),
+    ("1", "the cot_th35_1 ring needs at least 3 stages, not 1"),
+])
+def test_main_refuses_a_bad_th35_count_and_writes_nothing(capsys, tmp_path, stages, text):
+    assert rings.main(["--out", str(tmp_path / "block"), "--th35", stages]) == 1
+    assert f"rings: {text}" in capsys.readouterr().err
     assert not (tmp_path / "block").exists()

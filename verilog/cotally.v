@@ -80,6 +80,41 @@ module cot_tap (
 );
 endmodule
 
+module cot_th35_1 (
+  input A,
+  input A_N,
+  input B,
+  input B_N,
+  input C,
+  input C_N,
+  input D,
+  input D_N,
+  input E,
+  input E_N,
+  output Y,
+  output Y_N,
+  inout VDD,
+  inout VSS
+);
+  // A_N, B_N, C_N, D_N, E_N must carry the complements of A, B, C, D, E and take no part in the function
+  assign Y = ({2'b0, A} + {2'b0, B} + {2'b0, C} + {2'b0, D} + {2'b0, E}) >= 3'd3;
+  assign Y_N = ({2'b0, A} + {2'b0, B} + {2'b0, C} + {2'b0, D} + {2'b0, E}) < 3'd3;
+
+  specify
+    // Delays in ns: cell_rise and cell_fall at entry [2][2], the middle of index_1 and index_2
+    (A + => Y) = (0.723918, 0.759181);
+    (B + => Y) = (0.697065, 0.728292);
+    (C + => Y) = (0.604434, 0.659721);
+    (D + => Y) = (0.462771, 0.529092);
+    (E + => Y) = (0.361310, 0.429262);
+    (A - => Y_N) = (0.674352, 0.800543);
+    (B - => Y_N) = (0.644206, 0.773856);
+    (C - => Y_N) = (0.575978, 0.676968);
+    (D - => Y_N) = (0.457408, 0.520835);
+    (E - => Y_N) = (0.374620, 0.402035);
+  endspecify
+endmodule
+
 module cot_tie (
   output HI,
   output LO,

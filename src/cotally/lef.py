@@ -106,7 +106,7 @@ def macro(gds, cell, template):
     pinned = db.Region()
     for shapes in pieces.values():
         pinned += shapes
-    obstructions = [("Metal1", region("Metal1") - pinned), ("Metal2", region("Metal2"))]
+    obstructions = [("Metal1", region("Metal1") - pinned), ("Metal2", region("Metal2")), ("Metal3", region("Metal3"))]
     if any(not shapes.is_empty() for _, shapes in obstructions):
         lines.append("  OBS")
         for name, shapes in obstructions:

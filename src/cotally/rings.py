@@ -95,8 +95,25 @@ def xor2_ring(netlist, stages):
     output(netlist, "xor2", "xor2_enable_y")
 
 
-RINGS = {"cot_maj3_1": maj3_ring, "cot_xor2_1": xor2_ring}
+def th35_ring(netlist, stages):
+    enable, enable_n, hi, lo = support(netlist, "th35")
+    for stage in range(stages):
+        last = (stage - 1) % stages
+        first = stage == 0
+        netlist.instance("cot_th35_1", f"th35_stage_{stage}",
+                         A=f"th35_y_n_{last}", A_N=f"th35_y_{last}",
+                         B=enable if first else hi, B_N=enable_n if first else lo,
+                         C=hi, C_N=lo, D=lo, D_N=hi, E=lo, E_N=hi, Y=f"th35_y_{stage}", Y_N=f"th35_y_n_{stage}")
+    output(netlist, "th35", f"th35_y_{stages - 1}")
+
+
+RINGS = {"cot_maj3_1": maj3_ring, "cot_xor2_1": xor2_ring, "cot_th35_1": th35_ring}
 DEFAULT = [(cell, STAGES) for cell in RINGS]
+
+
+def listing(words):
+    words = list(words)
+    return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 1 else words)
 
 
 def check(rings):
@@ -105,7 +122,7 @@ def check(rings):
     seen = set()
     for cell, stages in rings:
         if cell not in RINGS:
-            known = " and ".join(RINGS)
+            known = listing(RINGS)
             reason = f": {WAITING[cell]}" if cell in WAITING else ""
             raise RingError(f"no ring for {cell}{reason}; the generator rings {known}")
         if cell in seen:
@@ -120,7 +137,7 @@ def check(rings):
 
 
 def summary(rings):
-    return " and ".join(f"{stages} {cell}" for cell, stages in rings) + " stages"
+    return listing(f"{stages} {cell}" for cell, stages in rings) + " stages"
 
 
 def block(rings=DEFAULT):

@@ -98,9 +98,9 @@ def parse(path):
             colon = words.index(":")
             head, terms = words[1:colon], words[colon + 1:]
             if len(head) not in (2, 3) or not NAME.match(head[0]):
-                stick.fail(number, "a wire reads: wire NET Y [poly|metal2] : TERM ...")
+                stick.fail(number, "a wire reads: wire NET Y [poly|metal2|metal3] : TERM ...")
             layer = head[2] if len(head) == 3 else "metal1"
-            if layer not in ("metal1", "metal2", "poly"):
+            if layer not in ("metal1", "metal2", "metal3", "poly"):
                 stick.fail(number, f"unknown wire layer {layer!r}")
             parsed = []
             for term in terms:
@@ -413,18 +413,36 @@ class Compiler:
             missing = r.metal1_area - pieces.merged().area() / 1e6
             if missing > 0:
                 grow = self.t.snap(missing / r.metal1_width + 2 * self.t.rules.grid)
-                margin = self.t.edges.metal_to_side
-                toward_left = max(0.0, min(grow / 2, left - margin))
-                toward_right = max(0.0, min(grow - toward_left, self.width - margin - right))
-                left, right = left - (grow - toward_right), right + toward_right
+                room_left, room_right = self.room(wire, left, right)
+                toward_left = max(0.0, min(grow / 2, room_left))
+                toward_right = max(0.0, min(grow - toward_left, room_right))
+                toward_left = grow - toward_right
+                left, right = left - toward_left, right + toward_right
         if wire.layer == "metal2":
             side = r.metal2_width / 2
             d.box("Metal2", left, wire.y - side, right, wire.y + side, wire.net)
+        elif wire.layer == "metal3":
+            side = r.metal3_width / 2
+            d.box("Metal3", left, wire.y - side, right, wire.y + side, wire.net)
         elif wire.layer == "poly":
             d.box("GatPoly", left, wire.y - r.poly_width / 2, right, wire.y + r.poly_width / 2)
         else:
             d.box("Metal1", left, wire.y - r.metal1_width / 2, right, wire.y + r.metal1_width / 2, wire.net)
             self.close_notches(wire, spans)
+
+    def room(self, wire, left, right):
+        """Free length on each side of a wire, clear of other nets' Metal1 and the cell sides"""
+        r, margin = self.r, self.t.edges.metal_to_side
+        low, high = wire.y - r.via1_size / 2 - r.via1_in_metal - r.metal1_space, wire.y + r.via1_size / 2 + r.via1_in_metal + r.metal1_space
+        room_left, room_right = left - margin, self.width - margin - right
+        for name, (x0, y0, x1, y1), owner in self.drawing.shapes:
+            if name != "Metal1" or owner == wire.net or y1 <= low or y0 >= high:
+                continue
+            if x1 <= left:
+                room_left = min(room_left, left - x1 - r.metal1_space)
+            elif x0 >= right:
+                room_right = min(room_right, x0 - right - r.metal1_space)
+        return max(0.0, room_left), max(0.0, room_right)
 
     def close_notches(self, wire, spans):
         """Bridge a landing and a neighbouring term closer than the Metal1 space, at the landing's height"""
@@ -455,8 +473,8 @@ class Compiler:
         key = (column, wire.net)
         if key not in self.gate_spans:
             self.stick.fail(wire.line, f"column {column} has no gate of {wire.net}")
-        if term["metal2"] or wire.layer == "metal2":
-            self.stick.fail(wire.line, "a gate is reached in poly, not Metal2")
+        if term["metal2"] or wire.layer in ("metal2", "metal3"):
+            self.stick.fail(wire.line, "a gate is reached in poly, not Metal2 or Metal3")
         x = self.x(column)
         span = self.gate_spans[key]
         if wire.layer == "poly":
@@ -483,13 +501,20 @@ class Compiler:
             self.stick.fail(wire.line, f"column {column} has no contacted diffusion of {wire.net}")
         kind, (net, low, high, middle) = min(pads, key=lambda item: abs(item[1][3] - wire.y))
         x = self.x(column)
-        if wire.layer == "metal2" and not term["metal2"]:
-            self.stick.fail(wire.line, f"a Metal2 wire reaches column {column} only through Metal2 (write {column}+)")
+        if wire.layer in ("metal2", "metal3") and not term["metal2"]:
+            self.stick.fail(wire.line, f"a {wire.layer} wire reaches column {column} only through Metal2 (write {column}+)")
         if term["metal2"]:
             self.via(x, middle, net, along="x")
             if wire.layer == "metal2":
                 self.metal2(x, middle, wire.y, net, landing=False)
                 return (x - r.metal2_width / 2, x + r.metal2_width / 2)
+            if wire.layer == "metal3":
+                self.metal2(x, middle, wire.y, net)
+                half = r.via2_size / 2
+                reach = half + r.via2_endcap
+                d.box("Via2", x - half, wire.y - half, x + half, wire.y + half)
+                d.box("Metal3", x - reach, wire.y - half - r.via2_in_metal, x + reach, wire.y + half + r.via2_in_metal, net)
+                return (x - reach, x + reach)
             self.metal2(x, middle, wire.y, net)
             self.via(x, wire.y, net, along="x")
             return (x - r.via1_size / 2 - r.via1_endcap, x + r.via1_size / 2 + r.via1_endcap)
@@ -596,15 +621,15 @@ class Compiler:
         margin = self.t.edges.metal_to_side
         inner = db.Region(db.Box(um(margin), um(-1), um(self.width - margin), um(self.t.row.height + 1)))
         rails = self.drawing.region("Metal1", "VSS") + self.drawing.region("Metal1", "VDD")
-        for layer in ("Metal1", "Metal2"):
+        for layer in ("Metal1", "Metal2", "Metal3"):
             region = self.drawing.region(layer)
             outside = (region - inner) - (rails if layer == "Metal1" else db.Region())
             if layer == "Metal1":
                 outside -= db.Region(db.Box(0, um(-self.t.rails.width / 2), um(self.width), um(self.t.rails.width / 2)))
                 outside -= db.Region(db.Box(0, um(self.t.row.height - self.t.rails.width / 2), um(self.width),
                                             um(self.t.row.height + self.t.rails.width / 2)))
-            if layer == "Metal2":
-                # Keep Metal2 its half space from the top and bottom edges, where the flipped row has its own
+            if layer in ("Metal2", "Metal3"):
+                # Keep Metal2 and Metal3 their half space from the top and bottom edges, where the flipped row has its own
                 band = self.r.metal2_space / 2
                 outside += region - db.Region(db.Box(um(-1), um(band), um(self.width + 1), um(self.t.row.height - band)))
             if not outside.is_empty():
@@ -617,7 +642,7 @@ def write_gds(stick, drawing, template, path):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(stick.name)
-    for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2", "prBoundary"):
+    for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "prBoundary"):
         region = drawing.region(name)
         if not region.is_empty():
             cell.shapes(layout.layer(*template.layer(name))).insert(region)

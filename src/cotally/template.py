@@ -25,10 +25,11 @@ KEYS = {
               "poly_to_active", "contact_size", "contact_space", "contact_in_active", "contact_in_poly",
               "poly_contact_to_active", "contact_to_gate", "active_extension", "metal1_width", "metal1_space",
               "metal1_contact_endcap", "metal1_area", "via1_size", "via1_in_metal", "via1_endcap", "metal2_width",
-              "metal2_space", "metal2_via1_enclosure", "nwell_to_nactive", "nwell_over_pactive",
+              "metal2_space", "metal2_via1_enclosure", "via2_size", "via2_endcap", "via2_in_metal", "metal3_width",
+              "metal3_space", "nwell_to_nactive", "nwell_over_pactive",
               "psd_over_pactive", "psd_to_nactive", "psd_width", "nwell_over_ntie", "nwell_to_ptie", "latchup_tie_distance"],
     "layers": ["Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Metal1_pin", "Metal1_text",
-               "Via1", "Metal2", "prBoundary"],
+               "Via1", "Metal2", "Via2", "Metal3", "prBoundary"],
 }
 
 TEXT_KEYS = {("row", "site"), ("row", "symmetry"), ("rails", "layer"), ("devices", "nmos"),

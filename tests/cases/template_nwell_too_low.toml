@@ -51,7 +51,7 @@ length = 0.13
 
 [taps]
 cell = "cot_tap"
-max_pitch = 30.0
+max_pitch = 40.0
 ptie_bottom = 0.20
 ptie_top = 0.60
 ptie_psd_bottom = 0.16
@@ -87,6 +87,11 @@ via1_endcap = 0.05
 metal2_width = 0.20
 metal2_space = 0.21
 metal2_via1_enclosure = 0.005
+via2_size = 0.19
+via2_endcap = 0.05
+via2_in_metal = 0.005
+metal3_width = 0.20
+metal3_space = 0.21
 nwell_to_nactive = 0.31
 nwell_over_pactive = 0.31
 psd_over_pactive = 0.18
@@ -108,4 +113,6 @@ Metal1_pin = [8, 2]
 Metal1_text = [8, 25]
 Via1 = [19, 0]
 Metal2 = [10, 0]
+Via2 = [29, 0]
+Metal3 = [30, 0]
 prBoundary = [189, 4]

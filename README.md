@@ -42,13 +42,14 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The char
 | `cot_tap` | well and substrate ties | | | 3 | 4.23 | | |
 | `cot_fill_1`, `cot_fill_2`, `cot_fill_4` | fill | | | 1, 2, 4 | 1.41, 2.82, 5.64 | `sg13g2_fill_1`, `_2`, `_4` | 1.81, 3.63, 7.26 |
 | `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 33 | 46.57 | Yosys and ABC map of NOT MAJ3 | 21.77 |
+| `cot_th35_1` | CPL T_3^5 with pMOS latch, [1,1,1,1,1;3] | A to E and their `_N` | Y, Y_N | 63 | 88.91 | Yosys and ABC map of NOT T_3^5 | 83.42 |
 | `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 21 | 29.64 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
 
-The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2). `cot_th35_1` has its cell-list entry and network, and its layout is still open in `signoff/pending`.
+The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2).
 
-The CPL cells route their steering nodes on Metal2 inside the cell (declared as OBS), so each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
+The CPL cells route their steering nodes on Metal1 tracks reached through Metal2 drops, and `cot_th35_1`, which does not close that way, adds Metal3 straps on the row's Metal3 tracks (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must stand at most every 30 um of row, with every active within 20 um of a tie.
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
 
 ## Test block
 
@@ -58,8 +59,9 @@ Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of 
 |---|---|---|---|---|
 | `cot_maj3_1` | 7, rails crossed | A and A_N | B = 1, C = 0 from `cot_tie` | B of the first stage, B_N from a `cot_inv_1` |
 | `cot_xor2_1` | 7, each inverting with B = 1 | A and A_N | B = 1 from `cot_tie` | a non-inverting `cot_maj3_1` stage with C = 0, whose B is the enable |
+| `cot_th35_1` | 7, rails crossed | A and A_N | B = C = 1, D = E = 0 from `cot_tie` | B of the first stage, B_N from a `cot_inv_1` |
 
-Each ring drives a block output through a `cot_buf_1`, and taps and fill come from the flow. Disabling either ring forces it to one state. You can open the routed block in KLayout with the kit's layer colours:
+Each ring drives a block output through a `cot_buf_1`, and taps and fill come from the flow. Disabling any ring forces it to one state. You can open the routed block in KLayout with the kit's layer colours:
 
     klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/cotally_block/base/6_final.gds
 
@@ -71,8 +73,10 @@ The project's own benches run in `signoff run` over the specification's corners,
 |---|---|---|---|
 | `maj3_latch_swing` | `benches/swing.sp` | at least 95% of VDD | the lower of P and Q of `cot_maj3_1` when high, after the latch settles |
 | `xor2_latch_swing` | `benches/swing.sp` | at least 95% of VDD | the same for `cot_xor2_1` |
+| `th35_latch_swing` | `benches/swing.sp` | at least 95% of VDD | the same for `cot_th35_1` |
 | `maj3_truth` | `benches/truth.sp` | none | patterns of `cot_maj3_1` whose Y and Y_N are not within 10% of the right rail 5 ns after the inputs change |
 | `xor2_truth` | `benches/truth.sp` | none | the same for `cot_xor2_1` |
+| `th35_truth` | `benches/truth.sp` | none | the same for all 32 patterns of `cot_th35_1` |
 
 The planted fault `tests/faults/latch_uncoupled.patch` ties both latch pMOS gates of `cot_maj3_1` to VDD in the stick file and the netlister, and `signoff run` checks that `maj3_latch_swing` then fails.
 

@@ -42,11 +42,11 @@ A Metal1 wire runs at height `Y` from its leftmost to its rightmost term. Short 
 | `vK` | vertical routing track K (x = 0.24 + 0.48 K), with room for a Via1 from above |
 | `vK^` | the same room, turned across the wire |
 
-A `poly` wire is a poly strap between gate columns, and an empty gate column under it can then take the strap's contact. A `metal2` wire is a Metal2 strap whose terms are diffusion columns written as `C+`. Metal2 stays 0.105 um inside the top and bottom edges, so that it keeps its space to the flipped row.
+A `poly` wire is a poly strap between gate columns, and an empty gate column under it can then take the strap's contact. A `metal2` wire is a Metal2 strap whose terms are diffusion columns written as `C+`. A `metal3` wire is a Metal3 strap on a Metal3 track, reached from each diffusion column `C+` by a Metal2 drop and a Via2 whose pad runs along the strap; only cells that cannot close on Metal1 and Metal2 use it. Metal2 stays 0.105 um inside the top and bottom edges, so that it keeps its space to the flipped row.
 
 ## Pins and labels
 
-`pins` lists the nets that become Metal1 pins. Each pin must be one Metal1 piece (or one per side of a `join`), with room for a Via1 on a vertical track, or the compiler stops. `labels` names inner nets that carry a label for benches, such as the latch nets `P` and `Q`. Tap cells use `tie n VDD` and `tie p VSS` in place of device rows.
+`pins` lists the nets that become Metal1 pins. Each pin must be one Metal1 piece (or one per side of a `join`), with room for a Via1 on a vertical track whose Metal2 pad stays 0.21 um clear of the cell's own Metal2, or the compiler stops. Gap columns in a row leave such room between Metal2 drops. `labels` names inner nets that carry a label for benches, such as the latch nets `P` and `Q`. Tap cells use `tie n VDD` and `tie p VSS` in place of device rows.
 
 ## Errors
 
