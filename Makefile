@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef extract char lib verilog platform block views reference test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog platform block views reference restore test signoff check clean
 .DELETE_ON_ERROR:
 
 LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
@@ -113,6 +113,11 @@ views: spice gds lef lib verilog
 reference: $(VENV)/.installed
 	@mkdir -p build
 	$(PYTHON) -m cotally.reference | tee build/reference.txt
+
+# Full chain of cot_th35_1 against one restored after three devices, at ss
+restore: build/spice/.built
+	$(HDL21)/bin/python -m cotally.netlist --out build/spice --restore-after 3 cot_th35_1
+	$(PYTHON) -m cotally.restore --spice build/spice cot_th35_1 | tee build/restore.txt
 
 test: $(VENV)/.installed
 	$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests

@@ -14,6 +14,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
 | `make views` | copies the built netlists, LEF, Liberty and Verilog over the committed ones, after you change a cell |
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
+| `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. On this machine the characterisation took 130 s on 8 workers and 325 s on 2, and the place and route 80 s on 8 cores and 90 s on 2; a whole `make check` from a clean clone took 318 s on 8 cores.
 
@@ -49,7 +50,12 @@ The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotall
 
 The CPL cells route their steering nodes on Metal1 tracks reached through Metal2 drops, and `cot_th35_1`, which does not close that way, adds Metal3 straps on the row's Metal3 tracks (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists at ss (1.08 V, 125 C) from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, and printed these A to Y delays on this commit:
+
+| Netlist | Rise (ps) | Fall (ps) |
+|---|---|---|
+| full chain | 509.1 | 589.0 |
+| latch after three devices | 554.2 | 599.1 | Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
 
 ## Test block
 
