@@ -90,4 +90,6 @@ The planted fault `tests/faults/latch_uncoupled.patch` ties both latch pMOS gate
 
 `signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json`, with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
 
-The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors and the LEF writer. Their inputs are in `tests/cases/`.
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck, the kit reference mapping, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
+
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the kit reference rings, the ring bench, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the link-cut and Fibonacci faults, each with its reason.
