@@ -16,7 +16,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
-CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. On this machine, with `cot_th35_1` included, the characterisation took 310 s on 8 workers (the CI run of this commit's parent) and 881 s on 2 workers held to two cores, the place and route 101 s on 8 cores, and a whole `make check` from a clean clone 584 s on 8 cores. Before `cot_th35_1` was added, the place and route took 90 s on two cores.
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. On this machine, with `cot_th35_1` included, the clean-clone CI run of the commit that added it took 310 s for the characterisation, 101 s for the place and route and 584 s for the whole `make check` on 8 cores, and the characterisation alone took 881 s on 2 workers held to two cores. Before `cot_th35_1` was added, the place and route took 90 s on two cores.
 
 The project's sign-off is `signoff`, a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which is the state of the library until every cell, bench and fault of the plan is built.
 
