@@ -90,10 +90,11 @@ class Deck:
                  "vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
 
         # Drive the moving pair and hold the side inputs
+        moving = self.moving()
         for name in pins:
             source = f"v_{name}"
-            complement = name != self.pin and self.logic.pairs.get(self.pin) == name
-            if name == self.pin or complement:
+            complement = name != self.pin
+            if name in moving:
                 low, high = ("{vdd}", "0") if complement else ("0", "{vdd}")
                 lines.append(f"{source} {name} 0 pwl(0 {low} {{rise}} {low} {{rise+ramp}} {high} "
                              f"{{fall}} {high} {{fall+ramp}} {low})")
@@ -130,7 +131,7 @@ class Deck:
             after = function({**self.side, self.pin: 1})
             if before == after:
                 continue
-            for event, start, stop_time, edge in (("a", rise, fall, "RISE"), ("b", fall, stop, "FALL")):
+            for event, start, edge in (("a", rise, "RISE"), ("b", fall, "FALL")):
                 moving = after if event == "a" else before
                 direction = "RISE" if moving else "FALL"
                 tag = f"{output}_{event}"

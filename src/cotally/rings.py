@@ -70,16 +70,22 @@ def output(netlist, ring, net):
 
 # Rings by cell
 
-def maj3_ring(netlist, stages):
-    enable, enable_n, hi, lo = support(netlist, "maj3")
+def crossed_ring(netlist, cell, ring, stages, sides):
+    """Stages of one majority-type cell with their rails crossed, enabled through B of the first stage"""
+    enable, enable_n, hi, lo = support(netlist, ring)
+    levels = {1: (hi, lo), 0: (lo, hi)}
     for stage in range(stages):
         last = (stage - 1) % stages
-        first = stage == 0
-        netlist.instance("cot_maj3_1", f"maj3_stage_{stage}",
-                         A=f"maj3_y_n_{last}", A_N=f"maj3_y_{last}",
-                         B=enable if first else hi, B_N=enable_n if first else lo,
-                         C=lo, C_N=hi, Y=f"maj3_y_{stage}", Y_N=f"maj3_y_n_{stage}")
-    output(netlist, "maj3", f"maj3_y_{stages - 1}")
+        pins = {"A": f"{ring}_y_n_{last}", "A_N": f"{ring}_y_{last}"}
+        for pin, level in sides.items():
+            pins[pin], pins[f"{pin}_N"] = (enable, enable_n) if pin == "B" and stage == 0 else levels[level]
+        pins.update(Y=f"{ring}_y_{stage}", Y_N=f"{ring}_y_n_{stage}")
+        netlist.instance(cell, f"{ring}_stage_{stage}", **pins)
+    output(netlist, ring, f"{ring}_y_{stages - 1}")
+
+
+def maj3_ring(netlist, stages):
+    crossed_ring(netlist, "cot_maj3_1", "maj3", stages, {"B": 1, "C": 0})
 
 
 def xor2_ring(netlist, stages):
@@ -96,15 +102,7 @@ def xor2_ring(netlist, stages):
 
 
 def th35_ring(netlist, stages):
-    enable, enable_n, hi, lo = support(netlist, "th35")
-    for stage in range(stages):
-        last = (stage - 1) % stages
-        first = stage == 0
-        netlist.instance("cot_th35_1", f"th35_stage_{stage}",
-                         A=f"th35_y_n_{last}", A_N=f"th35_y_{last}",
-                         B=enable if first else hi, B_N=enable_n if first else lo,
-                         C=hi, C_N=lo, D=lo, D_N=hi, E=lo, E_N=hi, Y=f"th35_y_{stage}", Y_N=f"th35_y_n_{stage}")
-    output(netlist, "th35", f"th35_y_{stages - 1}")
+    crossed_ring(netlist, "cot_th35_1", "th35", stages, {"B": 1, "C": 1, "D": 0, "E": 0})
 
 
 RINGS = {"cot_maj3_1": maj3_ring, "cot_xor2_1": xor2_ring, "cot_th35_1": th35_ring}

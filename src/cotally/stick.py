@@ -306,7 +306,7 @@ class Compiler:
             half = r.contact_size / 2
             low, high = first - r.metal1_contact_endcap, first + span + r.metal1_contact_endcap
         else:
-            half = r.contact_size / 2 + r.metal1_contact_endcap + 0.025
+            half = r.contact_pad_width / 2
             grid = self.t.rules.grid
             height = max(span, -(-r.metal1_area / (2 * half) // grid) * grid)
             low, high = (first, first + height) if row.kind == "n" else (first + span - height, first + span)

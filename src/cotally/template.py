@@ -24,7 +24,7 @@ KEYS = {
     "rules": ["grid", "active_width", "active_space", "poly_width", "poly_space", "poly_endcap",
               "poly_to_active", "contact_size", "contact_space", "contact_in_active", "contact_in_poly",
               "poly_contact_to_active", "contact_to_gate", "active_extension", "metal1_width", "metal1_space",
-              "metal1_contact_endcap", "metal1_area", "via1_size", "via1_in_metal", "via1_endcap", "metal2_width",
+              "metal1_contact_endcap", "metal1_area", "contact_pad_width", "via1_size", "via1_in_metal", "via1_endcap", "metal2_width",
               "metal2_space", "metal2_via1_enclosure", "via2_size", "via2_endcap", "via2_in_metal", "metal3_width",
               "metal3_space", "nwell_to_nactive", "nwell_over_pactive",
               "psd_over_pactive", "psd_to_nactive", "psd_width", "nwell_over_ntie", "nwell_to_ptie", "latchup_tie_distance"],
@@ -150,6 +150,8 @@ def check(template):
          f"edges.active_to_side {t.edges.active_to_side} is under the pSD enclosure and space {r.psd_over_pactive}")
     need(2 * t.edges.metal_to_side >= r.metal1_space - 1e-9, "edges.metal_to_side leaves abutted Metal1 too close")
     need(t.gate_contact.top - t.gate_contact.bottom >= r.contact_size - 1e-9, "gate_contact zone is narrower than a contact")
+    need(r.contact_pad_width >= r.contact_size + 2 * r.metal1_contact_endcap - 1e-9,
+         "rules.contact_pad_width leaves no Metal1 endcap beside a contact")
     need(t.gate_contact.bottom - t.nmos.top >= r.poly_contact_to_active - 1e-9, "gate_contact.bottom is too near the nMOS active")
     need(t.pmos.bottom - t.gate_contact.top >= r.poly_contact_to_active - 1e-9, "gate_contact.top is too near the pMOS active")
 

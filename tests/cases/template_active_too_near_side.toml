@@ -81,6 +81,7 @@ metal1_width = 0.16
 metal1_space = 0.18
 metal1_contact_endcap = 0.05
 metal1_area = 0.09
+contact_pad_width = 0.31
 via1_size = 0.19
 via1_in_metal = 0.01
 via1_endcap = 0.05

@@ -17,6 +17,8 @@ export CORE_MARGIN = 5
 export PLACE_DENSITY = 0.55
 
 # Leave the netlist alone in every repair step
+# These steps would add ties, buffers or antenna diodes, so the block would no longer be the generated
+# rings. They are repair steps, not checks: the router's antenna check still runs and its count is logged.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
 export DONT_BUFFER_PORTS = 1
