@@ -77,8 +77,13 @@ Serious findings
      - Serious
      - The logic fault cuts the link on both rails. A cut on one rail in the
        stick file alone is kept as the ``lvs`` fault.
-     - The two ``[[fault]]`` entries, which must fail ``logic`` and ``lvs``
-       (step 8). They stand in ``signoff/pending`` until then.
+     - The ``[[fault]]`` entries ``tests/faults/th35_link_cut_lvs.patch``,
+       which cuts the link from p3_1 into p4_2 of ``cot_th35_1`` in the stick
+       file alone and fails ``lvs``, and
+       ``tests/faults/th35_link_cut_logic.patch``, which cuts it with its
+       mirror from q3_1 into q4_2 in the stick file and the netlister and
+       fails ``logic``. The ``faults`` check of every ``signoff run`` plants
+       both.
    * - R6
      - With active 0.15 um from the cell side, a pMOS has only 0.15 um of
        pSD enclosure at the edge (pSD.c), and an nMOS beside a tap's P+ tie

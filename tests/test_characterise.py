@@ -207,3 +207,48 @@ def test_main_without_netlist_writes_nothing(tmp_path, capsys):
     assert code != 0
     assert str(empty / "cot_inv_1.spice") in capsys.readouterr().err
     assert not list(tmp_path.rglob("*.json"))
+
+
+# Progress of the pool
+
+class FakePlan:
+    def __init__(self, name, decks):
+        self.cell = type("Cell", (), {"name": name})()
+        self.corner = type("Corner", (), {"name": "tt"})()
+        self.decks = decks
+        self.runs = {}
+        self.seconds = {}
+
+    def grids(self):
+        return {key: (text, None) for key, text in self.decks.items()}
+
+
+def test_run_all_reports_each_cell_and_corner_once(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(characterise, "run_job", lambda job: ({0: {"text": job[0]}}, 1.0))
+    plans = [FakePlan("cot_maj3_1", {"a": "one", "b": "two"}), FakePlan("cot_tap", {}),
+             FakePlan("cot_inv_1", {"c": "three"})]
+    lines = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        count = characterise.run_all(plans, "grids", pool, 0.0, lines.append)
+    print("\n".join(lines))
+    assert count == 3
+    assert len(lines) == 2
+    assert sorted(line.split(" of ")[1].split()[0] for line in lines) == ["cot_inv_1", "cot_maj3_1"]
+    assert [line.split("done, ")[1].split(",")[0] for line in lines] == ["1 of 2", "2 of 2"]
+    assert plans[0].runs == {"a": {0: {"text": "one"}}, "b": {0: {"text": "two"}}}
+
+
+def test_run_all_fails_when_a_deck_fails(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    def broken(job):
+        raise CharacteriseError(f"{job[0]}: ngspice exited with 1")
+
+    monkeypatch.setattr(characterise, "run_job", broken)
+    plans = [FakePlan("cot_maj3_1", {"a": "one", "b": "two"})]
+    lines = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        with pytest.raises(CharacteriseError, match="exited with 1"):
+            characterise.run_all(plans, "grids", pool, 0.0, lines.append)
+    assert lines == []

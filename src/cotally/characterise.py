@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -113,6 +113,7 @@ class Deck:
             lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam rise={rise:.6g}n", f"alterparam fall={fall:.6g}n",
                       f"alterparam load={load:.6g}p", "reset",
                       f"tran {min(ramp, 0.05) / 50:.4g}n {stop:.6g}n 0 {MAX_STEP:.4g}n"]
+            lines += ["let points = length(time)", f'echo "RESULT {index} points $&points"']
             lines += self.measures(index, rise, fall, stop)
         lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
@@ -238,6 +239,7 @@ class Plan:
         self.arcs = self.logic.arcs()
         self.points = [(slew, load) for slew in SLEWS for load in LOADS]
         self.runs = {}
+        self.seconds = {}
         self.chosen = {}
 
     def deck(self, key, points):
@@ -312,20 +314,52 @@ class Plan:
         return result
 
 
+def profile(plan):
+    """Transients, time points and seconds of one cell at one corner"""
+    transients = [values for key, found in plan.runs.items() if key[0] != "leakage" for values in found.values()]
+    points = [require(values, "points") for values in transients]
+    seconds = sum(spent for key, spent in plan.seconds.items() if key[0] != "leakage")
+    count = max(1, len(transients))
+    return {"runs": len(plan.runs), "transients": len(transients), "points_per_transient": sum(points) / count,
+            "seconds_per_transient": seconds / count, "transient_seconds": seconds,
+            "leakage_seconds": sum(spent for key, spent in plan.seconds.items() if key[0] == "leakage")}
+
+
 def run_job(job):
+    """One deck's results and its wall time in seconds"""
     text, folder = job
-    return run_deck(text, folder)
+    started = time.time()
+    found = run_deck(text, folder)
+    return found, time.time() - started
 
 
-def run_all(plans, stage, pool):
-    """Run one stage's decks of every plan on the pool"""
-    jobs = []
+def run_all(plans, stage, pool, started, report=print):
+    """Run one stage's decks of every plan on the pool, reporting each cell and corner as it finishes"""
+    futures, left = {}, {}
     for plan in plans:
-        for key, deck in getattr(plan, stage)().items():
-            jobs.append((plan, key, deck))
-    for (plan, key, _), found in zip(jobs, pool.map(run_job, [deck for _, _, deck in jobs])):
-        plan.runs[key] = found
-    return len(jobs)
+        decks = getattr(plan, stage)()
+        left[plan] = len(decks)
+        for key, deck in decks.items():
+            futures[pool.submit(run_job, deck)] = (plan, key)
+    waiting = [plan for plan in plans if left[plan]]
+    finished = 0
+
+    # Report as each plan's last deck comes back
+    try:
+        for future in as_completed(futures):
+            plan, key = futures[future]
+            plan.runs[key], plan.seconds[key] = future.result()
+            left[plan] -= 1
+            if left[plan] == 0:
+                finished += 1
+                report(f"characterise: {stage} of {plan.cell.name} at {plan.corner.name} done, "
+                       f"{finished} of {len(waiting)}, {time.time() - started:.0f} s")
+    except BaseException:
+        # Drop the queued decks so that a failure ends the stage at once
+        for future in futures:
+            future.cancel()
+        raise
+    return len(futures)
 
 
 def require(values, name):
@@ -378,19 +412,27 @@ def main(argv=None):
     chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
     out = Path(args.out)
     started = time.time()
+
+    def report(text):
+        print(text, flush=True)
+
     try:
         plans = [Plan(name, corner, Path(args.extracted) / f"{name}.spice", out / "runs" / corner.name / name)
                  for corner in chosen for name in names]
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            count = run_all(plans, "scans", pool)
-            print(f"characterise: {count} side-state scans done, {time.time() - started:.0f} s")
+            count = run_all(plans, "scans", pool, started, report)
+            report(f"characterise: {count} side-state scans done, {time.time() - started:.0f} s")
             for plan in plans:
                 plan.choose()
-            count = run_all(plans, "grids", pool)
-            print(f"characterise: {count} grids and leakage runs done, {time.time() - started:.0f} s")
-        results = {}
+            count = run_all(plans, "grids", pool, started, report)
+            report(f"characterise: {count} grids and leakage runs done, {time.time() - started:.0f} s")
+        results, profiles = {}, {}
         for plan in plans:
             results.setdefault(plan.corner.name, {})[plan.cell.name] = plan.result()
+            found = profiles.setdefault(plan.corner.name, {})[plan.cell.name] = profile(plan)
+            report(f"characterise: profile of {plan.cell.name} at {plan.corner.name}: {found['runs']} runs, "
+                   f"{found['transients']} transients of {found['points_per_transient']:.0f} time points and "
+                   f"{found['seconds_per_transient']:.2f} s each, leakage {found['leakage_seconds']:.1f} s")
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -398,7 +440,8 @@ def main(argv=None):
         path = out / f"{corner.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({"corner": vars(corner), "slews": SLEWS, "loads": LOADS,
-                                    "cells": results.get(corner.name, {})}, indent=1))
+                                    "cells": results.get(corner.name, {}),
+                                    "profile": profiles.get(corner.name, {})}, indent=1))
         print(f"characterise: wrote {path}")
     print(f"characterise: {time.time() - started:.0f} s wall time on {args.jobs} workers")
     return 0

@@ -84,7 +84,15 @@ The project's own benches run in `signoff run` over the specification's corners,
 | `xor2_truth` | `benches/truth.sp` | none | the same for `cot_xor2_1` |
 | `th35_truth` | `benches/truth.sp` | none | the same for all 32 patterns of `cot_th35_1` |
 
-The planted fault `tests/faults/latch_uncoupled.patch` ties both latch pMOS gates of `cot_maj3_1` to VDD in the stick file and the netlister, and `signoff run` checks that `maj3_latch_swing` then fails.
+The `faults` check of `signoff run` plants each of these patches in a copy of the project and checks that the named item then fails.
+
+| Patch | What it plants | Must fail |
+|---|---|---|
+| `tests/faults/latch_uncoupled.patch` | both latch pMOS gates of `cot_maj3_1` tied to VDD, in the stick file and the netlister | `maj3_latch_swing` |
+| `tests/faults/th35_link_cut_lvs.patch` | the diagonal link from p3_1 into p4_2 of `cot_th35_1` cut in the stick file alone | `lvs` |
+| `tests/faults/th35_link_cut_logic.patch` | the same link and its mirror from q3_1 into q4_2 cut in the stick file and the netlister | `logic` |
+
+With the second patch, `logic` found 17 of its 102 input steps wrong at tt and at ss (`signoff run signoff/cotally.toml --only logic` on a patched copy of the commit that added it), first when D rises with A = E = 1 and B = C = 0. A cut on one rail alone is rebuilt by the latch from the other rail on most steps, so the logic fault cuts both.
 
 ## Reading the results
 
@@ -92,4 +100,4 @@ The planted fault `tests/faults/latch_uncoupled.patch` ties both latch pMOS gate
 
 The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck, the kit reference mapping, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
-`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the kit reference rings, the ring bench, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the link-cut and Fibonacci faults, each with its reason.
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the kit reference rings, the ring bench, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason.
