@@ -13,15 +13,18 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotally import library, logic as logic_module, template as template_module
+from cotally import kit as kit_module, library, logic as logic_module, template as template_module
 
 ROOT = template_module.ROOT
 LIMITS = ROOT / "signoff" / "cotally.limits.toml"
 SLEWS = (0.015, 0.05, 0.15, 0.45, 1.3)
 LOADS = (0.001, 0.004, 0.012, 0.035, 0.1)
+KIT_SLEWS = (0.015, 0.05, 0.15)
+KIT_LOADS = (0.004, 0.012, 0.035)
 SCAN = (2, 2)
-MAX_STEP = 0.004
-OPTIONS = "method=gear reltol=1e-4 trtol=1"
+MAX_STEP = 0.03
+STEP_PER_LOAD = 0.5
+OPTIONS = "method=trap reltol=1e-5 trtol=1"
 LOWER, UPPER, MIDDLE = 0.2, 0.8, 0.5
 START = 0.2
 RESULT = re.compile(r"^RESULT (\S+) (\S+) (\S+)\s*$")
@@ -55,6 +58,16 @@ def kit():
     if not (folder / "models" / "cornerMOSlv.lib").is_file():
         raise CharacteriseError(f"{folder}: the kit's ngspice models are missing")
     return folder
+
+
+def largest_step(load):
+    """Largest time step in ns at a load in pF
+
+    The solver's own error control places the steps on every edge, since reltol is tight. The cap only has
+    to keep enough points on a slow output edge for the slew measure, and it grows with the load because
+    the output edge does.
+    """
+    return max(MAX_STEP, STEP_PER_LOAD * load)
 
 
 def settle_time(corner, load):
@@ -112,7 +125,7 @@ class Deck:
             ramp, rise, fall, stop = self.times(slew, load)
             lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam rise={rise:.6g}n", f"alterparam fall={fall:.6g}n",
                       f"alterparam load={load:.6g}p", "reset",
-                      f"tran {min(ramp, 0.05) / 50:.4g}n {stop:.6g}n 0 {MAX_STEP:.4g}n"]
+                      f"tran {min(ramp, 0.05) / 50:.4g}n {stop:.6g}n 0 {largest_step(load):.4g}n"]
             lines += ["let points = length(time)", f'echo "RESULT {index} points $&points"']
             lines += self.measures(index, rise, fall, stop)
         lines += ["quit", ".endc", ".end", ""]
@@ -230,14 +243,14 @@ def slowest(delays):
 class Plan:
     """The decks of one cell at one corner, in the order that they depend on each other"""
 
-    def __init__(self, name, corner, netlist, folder):
-        self.cell = library.load()[name]
+    def __init__(self, name, corner, netlist, folder, cell=None, grid=(SLEWS, LOADS)):
+        self.cell = cell or library.load()[name]
         self.corner, self.netlist, self.folder = corner, Path(netlist), Path(folder)
         if not self.netlist.is_file():
             raise CharacteriseError(f"{self.netlist}: no extracted netlist; run signoff extract first")
         self.logic = logic_module.Logic(self.cell)
         self.arcs = self.logic.arcs()
-        self.points = [(slew, load) for slew in SLEWS for load in LOADS]
+        self.points = [(slew, load) for slew in grid[0] for load in grid[1]]
         self.runs = {}
         self.seconds = {}
         self.chosen = {}
@@ -404,10 +417,20 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner name; default every corner of the specification")
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "char"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
+    parser.add_argument("--kit", action="store_true", help="the cells are kit cells, characterised on a 3 x 3 grid")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
-    cells = library.load()
+    if args.kit:
+        try:
+            cells = kit_module.load(args.cells, args.extracted)
+        except kit_module.KitError as error:
+            print(f"characterise: {error}", file=sys.stderr)
+            return 1
+        grid = (KIT_SLEWS, KIT_LOADS)
+    else:
+        cells = library.load()
+        grid = (SLEWS, LOADS)
     names = [name for name in args.cells if cells[name].function not in ("tap", "fill")]
     chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
     out = Path(args.out)
@@ -417,7 +440,8 @@ def main(argv=None):
         print(text, flush=True)
 
     try:
-        plans = [Plan(name, corner, Path(args.extracted) / f"{name}.spice", out / "runs" / corner.name / name)
+        plans = [Plan(name, corner, Path(args.extracted) / f"{name}.spice", out / "runs" / corner.name / name,
+                      cells[name], grid)
                  for corner in chosen for name in names]
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             count = run_all(plans, "scans", pool, started, report)
@@ -439,7 +463,7 @@ def main(argv=None):
     for corner in chosen:
         path = out / f"{corner.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"corner": vars(corner), "slews": SLEWS, "loads": LOADS,
+        path.write_text(json.dumps({"corner": vars(corner), "slews": grid[0], "loads": grid[1],
                                     "cells": results.get(corner.name, {}),
                                     "profile": profiles.get(corner.name, {})}, indent=1))
         print(f"characterise: wrote {path}")

@@ -39,6 +39,10 @@ class Logic:
             self.outputs["Y"] = lambda bits: bits["A"] ^ bits["B"]
             self.outputs["Y_N"] = lambda bits: 1 - (bits["A"] ^ bits["B"])
             self.expressions.update(Y="(A^B)", Y_N="!(A^B)")
+        elif kind == "kit":
+            for output, expression in cell.functions.items():
+                self.outputs[output] = expression
+                self.expressions[output] = expression.text
         elif kind == "threshold":
             weights, limit = threshold.parse_vector(cell.vector)
             names = self.inputs
