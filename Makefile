@@ -11,15 +11,17 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef extract char lib verilog platform block views reference restore test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog platform block views reference kit compare restore test signoff check clean
 .DELETE_ON_ERROR:
 
 LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
 LIBS := build/lib/cotally_typ_1p20V_25C.lib build/lib/cotally_slow_1p08V_125C.lib
 
 BLOCK := build/block/results/ihp-sg13g2/cotally_block/base
+KIT_LIBS := build/kit/lib/cotally_kit_typ_1p20V_25C.lib build/kit/lib/cotally_kit_slow_1p08V_125C.lib
+KIT_CELLS = $$(cat build/kit/cells.txt)
 
-all: spice gds lef lib verilog block
+all: spice gds lef lib verilog block reference compare
 
 # Virtual environments
 venv: $(VENV)/.installed $(HDL21)/.installed
@@ -103,16 +105,44 @@ $(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) l
 	  NUM_CORES=$(shell nproc)
 
 # Copy the built views over the committed ones
-views: spice gds lef lib verilog
+views: spice gds lef lib verilog reference
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
 	cp $(LIBS) lib/
 	mkdir -p verilog && cp build/verilog/cotally.v verilog/
+	cp build/reference/*.v reference/
 
-# Kit reference areas of the threshold cells
-reference: $(VENV)/.installed
-	@mkdir -p build
-	$(PYTHON) -m cotally.reference | tee build/reference.txt
+# Area and delay maps of each threshold function's complement onto the kit's cells
+reference: build/reference/.built
+
+build/reference/.built: src/cotally/reference.py src/cotally/sta.py cells/library.toml $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m cotally.reference --out $(@D) | tee build/reference.txt
+	touch $@
+
+# Kit cells of the references, extracted and characterised on a 3 x 3 grid
+kit: $(KIT_LIBS)
+
+build/kit/cells.txt: reference/*.v src/cotally/equal_load.py src/cotally/kit.py $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m cotally.equal_load --list-kit-cells --out build/compare > $@
+
+build/kit/.extracted: build/kit/cells.txt build/extracted/.built
+	signoff extract signoff/cotally.toml $(KIT_CELLS)
+	touch $@
+
+build/kit/char/.built: build/kit/.extracted src/cotally/characterise.py src/cotally/kit.py src/cotally/logic.py signoff/cotally.limits.toml
+	$(STAGE) "kit characterisation" $(PYTHON) -m cotally.characterise --kit --out build/kit/char $(KIT_CELLS)
+	touch $@
+
+$(KIT_LIBS) &: build/kit/char/.built src/cotally/liberty.py src/cotally/kit.py
+	$(PYTHON) -m cotally.kit --results build/kit/char --extracted build/extracted --out build/kit/lib $(KIT_CELLS)
+
+# Equal-load tables of every cell beside its kit reference
+compare: build/compare/equal_load.md
+
+build/compare/equal_load.md: $(KIT_LIBS) $(LIBS) build/lef/.built $(BLOCK)/6_final.gds src/cotally/equal_load.py src/cotally/sta.py reference/*.v
+	$(STAGE) "equal-load comparison" $(PYTHON) -m cotally.equal_load
 
 # Full chain of cot_th35_1 against one restored after three devices, at ss
 restore: build/spice/.built
@@ -125,8 +155,11 @@ test: $(VENV)/.installed
 signoff: all
 	$(STAGE) "signoff run" signoff run signoff/cotally.toml
 
-check: venv
-	$(STAGE) "netlists, layouts and LEF" $(MAKE) --no-print-directory all
+# Each stage logs its own wall time
+check:
+	$(STAGE) "installs" $(MAKE) --no-print-directory venv
+	$(STAGE) "netlists, layouts, LEF, extraction and maps" $(MAKE) --no-print-directory spice gds lef extract reference
+	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff
 

@@ -11,10 +11,11 @@ and of *cotally requirements*, and nothing was simulated for them.
 
 The library now holds the template, the steering-network generator, the
 Hdl21 netlister, the stick compiler, the LEF writer, the characteriser with
-its Liberty and Verilog writers, the swing and truth benches, the latch fault,
-the OpenROAD platform and a routed test block, with the cells ``cot_inv_1``,
-``cot_buf_1``, ``cot_tie``, ``cot_tap``, the fill cells, ``cot_maj3_1`` and
-``cot_xor2_1``. Where a cover belongs to a part that is not built yet, the table
+its Liberty and Verilog writers, the swing and truth benches, the latch and
+link-cut faults, the OpenROAD platform, a routed test block, and the kit
+references with their equal-load tables, with the cells ``cot_inv_1``,
+``cot_buf_1``, ``cot_tie``, ``cot_tap``, the fill cells, ``cot_maj3_1``,
+``cot_th35_1`` and ``cot_xor2_1``. Where a cover belongs to a part that is not built yet, the table
 gives the step of *cotally architecture* (section Delivery order) that adds
 it. Until then the finding stands in ``signoff/pending``, which CI prints, so
 you can see at any time what is still open.
@@ -147,6 +148,35 @@ Serious findings
        variant only if its ring runs there.
      - Cycle-count rows of the rings at sf (steps 6 and 7). They stand in
        ``signoff/pending`` until then.
+
+Findings on the reordered steps
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The stage budgets added up to exactly 60 minutes on 2 cores with no
+       line for the installs, and the rings of step 6 add about 1,050
+       CPU-seconds of transients. The six cells with logic took 881 s to
+       characterise on 2 workers, so the whole library with the kit
+       references would be near an hour on its own.
+     - Serious
+     - The budget has an install line and 10 minutes of slack. The
+       characteriser lets the solver's error control place its time steps
+       and caps the step by the load (30 ps, or 0.5 ns a pF), so it runs
+       about three times faster. Every stage logs its wall time, and the
+       whole CI is timed on 2 cores whenever a stage grows. Rings run at
+       tt, ss, ff and sf in the cold only.
+     - The 2-core timing of ``.ci/run`` in the README (section Commands),
+       with each stage beside its budget. The rings are not built yet and
+       stand in ``signoff/pending``.
 
 Minor findings
 --------------

@@ -156,3 +156,23 @@ def test_real_run_on_maj3_matches_kit_cell_areas():
     kit = liberty_areas()
     assert kit["sg13g2_a21o_1"] == pytest.approx(12.7008)
     assert area == pytest.approx(sum(kit[name] * count for name, count in cells), abs=0.01)
+
+
+# Delay map
+
+def test_mapping_commands_for_area_and_delay():
+    assert "-D" not in reference.mapping("top", "kit.lib")
+    delay = reference.mapping("top", "kit.lib", 123.4)
+    assert "-noabc" in delay and "-D 123" in delay and "map,-D,123" in delay
+
+
+def test_real_maps_of_maj3_are_timed(tmp_path):
+    print("reference: area and delay maps of [1,1,1;2] with yosys and OpenSTA")
+    cell = reference.library.load()["cot_maj3_1"]
+    found = reference.maps(cell, tmp_path)
+    for mode, (total, cells, text, (pin, edge, arrival)) in found.items():
+        print(f"reference: {mode} map {total:.2f} um2, {arrival * 1000:.1f} ps from {pin} ({edge})")
+        assert text.startswith(reference.HEADER)
+        assert f"module cot_maj3_1_ref_{mode}(" in text
+        assert 0.02 < arrival < 1.0
+    assert found["area"][0] < found["delay"][0]

@@ -10,10 +10,12 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view into `build/`: netlists, layouts, LEF, extracted netlists, tables at tt and ss, Liberty, Verilog and the routed test block |
+| `make` | builds every view into `build/`: netlists, layouts, LEF, extracted netlists, tables at tt and ss, Liberty, Verilog, the routed test block, the kit reference maps and tables, and the equal-load comparison |
 | `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
-| `make views` | copies the built netlists, LEF, Liberty and Verilog over the committed ones, after you change a cell |
-| `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC and prints its area |
+| `make views` | copies the built netlists, LEF, Liberty, Verilog and reference maps over the committed ones, after you change a cell |
+| `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC, once for area and once for delay, into `build/reference/`, and prints each map's area and latest arrival |
+| `make kit` | extracts the kit cells that the references use with `signoff extract` and characterises them on a 3 x 3 grid at tt and ss into `build/kit/lib/` |
+| `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. On this machine, with `cot_th35_1` included, the clean-clone CI run of the commit that added it took 310 s for the characterisation, 101 s for the place and route and 584 s for the whole `make check` on 8 cores, and the characterisation alone took 881 s on 2 workers held to two cores. Before `cot_th35_1` was added, the place and route took 90 s on two cores.
@@ -30,6 +32,8 @@ The project's sign-off is `signoff`, a tool the project needs and does not conta
 | Extracted netlist | the layout | `signoff extract signoff/cotally.toml` | `build/extracted/`, not committed |
 | Liberty | the extracted netlist | `src/cotally/characterise.py` (ngspice) and `src/cotally/liberty.py` | `lib/cotally_typ_1p20V_25C.lib`, `lib/cotally_slow_1p08V_125C.lib`, committed |
 | Verilog with specify | the cell list and the typical Liberty | `src/cotally/verilog.py` | `verilog/cotally.v`, committed |
+| Kit reference maps | the threshold vectors | `src/cotally/reference.py`, Yosys and ABC | `reference/{cell}_ref_area.v` and `reference/{cell}_ref_delay.v`, committed |
+| Kit reference tables | the kit cells' `signoff extract` netlists | `src/cotally/characterise.py --kit` and `src/cotally/kit.py` | `build/kit/lib/`, not committed |
 
 Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The characteriser runs ngspice in batch mode with one thread a run and as many runs at once as there are cores, each in its own folder under `build/char/runs/`. It uses the kit's thresholds (delay at 50%, slew from 20% to 80%), a straight input ramp and a 5 x 5 grid of input slew (15 ps to 1.3 ns) and load (1 fF to 100 fF). Both edges of an arc share one transient and all grid points share one run, and an arc with several sensitising side states takes the slowest, found by a one-point scan. Dual-rail pairs switch together, as `legal` states in `signoff/cotally.toml`. The Verilog function of a threshold cell is a weighted sum against its threshold, written from the vector alone, and each specify delay is the middle entry of its Liberty table. `signoff` holds each committed view equal to the one just built (`rebuilt`). The stick format is described in `doc/stick_format.md`, and the plan's review with the cover of each finding in `doc/design_review.rst`.
 
@@ -55,7 +59,98 @@ Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of 
 | Netlist | Rise (ps) | Fall (ps) |
 |---|---|---|
 | full chain | 509.1 | 589.0 |
-| latch after three devices | 554.2 | 599.1 | Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
+| latch after three devices | 554.2 | 599.1 |
+
+Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
+
+## Kit references at equal load
+
+Each CPL cell is compared with the kit's own cells at the same input slew and load. The reference of `cot_inv_1` is `sg13g2_inv_1`, of `cot_buf_1` `sg13g2_buf_1`, and of `cot_xor2_1` `sg13g2_xor2_1` (its area adds `sg13g2_xnor2_1`, which gives Y_N). For `cot_maj3_1` and `cot_th35_1`, `make reference` maps the complement of the function (NOT MAJ3, NOT T_3^5) onto the kit's typical Liberty twice with Yosys and ABC. The area map is Yosys's own flow. The delay map collapses the function first and maps it with `map -D` at 80% of the area map's latest arrival, which OpenSTA takes from the kit's typical Liberty at 50 ps and 4 fF. `make reference` printed these on the commit that added the maps:
+
+| Reference | Area (um2) | Latest arrival, kit Liberty (ps) | Cells |
+|---|---|---|---|
+| NOT MAJ3, area map | 21.77 | 160.3 from A | `sg13g2_a21o_1`, `sg13g2_o21ai_1` |
+| NOT MAJ3, delay map | 30.84 | 177.1 from B | `sg13g2_a21o_1`, `sg13g2_nand2_1`, `sg13g2_or2_2` |
+| NOT T_3^5, area map | 83.42 | 458.7 from A | `sg13g2_a21o_1`, `sg13g2_a22oi_1`, 2 x `sg13g2_and2_1`, `sg13g2_or3_1`, 2 x `sg13g2_xor2_1` |
+| NOT T_3^5, delay map | 97.98 | 296.7 from E | 13 cells of 6 kinds (`reference/cot_th35_1_ref_delay.v`) |
+
+The delay map of NOT MAJ3 came out slower than the area map, so the area map is the faster MAJ3 reference. Every kit cell of these references is extracted by `signoff extract` and characterised by the project's characteriser on a 3 x 3 grid (15, 50 and 150 ps, 4, 12 and 35 fF) at tt and ss, into `build/kit/lib/`. These tables serve the comparison only and are not a signed-off Liberty.
+
+`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (4.60 fF over 59 nets of `6_final.spef`). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
+
+The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.5% (rise) and 8.0% (fall) above it. At 12 fF the fall reads 10.1% (tt) and 10.9% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
+
+At equal load the CPL cells are slower than their kit references. From A at tt and 4 fF, `cot_maj3_1` takes 251 ps (rise) and 353 ps (fall) against 170 ps for the NOT MAJ3 area map, and `cot_th35_1` takes 552 and 718 ps against 167 and 148 ps for the NOT T_3^5 delay map (370 and 391 ps from its worst input). These figures come from `make compare` in the build of the commit that added this section.
+
+Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 59 routed nets of the test block).
+
+*tt, 4 fF on each output*
+
+| Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| cot_inv_1 | 4.23 | A | 42.3 | 39.2 | 42.3 | 39.2 | 42.3/39.3 | 1.51 |
+| sg13g2_inv_1 | 5.44 | A | 41.2 | 38.4 | 41.2 | 38.4 | 41.2/38.4 | 1.61 |
+| cot_buf_1 | 7.06 | A | 73.0 | 76.3 | 73.0 | 76.3 | 73.0/76.3 | 4.74 |
+| sg13g2_buf_1 | 7.26 | A | 69.0 | 71.4 | 69.0 | 71.4 | 69.0/71.4 | 5.63 |
+| cot_xor2_1 | 29.64 | A | 178.5 | 244.1 | 178.5 | 244.1 | 170.6/244.1 | 18.39 |
+| sg13g2_xor2_1 | 29.03 | A | 102.2 | 103.9 | 99.8 | 103.9 | 78.2/62.8 | 4.06 |
+| cot_maj3_1 | 46.57 | A | 250.8 | 352.7 | 250.8 | 352.7 | 250.9/352.7 | 22.88 |
+| NOT MAJ3, area map | 21.77 | A | 170.1 | 170.1 | 170.1 | 170.1 | 169.3/157.5 | 16.16 |
+| NOT MAJ3, delay map | 30.84 | B | 172.4 | 163.3 | 156.2 | 134.8 | 155.4/134.3 | 14.70 |
+| cot_th35_1 | 88.91 | A | 551.2 | 717.2 | 551.2 | 717.2 | 536.7/700.7 | 35.49 |
+| NOT T_3^5, area map | 83.46 | B | 514.1 | 492.6 | 513.0 | 491.5 | 247.9/241.5 | 65.51 |
+| NOT T_3^5, delay map | 97.98 | C | 369.6 | 391.0 | 166.9 | 148.3 | 168.0/149.1 | 18.11 |
+
+*tt, 12 fF on each output*
+
+| Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| cot_inv_1 | 4.23 | A | 66.7 | 58.8 | 66.7 | 58.8 | 66.7/58.8 | 1.65 |
+| sg13g2_inv_1 | 5.44 | A | 63.7 | 56.7 | 63.7 | 56.7 | 63.7/56.6 | 1.76 |
+| cot_buf_1 | 7.06 | A | 97.9 | 97.3 | 97.9 | 97.3 | 97.9/97.3 | 4.86 |
+| sg13g2_buf_1 | 7.26 | A | 92.0 | 90.7 | 92.0 | 90.7 | 92.0/90.7 | 5.81 |
+| cot_xor2_1 | 29.64 | A | 227.5 | 282.9 | 227.5 | 282.9 | 219.4/282.9 | 18.54 |
+| sg13g2_xor2_1 | 29.03 | B | 148.3 | 126.1 | 147.2 | 126.1 | 125.1/96.7 | 4.12 |
+| cot_maj3_1 | 46.57 | A | 308.3 | 392.1 | 308.3 | 392.1 | 308.3/392.1 | 23.00 |
+| NOT MAJ3, area map | 21.77 | A | 197.6 | 204.1 | 197.6 | 204.1 | 197.6/185.3 | 16.37 |
+| NOT MAJ3, delay map | 30.84 | C | 195.0 | 196.5 | 178.8 | 168.1 | 179.1/168.9 | 14.88 |
+| cot_th35_1 | 88.91 | A | 631.8 | 757.6 | 631.8 | 757.6 | 615.6/740.2 | 35.56 |
+| NOT T_3^5, area map | 83.46 | B | 561.0 | 526.2 | 559.9 | 525.1 | 284.5/276.4 | 65.36 |
+| NOT T_3^5, delay map | 97.98 | C | 393.1 | 424.3 | 190.5 | 181.6 | 194.6/184.2 | 18.29 |
+
+*ss, 4 fF on each output*
+
+| Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| cot_inv_1 | 4.23 | A | 55.3 | 51.5 | 55.3 | 51.5 | 55.3/51.5 | 1.31 |
+| sg13g2_inv_1 | 5.44 | A | 53.7 | 50.2 | 53.7 | 50.2 | 53.7/50.2 | 1.39 |
+| cot_buf_1 | 7.06 | A | 106.2 | 110.3 | 106.2 | 110.3 | 106.3/110.3 | 3.88 |
+| sg13g2_buf_1 | 7.26 | A | 99.4 | 102.8 | 99.4 | 102.8 | 99.5/102.8 | 4.66 |
+| cot_xor2_1 | 29.64 | A | 283.8 | 398.9 | 283.8 | 398.9 | 271.2/398.9 | 14.83 |
+| sg13g2_xor2_1 | 29.03 | A | 153.2 | 158.4 | 148.9 | 158.4 | 115.3/93.0 | 3.40 |
+| cot_maj3_1 | 46.57 | A | 410.3 | 587.3 | 410.3 | 587.3 | 410.2/587.3 | 18.45 |
+| NOT MAJ3, area map | 21.77 | A | 261.0 | 267.0 | 261.0 | 267.0 | 260.3/246.4 | 13.11 |
+| NOT MAJ3, delay map | 30.84 | B | 265.6 | 255.4 | 239.3 | 205.6 | 239.1/205.0 | 11.94 |
+| cot_th35_1 | 88.91 | A | 925.6 | 1212.7 | 925.6 | 1212.7 | 900.4/1184.6 | 28.53 |
+| NOT T_3^5, area map | 83.46 | B | 811.3 | 786.6 | 811.0 | 784.6 | 389.3/380.9 | 52.96 |
+| NOT T_3^5, delay map | 97.98 | C | 590.4 | 621.6 | 258.0 | 225.6 | 261.7/229.0 | 14.71 |
+
+*ss, 12 fF on each output*
+
+| Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| cot_inv_1 | 4.23 | A | 93.5 | 83.8 | 93.5 | 83.8 | 93.5/83.7 | 1.40 |
+| sg13g2_inv_1 | 5.44 | A | 88.9 | 80.1 | 88.9 | 80.1 | 88.9/80.2 | 1.51 |
+| cot_buf_1 | 7.06 | A | 145.2 | 144.8 | 145.2 | 144.8 | 145.3/144.8 | 3.98 |
+| sg13g2_buf_1 | 7.26 | A | 135.4 | 134.5 | 135.4 | 134.5 | 135.5/134.5 | 4.79 |
+| cot_xor2_1 | 29.64 | A | 361.6 | 462.7 | 361.6 | 462.7 | 348.7/462.7 | 14.95 |
+| sg13g2_xor2_1 | 29.03 | B | 225.3 | 194.3 | 223.4 | 194.3 | 188.8/149.1 | 3.45 |
+| cot_maj3_1 | 46.57 | A | 501.9 | 651.1 | 501.9 | 651.1 | 501.9/651.1 | 18.57 |
+| NOT MAJ3, area map | 21.77 | A | 303.6 | 323.9 | 303.6 | 323.9 | 303.7/292.0 | 13.27 |
+| NOT MAJ3, delay map | 30.84 | C | 301.3 | 310.7 | 275.5 | 260.9 | 276.1/261.8 | 12.08 |
+| cot_th35_1 | 88.91 | A | 1056.4 | 1277.2 | 1056.4 | 1277.2 | 1028.1/1247.4 | 28.63 |
+| NOT T_3^5, area map | 83.46 | B | 885.1 | 842.4 | 884.7 | 840.4 | 447.1/438.5 | 52.86 |
+| NOT T_3^5, delay map | 97.98 | C | 628.0 | 677.0 | 295.6 | 280.9 | 303.4/286.4 | 14.85 |
 
 ## Test block
 
@@ -98,6 +193,6 @@ With the second patch, `logic` found 17 of its 102 input steps wrong at tt and a
 
 `signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json`, with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
 
-The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck, the kit reference mapping, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
 `signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the kit reference rings, the ring bench, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason.
