@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -126,22 +127,24 @@ def single(cell, output):
     return netlist
 
 
-def verilog(netlist):
-    ports = ", ".join(netlist.inputs + [netlist.output])
+def verilog(netlist, outputs=None):
+    """The netlist as Verilog, with the compared output or every listed output a port"""
+    outputs = list(outputs or [netlist.output])
+    ports = ", ".join(netlist.inputs + outputs)
     lines = [f"module {netlist.name} ({ports});"]
-    lines += [f"  input {name};" for name in netlist.inputs] + [f"  output {netlist.output};"]
-    lines += [f"  wire {name};" for name in netlist.nets()]
+    lines += [f"  input {name};" for name in netlist.inputs] + [f"  output {name};" for name in outputs]
+    lines += [f"  wire {name};" for name in netlist.nets() if name not in outputs]
     for cell, name, pins in netlist.instances:
         connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
         lines.append(f"  {cell} {name} ({connections});")
     return "\n".join(lines + ["endmodule", ""])
 
 
-def cotally_netlist(cell):
-    """A netlist of one cotally cell with every input a port"""
+def cotally_netlist(cell, output):
+    """A netlist of one cotally cell with every pin a port"""
     logic = logic_module.Logic(cell)
-    pins = {pin: pin for pin in logic.pins} | {output: output for output in logic.outputs}
-    return Netlist(f"row_{cell.name}", list(logic.pins), None, [(cell.name, "u0", pins)])
+    pins = {pin: pin for pin in logic.pins} | {name: name for name in logic.outputs}
+    return Netlist(f"row_{cell.name}", list(logic.pins), output, [(cell.name, "u0", pins)])
 
 
 # Routed wire
@@ -285,12 +288,11 @@ def prepare(rows, folder, wire, extracted, liberty, kit_liberty, lef, check_file
     sides = {}
     for row in rows:
         cell = cells[row.cell]
-        netlist = cotally_netlist(cell)
-        netlist.output = row.output
+        netlist = cotally_netlist(cell, row.output)
         logic = logic_module.Logic(cell)
-        width, height = characterise_size(lef, row.cell) if check_files else (0.0, 0.0)
+        width, height = liberty_module.cell_size(row.cell, lef) if check_files else (0.0, 0.0)
         path = folder / f"{netlist.name}.v"
-        path.write_text(verilog_of(netlist, logic.outputs))
+        path.write_text(verilog(netlist, logic.outputs))
         sides[(row.cell, row.cell)] = Prepared(row.cell, netlist, path, liberty, [extracted / f"{row.cell}.spice"],
                                                list(logic.outputs), row.output, logic.pairs, 0.0, width * height)
         for reference in row.references:
@@ -313,42 +315,20 @@ def prepare(rows, folder, wire, extracted, liberty, kit_liberty, lef, check_file
     return sides, sorted(kit_cells | {name for row in rows for name in row.extra_area})
 
 
-def characterise_size(lef, name):
-    path = Path(lef) / f"{name}.lef"
-    match = path.is_file() and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise CompareError(f"{path}: no SIZE line")
-    return float(match[1]), float(match[2])
-
-
-def verilog_of(netlist, outputs):
-    """A wrapper around one cotally cell, with every output a port"""
-    ports = ", ".join(netlist.inputs + list(outputs))
-    lines = [f"module {netlist.name} ({ports});"]
-    lines += [f"  input {name};" for name in netlist.inputs] + [f"  output {name};" for name in outputs]
-    (cell, name, pins), = netlist.instances
-    connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
-    return "\n".join(lines + [f"  {cell} {name} ({connections});", "endmodule", ""])
-
-
 def run_all(rows, sides, corners, folder, jobs):
     """Path delays by OpenSTA and one transient a side, corner and load"""
-    from concurrent.futures import ProcessPoolExecutor
-    jobs_list, keys = [], []
+    decks, keys = [], []
     for corner in corners:
         for load in LOADS:
             for row in rows:
-                side_levels = dict(row.side)
                 for key in [(row.cell, row.cell)] + [(row.cell, reference.label) for reference in row.references]:
                     side = sides[key]
-                    text = deck(corner, side.netlist, side.includes, side.outputs, side_levels, side.pairs, load,
-                                side.wire)
-                    run_folder = folder / "runs" / corner.name / f"{load * 1000:g}fF" / side.netlist.name
-                    jobs_list.append((text, run_folder))
+                    text = deck(corner, side.netlist, side.includes, side.outputs, row.side, side.pairs, load, side.wire)
+                    decks.append((text, folder / "runs" / corner.name / f"{load * 1000:g}fF" / side.netlist.name))
                     keys.append((corner, load, key))
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for (corner, load, key), (found, _) in zip(keys, pool.map(characterise.run_job, jobs_list)):
+        for (corner, load, key), (found, _) in zip(keys, pool.map(characterise.run_job, decks)):
             side = sides[key]
             delays, energy = edges(found[0], side.outputs, side.compared, corner, load)
             inputs = [pin for pin in side.netlist.inputs if not pin.endswith("_N")]
@@ -421,7 +401,8 @@ def main(argv=None):
         kit_liberty = {corner.name: Path(args.kit_lib) / f"{KIT_LIBRARIES[corner.name]}.lib" for corner in corners}
         sides, _ = prepare(ROWS, out / "netlists", wire, Path(args.extracted), liberty, kit_liberty, args.lef)
         results = run_all(ROWS, sides, corners, out, args.jobs)
-    except (CompareError, kit.KitError, sta.StaError, characterise.CharacteriseError) as error:
+    except (CompareError, kit.KitError, sta.StaError, characterise.CharacteriseError,
+            liberty_module.LibertyError) as error:
         print(f"equal load: {error}", file=sys.stderr)
         return 1
 

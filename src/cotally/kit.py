@@ -161,6 +161,7 @@ def netlist_ports(path, name):
 
 def liberty_cells(path):
     """{cell: {output: function}} of a Liberty file, read by its cell and pin groups"""
+    # The kit's statetables hold strings across lines, which the Liberty reader in verilog.py refuses
     text = Path(path).read_text()
     found = {}
     for match in re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", text, re.M):
