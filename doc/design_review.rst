@@ -115,9 +115,10 @@ Serious findings
        get a 3 x 3 grid, and budgets are stated for 2 cores.
      - The characteriser's own wall-time line in CI's log. It runs both
        edges in one transient, many grid points in one ngspice run and the
-       one-point scan, and took 310 s on 8 workers and 881 s on 2 for the six
-       cells with logic at tt and ss. The kit references are not built yet
-       and stand in ``signoff/pending``.
+       one-point scan. It took 881 s on 2 workers for the six cells with logic
+       at tt and ss, and 274 s in the 2-core CI run after the step cap was
+       changed (see R13), with 55 s more for the 14 kit cells of the
+       references on their 3 x 3 grid.
    * - R9
      - The prediction row must hold at ff, which has no Liberty until late.
        Ring stage counts depend on the flip-flop's toggle limit at ff, which

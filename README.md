@@ -18,7 +18,39 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
-CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. On this machine, with `cot_th35_1` included, the clean-clone CI run of the commit that added it took 310 s for the characterisation, 101 s for the place and route and 584 s for the whole `make check` on 8 cores, and the characterisation alone took 881 s on 2 workers held to two cores. Before `cot_th35_1` was added, the place and route took 90 s on two cores.
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of a clean-clone `.ci/run` with an empty HOME, held to two cores with `taskset -c 6,7` (so `nproc` and every worker count read 2), on the commit that added the kit references (dabd540), beside their budgets in *cotally architecture* (section Build and CI). The last column is the clean-clone run on all 8 cores of this machine, on the commit that added this table.
+
+| Stage | Budget on 2 cores | 2 cores | 8 cores |
+|---|---|---|---|
+| installs (the two virtual environments) | 2 min | 54 s | EIGHT_INSTALLS |
+| netlists, layouts, LEF, extraction and maps | 3 min | 14 s | EIGHT_NETLISTS |
+| characterisation at tt and ss: library cells, then kit cells | 15 min | 274 s + 55 s | EIGHT_CHAR |
+| place and route of the test block | 12 min | 131 s | EIGHT_PNR |
+| equal-load comparison | (slack) | 12 s | EIGHT_COMPARE |
+| unit tests | 2 min | 15 s | EIGHT_TESTS |
+| `signoff run` | 16 min | 465 s | EIGHT_SIGNOFF |
+| whole `make check` | 60 min | 1028 s | EIGHT_TOTAL |
+
+No stage is over its budget. The rings, the die and the remaining cells of the plan are not built yet and will add to these stages.
+
+The characteriser was made about three times faster before the kit references joined it. Before, every transient was capped at 4 ps a step, so the settle windows (1.5 ns plus 40 ps a fF after each edge, twice that at ss) set the number of time points. Now the solver's own error control places the steps with a tighter tolerance (reltol 1e-5), the cap is 30 ps or 0.5 ns a pF of load, whichever is larger, and the integration is trapezoidal. These profiles come from the characteriser's own `profile` lines, in two runs of `python -m cotally.characterise --jobs 2` on the same extracted netlists, the one before on cores 0 and 1 with the settings of commit 7d8cac8 and the one after on cores 2 and 3 with those of commit db7945a, side by side:
+
+| Cell and corner | Transients | Time points a transient, before and after | Seconds a transient, before and after |
+|---|---|---|---|
+| `cot_th35_1` at tt | 280 (30 side-state scans and 10 grids of 25) | 1697, 318 | 1.67, 0.64 |
+| `cot_th35_1` at ss | 280 | 3016, 434 | 2.64, 0.69 |
+| `cot_inv_1` at tt | 25 (one grid) | 1759, 286 | 0.09, 0.03 |
+| `cot_inv_1` at ss | 25 | 3117, 426 | 0.18, 0.05 |
+
+The six cells with logic took 883 s before and 266 s after, 3.3 times faster. `python -m cotally.compare` read the tables of the two runs, and of a run in between with the step cap and tolerance but still with Gear integration (301 s, taken while other cores were busy). No entry moved by more than 3%, against the 5% or 2 ps that `arcs` allows.
+
+| Change | Worst delay change | Largest delay change in ps | Worst slew change | Largest slew change in ps |
+|---|---|---|---|---|
+| step cap by load and reltol 1e-5 | 1.38% (0.22 ps) | 3.09 ps (0.39%) | 2.82% (0.46 ps) | 1.87 ps (1.29%) |
+| trapezoidal integration | 0.41% (0.45 ps) | 2.28 ps (0.21%) | 1.25% (0.57 ps) | 1.22 ps (0.83%) |
+| both | 1.57% (0.25 ps) | 1.67 ps (0.14%) | 2.89% (0.26 ps) | 1.74 ps (0.39%) |
+
+The committed Liberty was rebuilt with the new characteriser, and `arcs` passed all 319 of its items on it. The characteriser prints a line as each cell and corner finishes, and a profile line for each at the end.
 
 The project's sign-off is `signoff`, a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which is the state of the library until every cell, bench and fault of the plan is built.
 
