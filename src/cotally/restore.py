@@ -29,7 +29,7 @@ def deck(cell, full, restored, corner, side):
         nets = [f"{port}_{suffix}" if port in ("Y", "Y_N") else port for port in ports]
         lines += [f"x_{suffix} {' '.join(nets)} {subckt}", f"c_y_{suffix} Y_{suffix} 0 {LOAD}p",
                   f"c_yn_{suffix} Y_N_{suffix} 0 {LOAD}p"]
-    lines += [".control", "set noaskquit", f"tran 1p {stop}n 0 {characterise.MAX_STEP}n"]
+    lines += [".control", "set noaskquit", f"tran 1p {stop}n 0 {characterise.largest_step(LOAD)}n"]
     middle = vdd / 2
     for suffix in ("full", "restored"):
         for tag, edge, start in (("rise", "RISE", 0), ("fall", "FALL", fall)):

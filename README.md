@@ -18,18 +18,18 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
-CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of a clean-clone `.ci/run` with an empty HOME, held to two cores with `taskset -c 6,7` (so `nproc` and every worker count read 2), on the commit that added the kit references (dabd540), beside their budgets in *cotally architecture* (section Build and CI). The last column is the clean-clone run on all 8 cores of this machine, on the commit that added this table.
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of a clean-clone `.ci/run` with an empty HOME, held to two cores with `taskset -c 6,7` (so `nproc` and every worker count read 2), on the commit that added the kit references (dabd540), beside their budgets in *cotally architecture* (section Build and CI). The last column is the clean-clone run on all 8 cores of this machine, on commit fa65379. Both runs ended with `SIGNOFF PASS`.
 
 | Stage | Budget on 2 cores | 2 cores | 8 cores |
 |---|---|---|---|
-| installs (the two virtual environments) | 2 min | 54 s | EIGHT_INSTALLS |
-| netlists, layouts, LEF, extraction and maps | 3 min | 14 s | EIGHT_NETLISTS |
-| characterisation at tt and ss: library cells, then kit cells | 15 min | 274 s + 55 s | EIGHT_CHAR |
-| place and route of the test block | 12 min | 131 s | EIGHT_PNR |
-| equal-load comparison | (slack) | 12 s | EIGHT_COMPARE |
-| unit tests | 2 min | 15 s | EIGHT_TESTS |
-| `signoff run` | 16 min | 465 s | EIGHT_SIGNOFF |
-| whole `make check` | 60 min | 1028 s | EIGHT_TOTAL |
+| installs (the two virtual environments) | 2 min | 54 s | 56 s |
+| netlists, layouts, LEF, extraction and maps | 3 min | 14 s | 13 s |
+| characterisation at tt and ss: library cells, then kit cells | 15 min | 274 s + 55 s | 96 s + 17 s |
+| place and route of the test block | 12 min | 131 s | 105 s |
+| equal-load comparison | (slack) | 12 s | 7 s |
+| unit tests | 2 min | 15 s | 19 s |
+| `signoff run` | 16 min | 465 s | 160 s |
+| whole `make check` | 60 min | 1028 s | 478 s |
 
 No stage is over its budget. The rings, the die and the remaining cells of the plan are not built yet and will add to these stages.
 
@@ -86,12 +86,12 @@ The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotall
 
 The CPL cells route their steering nodes on Metal1 tracks reached through Metal2 drops, and `cot_th35_1`, which does not close that way, adds Metal3 straps on the row's Metal3 tracks (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists at ss (1.08 V, 125 C) from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, and printed these A to Y delays on this commit:
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists at ss (1.08 V, 125 C) from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays after the characteriser's steps were changed:
 
 | Netlist | Rise (ps) | Fall (ps) |
 |---|---|---|
-| full chain | 509.1 | 589.0 |
-| latch after three devices | 554.2 | 599.1 |
+| full chain | 508.7 | 588.7 |
+| latch after three devices | 554.0 | 599.1 |
 
 Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
 
