@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef extract char lib verilog platform block views reference kit compare restore test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog platform block rings views reference kit compare restore test signoff check clean
 .DELETE_ON_ERROR:
 
 LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
@@ -21,7 +21,7 @@ BLOCK := build/block/results/ihp-sg13g2/cotally_block/base
 KIT_LIBS := build/kit/lib/cotally_kit_typ_1p20V_25C.lib build/kit/lib/cotally_kit_slow_1p08V_125C.lib
 KIT_CELLS = $$(cat build/kit/cells.txt)
 
-all: spice gds lef lib verilog block reference compare
+all: spice gds lef lib verilog block rings reference compare
 
 # Virtual environments
 venv: $(VENV)/.installed $(HDL21)/.installed
@@ -104,6 +104,38 @@ $(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) l
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/block/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
 	  NUM_CORES=$(shell nproc)
 
+# Standalone rings, each placed and routed in one row
+RINGS := maj3 th35 xor2
+RING_ROUTED := $(RINGS:%=build/rings/ring_%.routed)
+
+KIT_RING_ROUTED := $(RINGS:%=build/kit_rings/ring_kit_%.routed)
+
+# Keep the ring netlists, which the ring bench reads after the flow
+.SECONDARY: $(RINGS:%=build/rings/ring_%.v) $(RINGS:%=build/kit_rings/ring_kit_%.v)
+
+rings: $(RING_ROUTED) $(KIT_RING_ROUTED)
+
+build/rings/ring_%.v: src/cotally/rings.py lef/*.lef spice/*.spice $(VENV)/.installed
+	$(PYTHON) -m cotally.rings --standalone cot_$*_1 --out $(@D)
+
+build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/ring/*
+	@mkdir -p build/rings/ring_$*
+	$(STAGE) "place and route of ring_$*" $(MAKE) --no-print-directory -C build/rings/ring_$* -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/designs/ring/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/rings/ring_$* \
+	  RING=$* NUM_CORES=$(shell nproc)
+	touch $@
+
+# Kit reference rings, each placed and routed in one row on the kit's own platform
+build/kit_rings/ring_kit_%.v: src/cotally/kit_rings.py src/cotally/equal_load.py src/cotally/kit.py reference/*.v $(VENV)/.installed
+	$(PYTHON) -m cotally.kit_rings --out $(@D) $*
+
+build/kit_rings/ring_kit_%.routed: build/kit_rings/ring_kit_%.v flow/designs/kit_ring/* flow/designs/ring/order.tcl flow/designs/ring/constraint.sdc
+	@mkdir -p build/kit_rings/ring_kit_$*
+	$(STAGE) "place and route of ring_kit_$*" $(MAKE) --no-print-directory -C build/kit_rings/ring_kit_$* -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/designs/kit_ring/config.mk COTALLY_ROOT=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/build/kit_rings/ring_kit_$* RING=$* NUM_CORES=$(shell nproc)
+	touch $@
+
 # Copy the built views over the committed ones
 views: spice gds lef lib verilog reference
 	cp build/spice/*.spice spice/
@@ -154,6 +186,7 @@ test: $(VENV)/.installed
 
 signoff: all
 	$(STAGE) "signoff run" signoff run signoff/cotally.toml
+	$(STAGE) "signoff run of the rings" signoff run signoff/rings.toml
 
 # Each stage logs its own wall time
 check:

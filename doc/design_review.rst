@@ -40,8 +40,10 @@ Serious findings
      - The kit references are mapped by Yosys and ABC from the complement of
        each function. Each ring's odd stage count is chosen from its
        fast-corner frequency, and rings are compared by stage delay.
-     - Cycle-count row of each kit reference ring in the ring bench (step 6).
-       It stands in ``signoff/pending`` until then.
+     - The cycle-count rows of the three kit reference rings in
+       ``signoff/rings.toml``, which ran 19 to 29 cycles at tt, ss, ff and
+       sf with seven inverting stages, the ``sg13g2_nand2_1`` enable among
+       them.
    * - R2
      - A five-stage ``cot_maj3u_1`` ring with crossed rails locks up soon
        after enable. The fast 0 overtakes the slow degraded 1, a stage sees
@@ -59,8 +61,10 @@ Serious findings
      - Serious
      - The prediction follows each stage's rising output, which is the edge
        that starts the next stage.
-     - Prediction-error rows at tt and ss and a hand calculation of one ring
-       (step 6). They stand in ``signoff/pending`` until then.
+     - The prediction-error rows of ``signoff/rings.toml`` at tt and ss, and
+       the unit test that works a three-stage ring out from straight tables.
+       Following the rising outputs read 8 to 15% fast on the routed rings,
+       so the MAJ3 and XOR2 rows stand in ``signoff/pending``.
    * - R4
      - Swapping A and B of the Fibonacci gate changes nothing, because
        E + D(C + AB) is symmetric in them. A swap planted in the vector also
@@ -162,6 +166,22 @@ Findings on the reordered steps
      - Severity
      - Fix
      - Covered by
+   * - R12
+     - Rings can power up stuck. A seven-stage XOR ring solved its operating
+       point with every output at VDD and both rails of every pair near
+       0.27 V, and MAJ3 and T_3^5 rings of extracted cells enabled from a
+       1 ns supply ramp stuck at tt and at ff with both outputs low, while
+       rings held disabled for 5 ns ran at tt, ss, ff and sf.
+     - Serious
+     - The ring bench starts every ring from a supply ramp with its enable
+       held low for 5 ns. One more run of each ring starts it enabled from
+       the ramp and reports whether it runs, as a figure for the datasheet,
+       which tells you to hold the enables low at power-up.
+     - The cycle-count rows of ``signoff/rings.toml`` (at least 10 cycles
+       after the enable rises, at tt, ss, ff and sf) and its
+       ``runs_from_ramp`` rows for all six rings. The test block's enables
+       and ring select are inputs of the block, and the die that must hold
+       them low at power-up is not built yet.
    * - R13
      - The stage budgets added up to exactly 60 minutes on 2 cores with no
        line for the installs, and the rings of step 6 add about 1,050
@@ -300,9 +320,10 @@ built.
        fall delays are subtracted from the period before dividing by twice
        the remaining stage count. This applies to kit and cotally rings
        alike.
-     - Stage delay of the ``cot_inv_1``, ``cot_d2s_1`` and kit reference
-       rings in the ring bench (step 6). It stands in ``signoff/pending``
-       until then.
+     - The ring bench takes the simulated delays of the ``cot_maj3_1``
+       enable stage out of the XOR2 ring and those of the ``sg13g2_nand2_1``
+       out of every kit reference ring. The ``cot_inv_1`` and ``cot_d2s_1``
+       rings are not built yet and stand in ``signoff/pending``.
    * - S4
      - ``truth`` allows no failing pattern for a pass-network cell at ss,
        -40 C, where an unlatched gate fails by design. ``cot_maj3u_1`` must

@@ -332,3 +332,48 @@ def test_main_refuses_a_bad_th35_count_and_writes_nothing(capsys, tmp_path, stag
     assert rings.main(["--out", str(tmp_path / "block"), "--th35", stages]) == 1
     assert f"rings: {text}" in capsys.readouterr().err
     assert not (tmp_path / "block").exists()
+
+
+# Standalone rings
+
+@pytest.mark.parametrize("cell", sorted(rings.RINGS))
+def test_standalone_ring_folds_its_loop(cell):
+    module, text = rings.standalone(cell)
+    order = rings.order(text)
+    print(f"rings: {module} in the order {' '.join(order)}")
+    assert sorted(order) == sorted(instances(text))
+    stages = [name for name in order if "_stage" in name]
+    # Each stage stands at most two places from the stage it drives
+    connections = instances(text)
+    for name in stages:
+        outputs = {net for pin, net in connections[name][1].items() if pin in ("Y", "Y_N")}
+        driven = [other for other in stages if other != name and outputs & set(connections[other][1].values())]
+        for other in driven:
+            assert abs(stages.index(name) - stages.index(other)) <= 2
+
+
+def test_standalone_floorplan_is_one_row_on_whole_rows():
+    template = rings.template_module.load()
+    _, text = rings.standalone("cot_th35_1")
+    die, core = rings.floorplan(text, ROOT / "lef", template)
+    height = template.row.height
+    assert core[3] - core[1] == pytest.approx(height)
+    assert core[1] / height == pytest.approx(round(core[1] / height))
+    assert (core[2] - core[0]) > sum(rings.cell_widths(text, ROOT / "lef"))
+    with pytest.raises(RingError, match="no SIZE line"):
+        rings.floorplan(text, ROOT / "nokit_lef", template)
+
+
+def test_standalone_schematic_wires_each_cell_by_its_ports():
+    _, text = rings.standalone("cot_maj3_1", 3)
+    spice = rings.schematic(text, ROOT / "spice")
+    assert ".SUBCKT ring_maj3 en_maj3 out_maj3 VDD VSS" in spice
+    assert "xmaj3_stage_0 maj3_y_n_2 maj3_y_2 en_maj3 en_maj3_n maj3_lo maj3_hi maj3_y_0 maj3_y_n_0 VDD VSS cot_maj3_1" in spice
+    assert spice.count(".SUBCKT cot_maj3_1") == 1
+    with pytest.raises(RingError, match="leaves C_N of cot_maj3_1 open"):
+        rings.schematic(text.replace(", .C_N(maj3_hi)", "", 1), ROOT / "spice")
+
+
+def test_single_row_taps_take_the_whole_pitch():
+    template = rings.template_module.load()
+    assert "-distance 39.04 " in rings.tapcell(template)

@@ -21,7 +21,7 @@ export DONT_USE_CELLS =
 # Floorplan, supplies and taps
 export MAKE_TRACKS = $(COTALLY_ROOT)/build/platform/make_tracks.tcl
 export PDN_TCL = $(COTALLY_ROOT)/build/platform/pdn.tcl
-export TAPCELL_TCL = $(COTALLY_ROOT)/build/platform/tapcell.tcl
+export TAPCELL_TCL ?= $(COTALLY_ROOT)/build/platform/tapcell.tcl
 export IO_PLACER_H = Metal3
 export IO_PLACER_V = Metal2
 

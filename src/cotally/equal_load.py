@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cotally import characterise, kit, library, liberty as liberty_module, logic as logic_module, sta
+from cotally import characterise, kit, library, liberty as liberty_module, logic as logic_module, spef, sta
 from cotally import template as template_module
 
 ROOT = template_module.ROOT
@@ -19,7 +19,6 @@ SLEW = 0.05
 LOADS = (0.004, 0.012)
 INSTANCE = re.compile(r"^\s*(?P<cell>\w+)\s+(?P<name>\S+)\s*\((?P<pins>[^;]*)\)\s*;", re.M | re.S)
 CONNECTION = re.compile(r"\.(?P<pin>\w+)\s*\(\s*(?P<net>[\w\[\]]+)\s*\)")
-UNITS = {"PF": 1.0, "FF": 1e-3, "F": 1e12, "NF": 1e3}
 LIBRARIES = liberty_module.NAMES
 KIT_LIBRARIES = kit.NAMES
 
@@ -151,26 +150,10 @@ def cotally_netlist(cell, output):
 
 def mean_wire(path=SPEF):
     """Mean wire capacitance in pF of the signal nets of a SPEF file"""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path}: no such SPEF file; place and route the test block first")
-    text = path.read_text()
-    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)\s*$", text, re.M)
-    if not unit or unit.group(2).upper() not in UNITS:
-        raise CompareError(f"{path}: no readable *C_UNIT line")
-    scale = float(unit.group(1)) * UNITS[unit.group(2).upper()]
-    values = []
-    for line in re.findall(r"^\*D_NET\b.*$", text, re.M):
-        words = line.split()
-        try:
-            value = float(words[2])
-        except (IndexError, ValueError):
-            raise CompareError(f"{path}: unreadable line {line!r}") from None
-        if value < 0:
-            raise CompareError(f"{path}: negative capacitance in {line!r}")
-        values.append(value * scale)
-    if not values:
-        raise CompareError(f"{path}: no *D_NET lines")
+    try:
+        values = list(spef.wire_caps(path).values())
+    except spef.SpefError as error:
+        raise CompareError(str(error)) from None
     return sum(values) / len(values), len(values)
 
 

@@ -192,8 +192,8 @@ def load(names, extracted, liberty=None):
     return cells
 
 
-def areas(names, lef=None):
-    """{cell: area in um2} from the SIZE lines of the kit's LEF"""
+def sizes(names, lef=None):
+    """{cell: (width, height) in um} from the SIZE lines of the kit's LEF"""
     lef = Path(lef) if lef else kit_path(LEF)
     text = lef.read_text()
     found = {}
@@ -202,8 +202,18 @@ def areas(names, lef=None):
         size = match and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
         if not size:
             raise KitError(f"{lef}: no SIZE of {name}")
-        found[name] = float(size.group(1)) * float(size.group(2))
+        found[name] = (float(size.group(1)), float(size.group(2)))
     return found
+
+
+def areas(names, lef=None):
+    """{cell: area in um2} from the kit's LEF"""
+    return {name: width * height for name, (width, height) in sizes(names, lef).items()}
+
+
+def widths(names, lef=None):
+    """{cell: width in um} from the kit's LEF"""
+    return {name: width for name, (width, _) in sizes(names, lef).items()}
 
 
 def main(argv=None):

@@ -1,0 +1,33 @@
+# Kit reference ring on the kit's own platform
+
+export DESIGN_NAME = ring_kit_$(RING)
+export PLATFORM = ihp-sg13g2
+
+# Take the generated netlist as it is, with no synthesis
+export VERILOG_FILES = $(COTALLY_ROOT)/build/kit_rings/ring_kit_$(RING).v
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
+export SDC_FILE = $(COTALLY_ROOT)/flow/designs/ring/constraint.sdc
+export PRE_FLOORPLAN_TCL = $(COTALLY_ROOT)/flow/platform/keep.tcl
+export PDN_TCL = $(COTALLY_ROOT)/flow/designs/kit_ring/pdn.tcl
+
+# One row, sized by the generator, with the cells set down in loop order
+include $(COTALLY_ROOT)/build/kit_rings/ring_kit_$(RING).mk
+export PLACE_DENSITY = 0.45
+export GLOBAL_PLACEMENT_ARGS = -skip_nesterov_place
+export PRE_DETAIL_PLACE_TCL = $(COTALLY_ROOT)/flow/designs/ring/order.tcl
+
+# Fill with fill cells alone, since the kit's decap cells break M1.b beside them
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Leave the netlist alone in every repair step, as in the cotally rings
+export SKIP_REPAIR_TIE_FANOUT = 1
+export REMOVE_ABC_BUFFERS = 1
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+export SKIP_ANTENNA_REPAIR = 1
+
+export OR_SEED = 7

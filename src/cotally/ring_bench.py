@@ -1,0 +1,274 @@
+"""Ring oscillator bench"""
+
+import argparse
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from cotally import characterise, liberty, prediction, rings, template as template_module
+
+ROOT = template_module.ROOT
+PERIODS = ROOT / "benches" / "ring_periods.toml"
+RING_FOLDER = ROOT / "build" / "rings"
+EXTRACTED = ROOT / "build" / "extracted"
+LIBERTY = liberty.NAMES
+SECOND = {"ring_maj3": "tt"}
+PREDICTED = ("ring_maj3", "ring_th35", "ring_xor2")
+RAMP = 1.0
+ENABLE = 5.0
+SETTLE = 3
+EXTRA = 2.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Ring:
+    stages: int
+    enable: str
+    output: str
+    enable_stage: tuple = ()
+    inverting: bool = False
+
+
+RINGS = {
+    "ring_maj3": Ring(7, "en_maj3", "out_maj3"),
+    "ring_th35": Ring(7, "en_th35", "out_th35"),
+    # The loop closes through a cot_maj3_1 stage, whose own delays come out of the period
+    "ring_xor2": Ring(7, "en_xor2", "out_xor2", ("xor2_y_6", "xor2_enable_y")),
+    # Kit rings count their sg13g2_nand2_1 enable among seven inverting stages and take its delays out
+    "ring_kit_maj3": Ring(6, "en_kit_maj3", "out_kit_maj3", ("kit_maj3_y_5", "kit_maj3_loop"), True),
+    "ring_kit_th35": Ring(6, "en_kit_th35", "out_kit_th35", ("kit_th35_y_5", "kit_th35_loop"), True),
+    "ring_kit_xor2": Ring(6, "en_kit_xor2", "out_kit_xor2", ("kit_xor2_y_5", "kit_xor2_loop"), True),
+}
+
+
+# Waveforms
+
+def rows(lines, path, first=1):
+    """Columns of numbers from text lines, one list each"""
+    found = []
+    for number, line in enumerate(lines, first):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unreadable line {line.strip()[:60]!r}") from None
+        if found and len(values) != len(found[0]):
+            raise BenchError(f"{path}:{number}: {len(values)} columns where line {first} has {len(found[0])}")
+        found.append(values)
+    if len(found) < 2:
+        raise BenchError(f"{path}: fewer than two time points")
+    return [list(column) for column in zip(*found)]
+
+
+def crossings(times, values, level, rising=True, after=0.0):
+    """Times at which the waveform crosses the level in one direction, by linear interpolation"""
+    found = []
+    for index in range(1, len(times)):
+        before, now = values[index - 1], values[index]
+        if times[index] <= after:
+            continue
+        if (before < level <= now) if rising else (before > level >= now):
+            share = (level - before) / (now - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral of the waveform between two times"""
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        value_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        value_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        total += (value_left + value_right) / 2 * (right - left)
+    return total
+
+
+def oscillation(times, output, current, vdd, start):
+    """Full cycles after start, and the period and supply energy a period over the settled cycles
+
+    Times are in ns and the current in A, so the energy comes out in fJ.
+    """
+    rises = crossings(times, output, vdd / 2, True, start)
+    cycles = max(0, len(rises) - 1)
+    if cycles <= SETTLE:
+        return cycles, None, None
+    settled = rises[SETTLE:]
+    period = (settled[-1] - settled[0]) / (len(settled) - 1)
+    energy = -vdd * integral(times, current, settled[0], settled[-1]) / (len(settled) - 1) * 1e6
+    return cycles, period, energy
+
+
+def stage_delay(period, stages, enable_rise=0.0, enable_fall=0.0):
+    """Delay of one stage: the period, less a different enable stage's own delays, over twice the stages"""
+    if period <= 0 or stages < 1:
+        raise BenchError(f"a period of {period} and {stages} stages give no stage delay")
+    remaining = period - enable_rise - enable_fall
+    if remaining <= 0:
+        raise BenchError(f"the enable stage's delays ({enable_rise}, {enable_fall}) fill the whole period {period}")
+    return remaining / (2 * stages)
+
+
+# Decks
+
+def deck(ring, name, header, netlist, vdd, stop, enabled_at, probes):
+    """A supply ramp, the enable held low until enabled_at, and the waveforms written to waves.txt"""
+    step = 0.002
+    enable = (f"pwl(0 0 {enabled_at:.4g}n 0 {enabled_at + 0.05:.4g}n {vdd})" if enabled_at > 0
+              else f"pwl(0 0 {RAMP:.4g}n {vdd})")
+    nodes = " ".join(f"v(x1.{node})" for node in probes)
+    return "\n".join([
+        f"* {name} ring bench", f".include {header}", f".include {netlist}",
+        f"vvdd VDD 0 pwl(0 0 {RAMP:.4g}n {vdd})", "vvss VSS 0 0",
+        f"v_enable {ring.enable} 0 {enable}",
+        f"x1 {ring.enable} {ring.output} VDD VSS {name}",
+        f"c_out {ring.output} 0 10f",
+        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+        f"tran {step}n {stop:.6g}n 0 {characterise.largest_step(0.01):.4g}n",
+        f"wrdata waves.txt v({ring.output}) i(vvdd) {nodes}",
+        "quit", ".endc", ".end", ""])
+
+
+def run(ring, name, header, netlist, vdd, stop, enabled_at, folder):
+    """Columns of one transient of the ring, by name"""
+    probes = list(ring.enable_stage)
+    characterise.run_deck(deck(ring, name, header, netlist, vdd, stop, enabled_at, probes), folder, minutes=30)
+    return read_columns_named(Path(folder) / "waves.txt")
+
+
+def read_columns_named(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name"""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no waveform")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    names = lines[0].split()
+    columns = rows(lines[1:], path, 2)
+    if len(columns) != len(names):
+        raise BenchError(f"{path}: {len(names)} names for {len(columns)} columns")
+    return dict(zip(names, columns))
+
+
+def enable_delays(times, source, target, vdd, start, inverting=False):
+    """Mean delays of the enable stage's output rise and fall, from its live input"""
+    found = {}
+    for rising in (True, False):
+        inputs = crossings(times, source, vdd / 2, rising, start)
+        outputs = crossings(times, target, vdd / 2, rising != inverting, start)
+        delays = []
+        for moment in inputs:
+            later = [value for value in outputs if value > moment]
+            if later:
+                delays.append(later[0] - moment)
+        if not delays:
+            raise BenchError("the enable stage never switched")
+        found["rise" if rising != inverting else "fall"] = sum(delays) / len(delays)
+    return found["rise"], found["fall"]
+
+
+def lumped_ring(text, ring_netlist):
+    """The ring built from its cells' extracted netlists, with each net's routed wire as one capacitor to ground"""
+    wires = prediction.ring_wires(text, ring_netlist, EXTRACTED)
+    body = rings.schematic(text, EXTRACTED).rstrip("\n").splitlines()
+    caps = [f"c_wire_{index} {net} VSS {value:.6g}p" for index, (net, value) in enumerate(sorted(wires.items()))
+            if value > 0 and net not in ("VDD", "VSS")]
+    return "\n".join(body[:-1] + caps + [body[-1]]) + "\n"
+
+
+def periods(path=PERIODS):
+    """Expected periods in ns and the least cycle count, as the bench table states them"""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no table of expected periods")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run one ring from a supply ramp at the corner that signoff sets")
+    parser.add_argument("ring", choices=sorted(RINGS))
+    args = parser.parse_args(argv)
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"ring bench: signoff did not set {error}", file=sys.stderr)
+        return 1
+    ring = RINGS[args.ring]
+    try:
+        table = periods()
+        expected = float(table[args.ring][corner])
+        least = int(table["cycles"])
+        stop = ENABLE + (least + SETTLE + EXTRA) * expected
+        print(f"ring bench: {args.ring} at {corner}, {stop:.1f} ns for {least} cycles of about {expected} ns", file=sys.stderr)
+
+        # Hold the enable low through the supply ramp, then enable
+        waves = run(ring, args.ring, header, netlist, vdd, stop, ENABLE, folder / "held")
+        times = [value * 1e9 for value in waves["time"]]
+        cycles, period, energy = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, ENABLE)
+        print(f"cycles = {cycles}")
+        if period is not None:
+            rise = fall = 0.0
+            if ring.enable_stage:
+                source, target = (waves[f"v(x1.{node})"] for node in ring.enable_stage)
+                rise, fall = enable_delays(times, source, target, vdd, ENABLE + SETTLE * period, ring.inverting)
+                print(f"enable_rise_ps = {rise * 1e3:.2f}")
+                print(f"enable_fall_ps = {fall * 1e3:.2f}")
+            print(f"frequency_mhz = {1e3 / period:.3f}")
+            print(f"stage_delay_ps = {stage_delay(period, ring.stages, rise, fall) * 1e3:.2f}")
+            print(f"energy_per_period_fj = {energy:.3f}")
+
+        # Predict the period from the Liberty file alone, where the corner has one
+        if args.ring in PREDICTED and corner in LIBERTY and period is not None:
+            text = (RING_FOLDER / f"{args.ring}.v").read_text()
+            wires = prediction.ring_wires(text, netlist, EXTRACTED)
+            predicted = prediction.ring_period(text, ring.enable, ROOT / "lib" / f"{LIBERTY[corner]}.lib", wires)
+            print(f"predicted_period_ns = {predicted:.4f}")
+            print(f"prediction_error_pct = {100 * (predicted - period) / period:.2f}")
+
+        # Run the ring again from its cells' own extracted netlists with each net's routed wire lumped to ground
+        if args.ring in SECOND and corner == SECOND[args.ring] and period is not None:
+            text = (RING_FOLDER / f"{args.ring}.v").read_text()
+            lumped = folder / "lumped.spice"
+            lumped.write_text(lumped_ring(text, netlist))
+            waves = run(ring, args.ring, header, lumped, vdd, stop, ENABLE, folder / "lumped")
+            times = [value * 1e9 for value in waves["time"]]
+            _, second, _ = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, ENABLE)
+            if second is None:
+                raise BenchError("the ring with lumped wire did not run")
+            print(f"lumped_frequency_mhz = {1e3 / second:.3f}")
+            print(f"extracted_to_lumped = {second / period:.4f}")
+
+        # Enable from the ramp, which may start stuck
+        running = int(table["ramp_cycles"])
+        stop = RAMP + (running + EXTRA) * expected
+        waves = run(ring, args.ring, header, netlist, vdd, stop, 0.0, folder / "from_ramp")
+        times = [value * 1e9 for value in waves["time"]]
+        started, _, _ = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, RAMP)
+        print(f"ramp_cycles = {started}")
+        print(f"runs_from_ramp = {int(started >= running)}")
+    except (BenchError, characterise.CharacteriseError, prediction.PredictionError, OSError, KeyError,
+            ValueError) as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

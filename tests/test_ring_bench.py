@@ -1,0 +1,83 @@
+"""Ring bench tests"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from cotally import ring_bench
+from cotally.ring_bench import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def square(period, count, start=5.0, step=0.01, current=-1e-4):
+    """A ring output that starts toggling at start, with a constant supply current"""
+    times, values, currents = [], [], []
+    time = 0.0
+    while time < start + period * count:
+        phase = ((time - start) / period) % 1.0 if time >= start else 0.75
+        values.append(VDD * 0.5 * (1 - math.cos(2 * math.pi * phase)))
+        times.append(time)
+        currents.append(current)
+        time += step
+    return times, values, currents
+
+
+@pytest.mark.parametrize("period", [2.0, 3.5])
+def test_cycles_period_and_energy_of_a_known_wave(period):
+    times, values, currents = square(period, 12)
+    cycles, found, energy = ring_bench.oscillation(times, values, currents, VDD, 5.0)
+    print(f"ring bench: {cycles} cycles of {found:.4f} ns, {energy:.2f} fJ a period")
+    assert cycles == 11
+    assert found == pytest.approx(period, rel=1e-3)
+    assert energy == pytest.approx(VDD * 1e-4 * period * 1e6, rel=1e-3)
+
+
+def test_a_stuck_ring_counts_no_period():
+    times = [index * 0.01 for index in range(2000)]
+    cycles, period, energy = ring_bench.oscillation(times, [VDD] * 2000, [0.0] * 2000, VDD, 5.0)
+    assert (cycles, period, energy) == (0, None, None)
+
+
+def test_stage_delay_takes_the_enable_stage_out():
+    assert ring_bench.stage_delay(7.0, 7) == pytest.approx(0.5)
+    assert ring_bench.stage_delay(8.0, 7, 0.3, 0.7) == pytest.approx(0.5)
+    with pytest.raises(BenchError, match="fill the whole period"):
+        ring_bench.stage_delay(1.0, 7, 0.6, 0.5)
+    with pytest.raises(BenchError, match="no stage delay"):
+        ring_bench.stage_delay(0.0, 7)
+
+
+def test_enable_delays_in_both_orders():
+    times = [index * 0.01 for index in range(3000)]
+    source = [VDD if (time % 4.0) >= 2.0 else 0.0 for time in times]
+    late = [VDD if ((time - 0.3) % 4.0) >= 2.0 and time >= 0.3 else 0.0 for time in times]
+    rise, fall = ring_bench.enable_delays(times, source, late, VDD, 1.0)
+    assert rise == pytest.approx(0.3, abs=0.02) and fall == pytest.approx(0.3, abs=0.02)
+    with pytest.raises(BenchError, match="never switched"):
+        ring_bench.enable_delays(times, source, [0.0] * len(times), VDD, 1.0)
+
+    # An inverting stage whose output falls 0.2 ns after the input rises and rises 0.5 ns after it falls
+    inverted = [0.0 if (2.2 <= time % 4.0 < 4.0 or time % 4.0 < 0.5) else VDD for time in times]
+    rise, fall = ring_bench.enable_delays(times, source, inverted, VDD, 1.0, inverting=True)
+    assert rise == pytest.approx(0.5, abs=0.02) and fall == pytest.approx(0.2, abs=0.02)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ring_waves_garbled.txt", "unreadable line"),
+    ("ring_waves_ragged.txt", "columns where line 2"),
+    ("ring_waves_absent.txt", "no waveform"),
+])
+def test_bad_waveforms_fail(case, message):
+    with pytest.raises(BenchError, match=message):
+        ring_bench.read_columns_named(CASES / case)
+
+
+def test_the_period_table_is_read_and_a_missing_one_fails(tmp_path):
+    table = ring_bench.periods()
+    assert table["cycles"] >= 10
+    assert set(table) >= set(ring_bench.RINGS)
+    with pytest.raises(BenchError, match="no table"):
+        ring_bench.periods(tmp_path / "none.toml")

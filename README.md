@@ -11,10 +11,11 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | Command | What it does |
 |---|---|
 | `make` | builds every view into `build/`: netlists, layouts, LEF, extracted netlists, tables at tt and ss, Liberty, Verilog, the routed test block, the kit reference maps and tables, and the equal-load comparison |
-| `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` |
+| `make check` | builds, runs the unit tests (`.venv/bin/python -m pytest -q tests`), then `signoff run signoff/cotally.toml` and `signoff run signoff/rings.toml` |
 | `make views` | copies the built netlists, LEF, Liberty, Verilog and reference maps over the committed ones, after you change a cell |
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC, once for area and once for delay, into `build/reference/`, and prints each map's area and latest arrival |
 | `make kit` | extracts the kit cells that the references use with `signoff extract` and characterises them on a 3 x 3 grid at tt and ss into `build/kit/lib/` |
+| `make rings` | places and routes each CPL cell's ring and each kit reference ring alone, in one row |
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
@@ -197,6 +198,36 @@ Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 
 Each ring drives a block output through a `cot_buf_1`, and taps and fill come from the flow. Disabling any ring forces it to one state. You can open the routed block in KLayout with the kit's layer colours:
 
     klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/cotally_block/base/6_final.gds
+
+## Rings
+
+Each CPL cell has a ring of seven stages of its own, built as the test block builds it (live input A, the same side inputs and enable) and placed and routed alone in one row by OpenROAD on the cotally platform (`make rings`, into `build/rings/`). Each kit reference has a ring on the kit's own platform (`build/kit_rings/`): six stages of the faster map (the NOT MAJ3 area map and the NOT T_3^5 delay map) or of `sg13g2_xor2_1` with B = 1, closed through a `sg13g2_nand2_1` enable stage, which makes the seventh inverting stage. A single row has no neighbour to share its ties, so the cotally rings take a tap every 39 um of row, and the cells are set down along the row in folded loop order before detailed placement, so that each stage stands at most two places from the next. The kit rings use the kit's supply ring and rails without its horizontal TopMetal2 straps, which a single row cannot hold.
+
+`signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction, and runs `src/cotally/ring_bench.py` on each extracted ring at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C). The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient is as long as 15 cycles at the period that `benches/ring_periods.toml` expects for that ring and corner. The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count. Where the enable stage is another cell (the `cot_maj3_1` stage of the XOR2 ring and the `sg13g2_nand2_1` of every kit ring), its own rise and fall delays, measured in the same transient, are taken out of the period first. A second run of every ring enables it from the supply ramp and reports whether it runs, which every ring did at every corner. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
+
+These figures come from `signoff run signoff/rings.toml` on the commit that added the rings. The rate ratio is the kit ring's stage delay over the cotally ring's, and the target is at least 1 on MAJ3 and T_3^5.
+
+| Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio | Target |
+|---|---|---|---|---|---|---|---|
+| `cot_maj3_1` | tt | 166.7 | 428.5 | 443.4 | 175.6 | 0.41 | missed |
+| `cot_maj3_1` | ss | 100.5 | 710.5 | 277.8 | 280.2 | 0.39 | missed |
+| `cot_th35_1` | tt | 77.2 | 924.9 | 404.8 | 184.2 | 0.20 | missed |
+| `cot_th35_1` | ss | 46.4 | 1540.9 | 249.7 | 298.3 | 0.19 | missed |
+| `cot_xor2_1` | tt | 205.9 | 283.3 | 802.0 | 92.0 | 0.32 | none set |
+| `cot_xor2_1` | ss | 124.8 | 468.1 | 498.9 | 148.1 | 0.32 | none set |
+
+| Ring | Stage delay at tt, ss, ff, sf (ps) | Energy a period at tt (fJ) |
+|---|---|---|
+| `cot_maj3_1` | 428.5, 710.5, 283.7, 612.1 | 761 |
+| `cot_th35_1` | 924.9, 1540.9, 628.3, 1440.5 | 1269 |
+| `cot_xor2_1` | 283.3, 468.1, 184.2, 390.4 | 715 |
+| NOT MAJ3, area map | 175.6, 280.2, 118.4, 219.0 | 300 |
+| NOT T_3^5, delay map | 184.2, 298.3, 123.2, 240.1 | 388 |
+| `sg13g2_xor2_1` | 92.0, 148.1, 60.4, 116.1 | 153 |
+
+Every latched ring ran at sf and -40 C, where the latch write is hardest. The routed wire dominates the CPL stages: each rail of the one-row rings carries about 9 to 13 fF of wire, and the same `cot_maj3_1` ring built from schematic netlists without wire ran 2.9 times faster at tt. The kit rings' live path is short, because their side inputs are constant and only the cells on the path from A switch.
+
+The bench also predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives, the load being the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. A unit test works one three-stage ring out from straight tables and holds the code to it. The prediction reads 11.2% (tt) and 10.8% (ss) fast for `cot_maj3_1`, 8.5% and 8.0% for `cot_th35_1`, and 15.1% and 15.0% for `cot_xor2_1`, against a limit of 10%, so the MAJ3 and XOR2 rows stand in `signoff/pending`. The ff and sf rows have no prediction until the fast corner is characterised. As a second simulation, the `cot_maj3_1` ring was also built from its cells' own extracted netlists with each net's routed wire lumped to ground, and the extracted ring runs at 0.91 of its frequency at tt (the row holds it between 0.9 and 1.1). The tables and the lumped ring agree more closely with each other than with the extracted ring, which points at the wire as extracted (the two rails of a pair run side by side and switch the opposite way) rather than at the tables.
 
 ## Benches
 
