@@ -297,8 +297,10 @@ built.
        with B = 1 kept in an odd number of XOR stages.
      - The block's XOR ring closes through a non-inverting ``cot_maj3_1``
        enable stage, and its gate-level test disables the running ring, checks
-       that it stops, and re-enables it at its first period. The ring bench on
-       the extracted layout is not built and stands in ``signoff/pending``.
+       that it stops, and re-enables it at its first period. On the extracted
+       ring, the ``xor2_disable`` rows of ``signoff/rings.toml`` disable it at
+       four moments within one period at tt, check that it holds one state
+       8 periods later, and that it restarts within 5% of its period.
    * - S2
      - ``cot_d2s_1`` accepts reduced swing on A and A_N, but no level is
        given and no bench applies one. A cell of two plain inverters would

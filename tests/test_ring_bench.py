@@ -81,3 +81,17 @@ def test_the_period_table_is_read_and_a_missing_one_fails(tmp_path):
     assert set(table) >= set(ring_bench.RINGS)
     with pytest.raises(BenchError, match="no table"):
         ring_bench.periods(tmp_path / "none.toml")
+
+
+def test_enable_wave_toggles_at_each_edge():
+    assert ring_bench.enable_wave(1.2, [5.0, 30.0]) == "pwl(0 0 5n 0 5.05n 1.2 30n 1.2 30.05n 0)"
+
+
+def test_settled_just_inside_and_past_a_rail():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert ring_bench.settled(times, [1.19, 1.1, 1.09, 1.2], VDD, 0.0, 3.0)
+    assert not ring_bench.settled(times, [1.19, 1.07, 1.2, 1.2], VDD, 0.0, 3.0)
+    assert ring_bench.settled(times, [0.0, 0.11, 0.05, 0.0], VDD, 0.0, 3.0)
+    assert not ring_bench.settled(times, [0.0, 0.13, 0.05, 0.0], VDD, 0.0, 3.0)
+    with pytest.raises(BenchError, match="no time points"):
+        ring_bench.settled(times, [0.0] * 4, VDD, 5.0, 6.0)

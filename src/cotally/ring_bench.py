@@ -20,6 +20,10 @@ RAMP = 1.0
 ENABLE = 5.0
 SETTLE = 3
 EXTRA = 2.0
+PHASES = (0.0, 0.25, 0.5, 0.75)
+WAIT = 8
+HOLD = 3
+RESTART = 6
 
 
 class BenchError(RuntimeError):
@@ -122,11 +126,24 @@ def stage_delay(period, stages, enable_rise=0.0, enable_fall=0.0):
 
 # Decks
 
-def deck(ring, name, header, netlist, vdd, stop, enabled_at, probes):
+def enable_wave(vdd, edges):
+    """A PWL enable that starts low and toggles at each time in ns, with 50 ps edges"""
+    points, level = ["0 0"], 0.0
+    for moment in edges:
+        points += [f"{moment:.4g}n {level:.4g}", f"{moment + 0.05:.4g}n {vdd - level:.4g}"]
+        level = vdd - level
+    return f"pwl({' '.join(points)})"
+
+
+def deck(ring, name, header, netlist, vdd, stop, enabled_at, probes, edges=None):
     """A supply ramp, the enable held low until enabled_at, and the waveforms written to waves.txt"""
     step = 0.002
-    enable = (f"pwl(0 0 {enabled_at:.4g}n 0 {enabled_at + 0.05:.4g}n {vdd})" if enabled_at > 0
-              else f"pwl(0 0 {RAMP:.4g}n {vdd})")
+    if edges:
+        enable = enable_wave(vdd, edges)
+    elif enabled_at > 0:
+        enable = f"pwl(0 0 {enabled_at:.4g}n 0 {enabled_at + 0.05:.4g}n {vdd})"
+    else:
+        enable = f"pwl(0 0 {RAMP:.4g}n {vdd})"
     nodes = " ".join(f"v(x1.{node})" for node in probes)
     return "\n".join([
         f"* {name} ring bench", f".include {header}", f".include {netlist}",
@@ -140,10 +157,11 @@ def deck(ring, name, header, netlist, vdd, stop, enabled_at, probes):
         "quit", ".endc", ".end", ""])
 
 
-def run(ring, name, header, netlist, vdd, stop, enabled_at, folder):
+def run(ring, name, header, netlist, vdd, stop, enabled_at, folder, edges=None):
     """Columns of one transient of the ring, by name"""
     probes = list(ring.enable_stage)
-    characterise.run_deck(deck(ring, name, header, netlist, vdd, stop, enabled_at, probes), folder, minutes=30)
+    characterise.run_deck(deck(ring, name, header, netlist, vdd, stop, enabled_at, probes, edges), folder,
+                          minutes=30)
     return read_columns_named(Path(folder) / "waves.txt")
 
 
@@ -188,6 +206,37 @@ def lumped_ring(text, ring_netlist):
     return "\n".join(body[:-1] + caps + [body[-1]]) + "\n"
 
 
+def settled(times, output, vdd, start, stop):
+    """Whether the output holds within 10% of one rail from start to stop"""
+    window = [value for time, value in zip(times, output) if start <= time <= stop]
+    if not window:
+        raise BenchError(f"no time points between {start} and {stop} ns")
+    return max(window) < 0.1 * vdd or min(window) > 0.9 * vdd
+
+
+def disable_run(ring, name, header, netlist, vdd, period, folder):
+    """Disable the running ring at several moments within one period, wait, check it holds, and enable it again
+
+    Returns the moments that settled and the worst change of the period after the restart, in percent.
+    """
+    held = 0
+    worst = 0.0
+    for index, phase in enumerate(PHASES):
+        off = ENABLE + (SETTLE + EXTRA) * period + phase * period
+        on = off + (WAIT + HOLD) * period
+        stop = on + (SETTLE + RESTART + EXTRA) * period
+        waves = run(ring, name, header, netlist, vdd, stop, 0.0, Path(folder) / f"phase_{index}", [ENABLE, off, on])
+        times = [value * 1e9 for value in waves["time"]]
+        output = waves[f"v({ring.output})"]
+        if settled(times, output, vdd, off + WAIT * period, on):
+            held += 1
+        cycles, restarted, _ = oscillation(times, output, waves["i(vvdd)"], vdd, on)
+        if restarted is None:
+            raise BenchError(f"the ring did not restart after the disable at phase {phase}")
+        worst = max(worst, 100 * abs(restarted - period) / period)
+    return held, worst
+
+
 def periods(path=PERIODS):
     """Expected periods in ns and the least cycle count, as the bench table states them"""
     path = Path(path)
@@ -202,6 +251,8 @@ def periods(path=PERIODS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run one ring from a supply ramp at the corner that signoff sets")
     parser.add_argument("ring", choices=sorted(RINGS))
+    parser.add_argument("--disable", action="store_true",
+                        help="disable the running ring at several moments, and enable it again")
     args = parser.parse_args(argv)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -217,6 +268,18 @@ def main(argv=None):
         least = int(table["cycles"])
         stop = ENABLE + (least + SETTLE + EXTRA) * expected
         print(f"ring bench: {args.ring} at {corner}, {stop:.1f} ns for {least} cycles of about {expected} ns", file=sys.stderr)
+
+        # Disable and enable the ring while it runs
+        if args.disable:
+            waves = run(ring, args.ring, header, netlist, vdd, stop, ENABLE, folder / "held")
+            times = [value * 1e9 for value in waves["time"]]
+            _, period, _ = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, ENABLE)
+            if period is None:
+                raise BenchError("the ring did not run before the disable")
+            held, worst = disable_run(ring, args.ring, header, netlist, vdd, period, folder)
+            print(f"disabled_and_held = {held}")
+            print(f"restart_period_change_pct = {worst:.2f}")
+            return 0
 
         # Hold the enable low through the supply ramp, then enable
         waves = run(ring, args.ring, header, netlist, vdd, stop, ENABLE, folder / "held")

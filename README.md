@@ -227,6 +227,8 @@ These figures come from `signoff run signoff/rings.toml` on the commit that adde
 
 Every latched ring ran at sf and -40 C, where the latch write is hardest. The routed wire dominates the CPL stages: each rail of the one-row rings carries about 9 to 13 fF of wire, and the same `cot_maj3_1` ring built from schematic netlists without wire ran 2.9 times faster at tt. The kit rings' live path is short, because their side inputs are constant and only the cells on the path from A switch.
 
+The XOR2 ring is also disabled while it runs, at four moments a quarter of a period apart, at tt. Its `cot_maj3_1` enable stage forces the loop to one state, which it held at all four moments when judged 8 periods after the disable, and each time it restarted at its period to within 0.01% (`xor2_disable`).
+
 The bench also predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives, the load being the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. A unit test works one three-stage ring out from straight tables and holds the code to it. The prediction reads 11.2% (tt) and 10.8% (ss) fast for `cot_maj3_1`, 8.5% and 8.0% for `cot_th35_1`, and 15.1% and 15.0% for `cot_xor2_1`, against a limit of 10%, so the MAJ3 and XOR2 rows stand in `signoff/pending`. The ff and sf rows have no prediction until the fast corner is characterised. As a second simulation, the `cot_maj3_1` ring was also built from its cells' own extracted netlists with each net's routed wire lumped to ground, and the extracted ring runs at 0.91 of its frequency at tt (the row holds it between 0.9 and 1.1). The tables and the lumped ring agree more closely with each other than with the extracted ring, which points at the wire as extracted (the two rails of a pair run side by side and switch the opposite way) rather than at the tables.
 
 ## Benches
