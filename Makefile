@@ -99,7 +99,7 @@ block: $(BLOCK)/6_final.gds
 build/block/cotally_block.v: src/cotally/rings.py $(VENV)/.installed
 	$(PYTHON) -m cotally.rings --out $(@D)
 
-$(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/block/*
+$(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/block/* flow/designs/untouched.mk
 	$(STAGE) "place and route" $(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/block/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
 	  NUM_CORES=$(shell nproc)
@@ -118,7 +118,7 @@ rings: $(RING_ROUTED) $(KIT_RING_ROUTED)
 build/rings/ring_%.v: src/cotally/rings.py lef/*.lef spice/*.spice $(VENV)/.installed
 	$(PYTHON) -m cotally.rings --standalone cot_$*_1 --out $(@D)
 
-build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/ring/*
+build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/ring/* flow/designs/untouched.mk
 	@mkdir -p build/rings/ring_$*
 	$(STAGE) "place and route of ring_$*" $(MAKE) --no-print-directory -C build/rings/ring_$* -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/ring/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/rings/ring_$* \
@@ -129,7 +129,7 @@ build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib
 build/kit_rings/ring_kit_%.v: src/cotally/kit_rings.py src/cotally/equal_load.py src/cotally/kit.py reference/*.v $(VENV)/.installed
 	$(PYTHON) -m cotally.kit_rings --out $(@D) $*
 
-build/kit_rings/ring_kit_%.routed: build/kit_rings/ring_kit_%.v flow/designs/kit_ring/* flow/designs/ring/order.tcl flow/designs/ring/constraint.sdc
+build/kit_rings/ring_kit_%.routed: build/kit_rings/ring_kit_%.v flow/designs/kit_ring/* flow/designs/ring/order.tcl flow/designs/ring/constraint.sdc flow/designs/untouched.mk
 	@mkdir -p build/kit_rings/ring_kit_$*
 	$(STAGE) "place and route of ring_kit_$*" $(MAKE) --no-print-directory -C build/kit_rings/ring_kit_$* -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/kit_ring/config.mk COTALLY_ROOT=$(CURDIR) \

@@ -19,15 +19,7 @@ export PRE_DETAIL_PLACE_TCL = $(COTALLY_ROOT)/flow/designs/ring/order.tcl
 # Fill with fill cells alone, since the kit's decap cells break M1.b beside them
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Leave the netlist alone in every repair step, as in the cotally rings
-export SKIP_REPAIR_TIE_FANOUT = 1
-export REMOVE_ABC_BUFFERS = 1
-export DONT_BUFFER_PORTS = 1
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP = 1
-export SKIP_ANTENNA_REPAIR = 1
+# Leave the netlist alone in every repair step, as in the test block
+include $(COTALLY_ROOT)/flow/designs/untouched.mk
 
 export OR_SEED = 7

@@ -256,8 +256,8 @@ With the second patch, `logic` found 17 of its 102 input steps wrong at tt and a
 
 ## Reading the results
 
-`signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json`, with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
+`signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json` (and `build/signoff/rings/report.json` for the rings, whose bench logs under `spec/` hold every printed figure), with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
 
-The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans and schematics, the ring bench's waveform reading, and the ring prediction against a ring worked out from straight tables, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
-`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the kit reference rings, the ring bench, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason.
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references, the ring prediction of MAJ3 and XOR2, and one point of the equal-load second simulation.
