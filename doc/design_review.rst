@@ -196,8 +196,9 @@ Findings on the reordered steps
        whole CI is timed on 2 cores whenever a stage grows. Rings run at
        tt, ss, ff and sf in the cold only.
      - The 2-core timing of ``.ci/run`` in the README (section Commands),
-       with each stage beside its budget. The rings are not built yet and
-       stand in ``signoff/pending``.
+       with each stage beside its budget. With the rings added, the two
+       sign-off runs take 19.3 minutes on 2 cores, over their 16 minutes,
+       which stands in ``signoff/pending``; the whole run took 38 minutes.
 
 Minor findings
 --------------

@@ -19,20 +19,20 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
 
-CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of a clean-clone `.ci/run` with an empty HOME, held to two cores with `taskset -c 6,7` (so `nproc` and every worker count read 2), on the commit that added the kit references (dabd540), beside their budgets in *cotally architecture* (section Build and CI). The last column is the clean-clone run on all 8 cores of this machine, on commit fa65379. Both runs ended with `SIGNOFF PASS`.
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, beside their budgets in *cotally architecture* (section Build and CI). The 2-core run was held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2) on commit 614f083, which has every part but the XOR2 disable rows, while the other cores of the machine ran other builds. The 8-core run is of commit 08f0040. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`.
 
 | Stage | Budget on 2 cores | 2 cores | 8 cores |
 |---|---|---|---|
-| installs (the two virtual environments) | 2 min | 54 s | 56 s |
-| netlists, layouts, LEF, extraction and maps | 3 min | 14 s | 13 s |
-| characterisation at tt and ss: library cells, then kit cells | 15 min | 274 s + 55 s | 96 s + 17 s |
-| place and route of the test block | 12 min | 131 s | 105 s |
-| equal-load comparison | (slack) | 12 s | 7 s |
-| unit tests | 2 min | 15 s | 19 s |
-| `signoff run` | 16 min | 465 s | 160 s |
-| whole `make check` | 60 min | 1028 s | 478 s |
+| installs (the two virtual environments) | 2 min | 62 s | 66 s |
+| netlists, layouts, LEF, extraction and maps | 3 min | 17 s | 16 s |
+| characterisation at tt and ss: library cells, then kit cells | 15 min | 319 s + 71 s | 86 s + 19 s |
+| place and route: test block, then the six rings | 12 min | 162 s + 458 s | 103 s + 446 s |
+| equal-load comparison | (slack) | 17 s | 7 s |
+| unit tests | 2 min | 24 s | 24 s |
+| `signoff run` of the cells, then of the rings | 16 min | 378 s + 782 s | 170 s + 255 s |
+| whole `make check` | 60 min | 2300 s | 1199 s |
 
-No stage is over its budget. The rings, the die and the remaining cells of the plan are not built yet and will add to these stages.
+The two sign-off runs took 19.3 minutes on 2 cores, over their 16-minute budget, which stands in `signoff/pending`. Most of it is the ring bench's transients. Before the rings were added, the 2-core run of commit dabd540 took 1028 s for the whole `make check`, with 274 s and 55 s of characterisation, 131 s of place and route and 465 s of sign-off.
 
 The characteriser was made about three times faster before the kit references joined it. Before, every transient was capped at 4 ps a step, so the settle windows (1.5 ns plus 40 ps a fF after each edge, twice that at ss) set the number of time points. Now the solver's own error control places the steps with a tighter tolerance (reltol 1e-5), the cap is 30 ps or 0.5 ns a pF of load, whichever is larger, and the integration is trapezoidal. These profiles come from the characteriser's own `profile` lines, in two runs of `python -m cotally.characterise --jobs 2` on the same extracted netlists, the one before on cores 0 and 1 with the settings of commit 7d8cac8 and the one after on cores 2 and 3 with those of commit db7945a, side by side:
 
