@@ -166,10 +166,10 @@ def test_mapping_commands_for_area_and_delay():
     assert "-noabc" in delay and "-D 123" in delay and "map,-D,123" in delay
 
 
-def test_real_maps_of_maj3_are_timed(tmp_path):
+def test_real_maps_of_maj3_are_timed():
     print("reference: area and delay maps of [1,1,1;2] with yosys and OpenSTA")
     cell = reference.library.load()["cot_maj3_1"]
-    found = reference.maps(cell, tmp_path)
+    found = reference.maps(cell)
     for mode, (total, cells, text, (pin, edge, arrival)) in found.items():
         print(f"reference: {mode} map {total:.2f} um2, {arrival * 1000:.1f} ps from {pin} ({edge})")
         assert text.startswith(reference.HEADER)

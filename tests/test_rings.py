@@ -360,7 +360,7 @@ def test_standalone_floorplan_is_one_row_on_whole_rows():
     assert core[3] - core[1] == pytest.approx(height)
     assert core[1] / height == pytest.approx(round(core[1] / height))
     assert (core[2] - core[0]) > sum(rings.cell_widths(text, ROOT / "lef"))
-    with pytest.raises(RingError, match="no SIZE line"):
+    with pytest.raises(RingError, match="no LEF"):
         rings.floorplan(text, ROOT / "nokit_lef", template)
 
 

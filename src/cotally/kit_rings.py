@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotally import equal_load, kit, template as template_module
+from cotally import equal_load, kit, rings, template as template_module
 
 ROOT = template_module.ROOT
 STAGES = 7
@@ -105,20 +105,15 @@ def floorplan(instances):
     return die, core
 
 
-def order(module, instances):
+def order(instances):
     """Stages folded along the row, each at most two places from the stage it drives"""
     stages = {}
     for _, name, _ in instances:
-        key = name.split("_stage_")[1].split("_")[0] if "_stage_" in name else None
-        stages.setdefault(key, []).append(name)
-    loop = [stages[str(index)] for index in range(len(stages) - 1) if str(index) in stages]
+        if "_stage_" in name:
+            stages.setdefault(name.split("_stage_")[1].split("_")[0], []).append(name)
     enable = [name for _, name, _ in instances if name.endswith("_enable_stage")]
-    loop = [enable] + loop
-    folded = []
-    while loop:
-        folded += loop.pop(0)
-        if loop:
-            folded += loop.pop()
+    groups = rings.fold([enable] + [stages[str(index)] for index in range(len(stages))])
+    folded = [name for group in groups for name in group]
     rest = [name for _, name, _ in instances if name not in folded]
     buffers = [name for name in rest if name.endswith("_output_buffer")]
     ties = [name for name in rest if name not in buffers]
@@ -135,7 +130,7 @@ def write(name, folder, stages=STAGES):
     numbers = lambda box: " ".join(f"{value:.2f}" for value in box)
     (folder / f"{module}.mk").write_text(f"# {module} floorplan, written by src/cotally/kit_rings.py\n"
                                         f"export DIE_AREA = {numbers(die)}\nexport CORE_AREA = {numbers(core)}\n"
-                                        f"export RING_ORDER = {' '.join(order(module, instances))}\n")
+                                        f"export RING_ORDER = {' '.join(order(instances))}\n")
     return module
 
 

@@ -5,9 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotally import verilog
+from cotally import rings, verilog
 
-INSTANCE = re.compile(r"^\s*(?P<cell>cot_\w+)\s+(?P<name>\w+)\s*\((?P<pins>.*)\);\s*$", re.M)
 
 
 class PredictionError(ValueError):
@@ -91,12 +90,10 @@ class Step:
 
 def instances(text):
     """Cell and pin connections of every instance of a ring's Verilog"""
-    found = {}
-    for match in INSTANCE.finditer(text):
-        found[match["name"]] = (match["cell"], dict(re.findall(r"\.(\w+)\((\w+)\)", match["pins"])))
-    if not found:
-        raise PredictionError("the ring's Verilog has no instances")
-    return found
+    try:
+        return rings.instances(text)
+    except rings.RingError as error:
+        raise PredictionError(str(error)) from None
 
 
 def steps(text, levels):

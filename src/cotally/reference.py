@@ -12,9 +12,9 @@ import tempfile
 from pathlib import Path
 from string import ascii_uppercase
 
-from cotally import library, sta, threshold
+from cotally import kit, library, sta, threshold
 
-LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+LIBERTY = kit.LIBERTY
 TIMEOUT = 300
 MODES = ("area", "delay")
 TARGET = 0.8
@@ -149,14 +149,15 @@ def area(vector, name="reference", timeout=TIMEOUT):
     return total, cells
 
 
-def worst_delay(netlist, name, inputs, folder):
+def worst_delay(netlist, name, inputs):
     """Latest arrival in ns at Y, by OpenSTA on the kit's typical Liberty"""
-    path = Path(folder) / f"{name}.v"
-    path.write_text(netlist)
-    return sta.worst(sta.arrivals([liberty()], path, name, inputs, "Y", DELAY_CONDITION))
+    with tempfile.TemporaryDirectory(prefix="reference-") as folder:
+        path = Path(folder) / f"{name}.v"
+        path.write_text(netlist)
+        return sta.worst(sta.arrivals([liberty()], path, name, inputs, "Y", DELAY_CONDITION))
 
 
-def maps(cell, folder, timeout=TIMEOUT):
+def maps(cell, timeout=TIMEOUT):
     """The area and delay maps of NOT f for a threshold cell, each as (area, cells, netlist, worst path)"""
     inputs = ascii_uppercase[:len(threshold.parse_vector(cell.vector)[0])]
     found = {}
@@ -166,7 +167,7 @@ def maps(cell, folder, timeout=TIMEOUT):
         target = None if mode == "area" else TARGET * found["area"][3][2] * 1000
         total, cells, netlist = mapped(cell.vector, name, timeout, target)
         text = HEADER + netlist[netlist.index("module "):]
-        found[mode] = (total, cells, text, worst_delay(text, name, inputs, folder))
+        found[mode] = (total, cells, text, worst_delay(text, name, inputs))
     return found
 
 
@@ -198,7 +199,7 @@ def main(argv=None):
         cell = cells[name]
         print(f"reference: mapping {name} {cell.vector} ({position}/{len(names)})", file=sys.stderr, flush=True)
         try:
-            found = maps(cell, out)
+            found = maps(cell)
         except (SynthesisError, threshold.VectorError, sta.StaError) as error:
             print(f"reference: {error}", file=sys.stderr)
             return 1
