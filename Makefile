@@ -173,7 +173,7 @@ $(KIT_LIBS) &: build/kit/char/.built src/cotally/liberty.py src/cotally/kit.py
 # Equal-load tables of every cell beside its kit reference
 compare: build/compare/equal_load.md
 
-build/compare/equal_load.md: $(KIT_LIBS) $(LIBS) build/lef/.built $(BLOCK)/6_final.gds src/cotally/equal_load.py src/cotally/sta.py reference/*.v
+build/compare/equal_load.md: $(KIT_LIBS) $(LIBS) build/lef/.built $(BLOCK)/6_final.gds src/cotally/equal_load.py src/cotally/sta.py src/cotally/spef.py reference/*.v
 	$(STAGE) "equal-load comparison" $(PYTHON) -m cotally.equal_load
 
 # Full chain of cot_th35_1 against one restored after three devices, at ss
