@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef extract char lib verilog platform block rings views reference kit compare restore test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog platform block rings views reference kit compare restore study test signoff check clean
 .DELETE_ON_ERROR:
 
 LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
@@ -180,6 +180,10 @@ build/compare/equal_load.md: $(KIT_LIBS) $(LIBS) build/lef/.built $(BLOCK)/6_fin
 restore: build/spice/.built
 	$(HDL21)/bin/python -m cotally.netlist --out build/spice --restore-after 3 cot_th35_1
 	$(PYTHON) -m cotally.restore --spice build/spice cot_th35_1 | tee build/restore.txt
+
+# Speed and area study of the CPL cells against the kit, by hand and not in the build
+study: build/extracted/.built build/kit/.extracted $(HDL21)/.installed
+	$(STAGE) "speed and area study" $(PYTHON) -m cotally.study | tee build/study.txt
 
 test: $(VENV)/.installed
 	$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests

@@ -1,0 +1,608 @@
+"""Speed and area study of the CPL cells"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cotally import characterise, equal_load, kit, library, logic as logic_module, ring_bench
+from cotally import template as template_module
+
+ROOT = template_module.ROOT
+VARIANTS = ROOT / "benches" / "study.toml"
+RINGS = ROOT / "signoff" / "rings.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
+ENABLE = 5.0
+SETTLE = ring_bench.SETTLE
+EXTRA = 2
+ENABLE_CELL = "cot_maj3_1"
+WRITE_LARGEST = 8.0
+WRITE_RESOLUTION = 0.05
+WRITE_STAGES = 10
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Live:
+    """One sensitised input of a ring stage: the live pin, the constant side pins and the enable among them"""
+    pin: str
+    sides: dict
+    enable: str
+
+
+@dataclass
+class Variant:
+    cell: str
+    name: str
+    about: str
+    stick: Path
+    rows: dict = field(default_factory=dict)
+    sizes: dict = field(default_factory=dict)
+    netlist: dict = field(default_factory=dict)
+
+
+@dataclass
+class Study:
+    wire: float
+    stages: int
+    cycles: int
+    bounds: dict
+    lives: dict
+    references: dict
+    variants: list
+
+
+# Configuration
+
+def load(path=VARIANTS):
+    """The study's cells, sensitised inputs, kit references and variants"""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no study configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path}: {error}") from None
+    try:
+        lives, bounds, references = {}, {}, {}
+        for cell in data["cell"]:
+            lives[cell["name"]] = [Live(pin, dict(live["sides"]), live["enable"])
+                                   for pin, live in cell["live"].items()]
+            bounds[cell["name"]] = {corner: float(value) for corner, value in cell["stage_ns"].items()}
+            references[cell["name"]] = list(cell["references"])
+            for live in lives[cell["name"]]:
+                if live.enable not in live.sides:
+                    raise StudyError(f"{path}: {cell['name']} enable {live.enable} is not a side input of {live.pin}")
+        variants = []
+        for item in data["variant"]:
+            if item["cell"] not in lives:
+                raise StudyError(f"{path}: variant {item['name']} of an unknown cell {item['cell']}")
+            variants.append(Variant(item["cell"], item["name"], item["about"], ROOT / item["stick"],
+                                    dict(item.get("rows", {})), dict(item.get("sizes", {})),
+                                    dict(item.get("netlist", {}))))
+        study = Study(float(data["wire_ff"]) * 1e-3, int(data["stages"]), int(data["cycles"]), bounds, lives,
+                      references, variants)
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"{path}: missing or unreadable entry {error}") from None
+    if study.stages % 2 == 0 or study.cycles <= SETTLE:
+        raise StudyError(f"{path}: a ring needs an odd stage count and more than {SETTLE} cycles")
+    return study
+
+
+def corners(path=RINGS, names=("tt", "ss", "sf")):
+    """The ring corners of the study, as the rings configuration states them"""
+    data = tomllib.loads(Path(path).read_text())
+    found = {item["name"]: characterise.Corner(item["name"], item["process"], float(item["vdd"]),
+                                               float(item["temp"]), "") for item in data["corner"]}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StudyError(f"{path}: no corner {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# Variant views
+
+def stick_text(variant):
+    """The variant's stick file, with its row widths replaced"""
+    if not variant.stick.is_file():
+        raise StudyError(f"{variant.stick}: no stick file")
+    text = variant.stick.read_text()
+    for old, new in variant.rows.items():
+        pattern = re.compile(rf"^(\s*{re.escape(old.split()[0])})\s+{re.escape(old.split()[1])}(\s*:)", re.M)
+        text, count = pattern.subn(rf"\g<1> {new}\g<2>", text)
+        if count != 1:
+            raise StudyError(f"{variant.stick}: {count} row lines '{old}' where the variant replaces one")
+    return text
+
+
+def sites(text, path):
+    match = re.search(r"^sites\s+(\d+)\s*$", text, re.M)
+    if not match:
+        raise StudyError(f"{path}: no sites line")
+    return int(match.group(1))
+
+
+def library_text(variant, path=ROOT / "cells" / "library.toml"):
+    """The cell list with the variant's sizes in its cell's section"""
+    data = tomllib.loads(Path(path).read_text())
+    section = data[variant.cell]
+    unknown = [key for key in variant.sizes if key not in section]
+    if unknown:
+        raise StudyError(f"variant {variant.name}: {', '.join(unknown)} is not a size of {variant.cell}")
+    section.update(variant.sizes)
+    section.update(variant.netlist)
+    lines = []
+    for name, values in data.items():
+        lines.append(f"[{name}]")
+        for key, value in values.items():
+            lines.append(f"{key} = {json.dumps(value)}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def configuration(folder, cell):
+    """A signoff configuration that extracts the variant with the library's tap"""
+    relative = folder.relative_to(ROOT)
+    ports = " ".join(library.load()[cell].ports)
+    return "\n".join([
+        'include = "signoff/cotally.limits.toml"', f'name = "study-{folder.name}"', "[library]",
+        f'cells = ["{cell}", "cot_tap"]', f'layout = "{relative}/{{cell}}.gds"',
+        f'schematic = "{relative}/{{cell}}.spice"', 'tap = "cot_tap"', 'joined = ["VDD", "VSS"]',
+        "[[cell]]", f'name = "{cell}"', f'ports = "{ports}"', "[[cell]]", 'name = "cot_tap"',
+        'ports = "VDD VSS"', ""])
+
+
+def slug(text):
+    return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")
+
+
+def build(variant, folder):
+    """Schematic, layout and extracted netlist of one variant; its area in um2"""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    template = template_module.load()
+    text = stick_text(variant)
+    stick = folder / f"{variant.cell}.stick"
+    stick.write_text(text)
+    (folder / "library.toml").write_text(library_text(variant))
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    steps = [
+        [str(HDL21), "-m", "cotally.netlist", "--library", str(folder / "library.toml"), "--out", str(folder),
+         variant.cell],
+        [sys.executable, "-m", "cotally.stick", "--out", str(folder), str(stick)],
+    ]
+    for step in steps:
+        done = subprocess.run(step, cwd=ROOT, env=environment, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise StudyError(f"variant {variant.name}: {' '.join(step[1:3])} failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    for name in ("cot_tap.gds",):
+        (folder / name).write_bytes((ROOT / "build" / "gds" / name).read_bytes())
+    (folder / "cot_tap.spice").write_text((ROOT / "spice" / "cot_tap.spice").read_text())
+    (folder / "study.toml").write_text(configuration(folder, variant.cell))
+    done = subprocess.run(["signoff", "extract", str(folder.relative_to(ROOT) / "study.toml"), variant.cell,
+                           "--out", str(folder / "extract"), "--to", str(folder / "extracted"), "-j", "1"],
+                          cwd=ROOT, capture_output=True, text=True)
+    netlist = folder / "extracted" / f"{variant.cell}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise StudyError(f"variant {variant.name}: extraction failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return sites(text, stick) * template.row.site_width * template.row.height
+
+
+# Ring decks
+
+def cpl_stage(cell, index, live, previous, ports):
+    """One stage of a CPL ring: the live pair from the previous outputs, crossed where the cell does not invert"""
+    logic = logic_module.Logic(library.load()[cell])
+    unset = [pin for pin in logic.inputs if pin != live.pin and pin not in live.sides]
+    if unset:
+        raise StudyError(f"{cell}: no net for {', '.join(unset)}")
+    inverting = logic.outputs["Y"]({live.pin: 1} | live.sides) == 0
+    true, complement = previous
+    if not inverting:
+        true, complement = complement, true
+    nets = {live.pin: true, f"{live.pin}_N": complement, "Y": f"y_{index}", "Y_N": f"yn_{index}",
+            "VDD": "VDD", "VSS": "VSS"}
+    for pin, level in live.sides.items():
+        nets[pin], nets[f"{pin}_N"] = ("hi", "lo") if level else ("lo", "hi")
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise StudyError(f"{cell}: no net for {', '.join(missing)}")
+    return f"x{index} {' '.join(nets[port] for port in ports)} {cell}", [f"y_{index}", f"yn_{index}"]
+
+
+def cpl_ring(cell, netlist, live, stages, wire, enable_netlist):
+    """Body of a ring of one extracted CPL cell, closed through a cot_maj3_1 enable stage
+
+    A side input cannot stop every ring: with both rails of a last-column pair low, no pass device
+    conducts and the latch holds both outputs low. The enable stage (live A, B the enable, C low)
+    forces a legal pair into the loop while it is disabled, and its own delays come out of the period.
+    """
+    ports = kit.netlist_ports(netlist, cell)
+    enable_ports = kit.netlist_ports(enable_netlist, ENABLE_CELL)
+    includes = [f".include {netlist}"]
+    if Path(enable_netlist).resolve() != Path(netlist).resolve():
+        includes.append(f".include {enable_netlist}")
+    # The enable stage has a supply of its own, so that its energy stays out of the figures
+    nets = {"A": "y_last", "A_N": "yn_last", "B": "en", "B_N": "en_n", "C": "lo", "C_N": "hi",
+            "Y": "enable_y", "Y_N": "enable_yn", "VDD": "VDDE", "VSS": "VSS"}
+    lines = includes + [f"x_enable {' '.join(nets[port] for port in enable_ports)} {ENABLE_CELL}"]
+    previous, wires = ("enable_y", "enable_yn"), ["enable_y", "enable_yn"]
+    for index in range(stages):
+        line, outputs = cpl_stage(cell, index, live, previous, ports)
+        lines.append(line)
+        wires += outputs
+        previous = tuple(outputs)
+    lines += [f"v_close_y y_last {previous[0]} 0", f"v_close_yn yn_last {previous[1]} 0"]
+    lines += [f"c_wire_{net} {net} 0 {wire:.6g}p" for net in wires]
+    return lines, previous[0], ("y_last", "enable_y")
+
+
+def map_netlist(reference):
+    """The kit reference as a flat netlist of kit cells with inputs A, B, ... and output Y"""
+    if reference.startswith("sg13g2_"):
+        return equal_load.single(reference, kit_output(reference))
+    return equal_load.read_netlist(ROOT / "reference" / f"{reference}.v", reference)
+
+
+def kit_output(cell):
+    outputs = kit.liberty_cells(kit.kit_path(kit.LIBERTY)).get(cell)
+    if not outputs:
+        raise StudyError(f"the kit has no cell {cell} with an output")
+    return next(iter(outputs))
+
+
+def kit_ring(reference, extracted, live, stages, wire):
+    """Body of a ring of the kit reference, each stage its mapped netlist with the stated wire on every net"""
+    netlist = map_netlist(reference)
+    unknown = [pin for pin in [live.pin, *live.sides] if pin not in netlist.inputs]
+    if unknown:
+        raise StudyError(f"{reference} has no input {', '.join(unknown)}")
+    cells = netlist.cells()
+    includes = [Path(extracted) / f"{cell}.spice" for cell in cells]
+    lines = [f".include {path}" for path in includes]
+    ports = {cell: kit.netlist_ports(path, cell) for cell, path in zip(cells, includes)}
+    previous, wires = "y_last", []
+    for index in range(stages):
+        nets = {live.pin: previous, netlist.output: f"y_{index}"}
+        for pin, level in live.sides.items():
+            nets[pin] = "en" if index == 0 and pin == live.enable else ("hi" if level else "lo")
+        for net in netlist.nets():
+            nets[net] = f"s{index}_{net}"
+            wires.append(nets[net])
+        for cell, name, pins in netlist.instances:
+            connected = {pin: nets.get(net, net) for pin, net in pins.items()}
+            order = [connected.get(port, port) for port in ports[cell]]
+            lines.append(f"x{index}_{name.strip('_')} {' '.join(order)} {cell}")
+        wires.append(f"y_{index}")
+        previous = f"y_{index}"
+    lines.append(f"v_close y_last {previous} 0")
+    lines += [f"c_wire_{net} {net} 0 {wire:.6g}p" for net in wires]
+    return lines, previous, None
+
+
+def ring_deck(title, body, output, corner, stop, step, probes=()):
+    """A supply ramp, the enable held low until it rises at ENABLE, and the output and supply current written out"""
+    vdd = corner.vdd
+    ramp = ring_bench.RAMP
+    return "\n".join([
+        f"* {title}", f".lib {characterise.kit() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp:g}", f".option {characterise.OPTIONS}", *body,
+        f"vvdd VDD 0 pwl(0 0 {ramp:g}n {vdd})", f"vvdde VDDE 0 pwl(0 0 {ramp:g}n {vdd})", "vvss VSS 0 0", "v_hi hi 0 pwl(0 0 {0}n {1})".format(ramp, vdd),
+        "v_lo lo 0 0", f"v_en en 0 pwl(0 0 {ENABLE:g}n 0 {ENABLE + 0.05:g}n {vdd})",
+        f"v_en_n en_n 0 pwl(0 0 {ramp:g}n {vdd} {ENABLE:g}n {vdd} {ENABLE + 0.05:g}n 0)",
+        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+        f"tran {step:g}n {stop:.6g}n 0 {characterise.largest_step(0.01):.4g}n",
+        f"wrdata waves.txt v({output}) i(vvdd) {' '.join(f'v({net})' for net in probes)}",
+        "quit", ".endc", ".end", ""])
+
+
+def measure_ring(job):
+    """Cycles, stage delay in ps and supply energy a transition in fJ of one ring at one corner
+
+    Where the ring closes through an enable stage, its rise and fall delays come out of the period, and
+    the energy is that of the whole loop shared among the stages under study.
+    """
+    title, body, output, enable_stage, corner, stages, cycles, bound, folder = job
+    extra = 1 if enable_stage else 0
+    stop = ENABLE + (cycles + EXTRA) * 2 * (stages + extra) * bound
+    characterise.run_deck(ring_deck(title, body, output, corner, stop, 0.002, enable_stage or ()), folder,
+                          minutes=30)
+    waves = ring_bench.read_columns_named(Path(folder) / "waves.txt")
+    times = [value * 1e9 for value in waves["time"]]
+    counted, period, energy = ring_bench.oscillation(times, waves[f"v({output})"], waves["i(vvdd)"], corner.vdd,
+                                                     ENABLE)
+    if period is None or counted < cycles:
+        return {"cycles": counted}
+    rise = fall = 0.0
+    if enable_stage:
+        source, target = (waves[f"v({net})"] for net in enable_stage)
+        rise, fall = ring_bench.enable_delays(times, source, target, corner.vdd, ENABLE + SETTLE * period)
+    stage = ring_bench.stage_delay(period, stages, rise, fall)
+    return {"cycles": counted, "stage_ps": stage * 1e3, "energy_fj": energy / (2 * stages)}
+
+
+# Latch write
+
+def latch_scaled(text, factor):
+    """The extracted netlist with both latch pMOS widened by a factor"""
+    count = 0
+
+    def widen(match):
+        nonlocal count
+        words = match.group(0).split()
+        drain, gate, source = (word.lower() for word in words[1:4])
+        if {gate, drain} != {"p", "q"} and {gate, source} != {"p", "q"}:
+            return match.group(0)
+        count += 1
+        return re.sub(r"\bw=([0-9.eE+-]+)u", lambda width: f"w={float(width.group(1)) * factor:.4g}u", match.group(0))
+
+    scaled = re.sub(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\b[^\n]*$", widen, text, flags=re.M | re.I)
+    if count != 2:
+        raise StudyError(f"{count} latch pMOS found where a latched cell has 2")
+    return scaled
+
+
+def write_cases(cell):
+    """Side states in which the first input decides the output, each with a rising and a falling edge"""
+    logic = logic_module.Logic(library.load()[cell])
+    first = logic.inputs[0]
+    cases = []
+    for state in logic.states():
+        if state[first]:
+            continue
+        function = logic.outputs["Y"]
+        if function(state) != function(state | {first: 1}):
+            side = {pin: level for pin, level in state.items() if pin != first}
+            cases += [(side, True), (side, False)]
+    if not cases:
+        raise StudyError(f"{cell}: no side state lets {first} decide the output")
+    return first, cases
+
+
+def write_deck(cell, netlist, corner, wire, stop):
+    """Every write through the deepest chain at once, each in its own copy of the cell"""
+    logic = logic_module.Logic(library.load()[cell])
+    ports = kit.netlist_ports(netlist, cell)
+    first, cases = write_cases(cell)
+    vdd = corner.vdd
+    lines = [f"* {cell} latch write at {corner.name}",
+             f".lib {characterise.kit() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}", f".option {characterise.OPTIONS}", f".include {netlist}",
+             f"vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"v_hi hi 0 {vdd}", "v_lo lo 0 0",
+             f"v_rise rise 0 pwl(0 0 1n 0 1.05n {vdd})", f"v_fall fall 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"]
+    expected = []
+    for index, (side, rising) in enumerate(cases):
+        nets = {"VDD": "VDD", "VSS": "VSS", "Y": f"y_{index}", "Y_N": f"yn_{index}",
+                first: "rise" if rising else "fall", f"{first}_N": "fall" if rising else "rise"}
+        for pin, level in side.items():
+            nets[pin], nets[f"{pin}_N"] = ("hi", "lo") if level else ("lo", "hi")
+        lines.append(f"x{index} {' '.join(nets[port] for port in ports)} {cell}")
+        lines += [f"c_y_{index} y_{index} 0 {wire:.6g}p", f"c_yn_{index} yn_{index} 0 {wire:.6g}p"]
+        expected.append(logic.outputs["Y"](side | {first: int(rising)}))
+    lines += [".control", "set noaskquit", f"tran 2p {stop:.6g}n 0 {characterise.largest_step(0.01):.4g}n"]
+    for index in range(len(cases)):
+        lines += [f"meas tran final_{index} FIND v(y_{index}) AT={stop:.6g}n",
+                  f'echo "RESULT {index} final $&final_{index}"']
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), expected
+
+
+def written(finals, expected, vdd):
+    """Whether every output ended within 10% of the rail that its new input state gives"""
+    if len(finals) != len(expected) or not expected:
+        raise StudyError(f"{len(finals)} output levels for {len(expected)} writes")
+    return all((value > 0.9 * vdd) if high else (value < 0.1 * vdd) for value, high in zip(finals, expected))
+
+
+def write_margin(writes, largest=WRITE_LARGEST, resolution=WRITE_RESOLUTION):
+    """The largest latch width factor at which every write still succeeds, found by halving
+
+    Returns 0 when the drawn latch already fails and the largest factor tried when even that writes.
+    """
+    if not writes(1.0):
+        return 0.0
+    if writes(largest):
+        return largest
+    low, high = 1.0, largest
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if writes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def measure_write(job):
+    """Latch width factor that the deepest chain still writes at the skewed corner"""
+    cell, netlist, corner, wire, bound, folder = job
+    folder = Path(folder)
+    text = Path(netlist).read_text()
+    stop = 1.0 + WRITE_STAGES * bound
+    runs = []
+
+    def writes(factor):
+        run = folder / f"latch_{len(runs)}"
+        run.mkdir(parents=True, exist_ok=True)
+        scaled = run / f"{cell}.spice"
+        scaled.write_text(latch_scaled(text, factor))
+        deck, expected = write_deck(cell, scaled, corner, wire, stop)
+        values = characterise.run_deck(deck, run / "run")
+        finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
+        runs.append((factor, written(finals, expected, corner.vdd)))
+        return runs[-1][1]
+
+    margin = write_margin(writes)
+    return {"write_margin": margin, "write_runs": len(runs)}
+
+
+# Results
+
+def winner(rows):
+    """Name of the eligible variant with the least stage delay from the first input at tt
+
+    A variant is eligible when its rings ran at every corner and its drawn latch writes at the skewed corner.
+    """
+    eligible = {name: row for name, row in rows.items()
+                if row.get("runs") and row.get("write_margin", 0.0) >= 1.0 and "tt_first_ps" in row}
+    if not eligible:
+        raise StudyError("no variant ran at every corner with a positive write margin")
+    return min(sorted(eligible), key=lambda name: (eligible[name]["tt_first_ps"], eligible[name]["area_um2"]))
+
+
+def cell_value(row, key, digits=1):
+    value = row.get(key)
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def markdown(study, results, wire):
+    """One table a cell: every variant and kit reference, with the adopted variant marked"""
+    lines = [f"Seven-stage rings of extracted cells, {wire * 1e3:.2f} fF of wire on every net between and inside "
+             "stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable "
+             "stage, whose delays and supply are taken out.", ""]
+    columns = ["Variant", "Area (um2)", "tt first (ps)", "tt last (ps)", "ss first (ps)", "ss last (ps)",
+               "tt energy (fJ)", "ss energy (fJ)", "sf runs", "sf latch write margin"]
+    for cell in study.lives:
+        rows = results.get(cell, {})
+        if not rows:
+            continue
+        first, last = (live.pin for live in (study.lives[cell][0], study.lives[cell][-1]))
+        lines += [f"### {cell} (first input {first}, last input {last})", "",
+                  "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+        best = rows.get("winner")
+        for name, row in rows.items():
+            if name == "winner":
+                continue
+            runs = {True: "yes", False: "no", None: ""}[row.get("runs")]
+            label = f"{name} (adopted)" if name == best else name
+            lines.append("| " + " | ".join([label, cell_value(row, "area_um2", 2), cell_value(row, "tt_first_ps"),
+                                            cell_value(row, "tt_last_ps"), cell_value(row, "ss_first_ps"),
+                                            cell_value(row, "ss_last_ps"), cell_value(row, "tt_energy_fj", 2),
+                                            cell_value(row, "ss_energy_fj", 2), runs,
+                                            cell_value(row, "write_margin", 2)]) + " |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def run_variant(variant, folder):
+    area = build(variant, folder)
+    return area, folder / "extracted" / f"{variant.cell}.spice"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ring rate, energy and latch write of each study variant")
+    parser.add_argument("--config", default=str(VARIANTS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "study"))
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--extracted", default=str(EXTRACTED))
+    parser.add_argument("cells", nargs="*", help="only these cells")
+    args = parser.parse_args(argv)
+    out = Path(args.out).resolve()
+    try:
+        study = load(args.config)
+        ring_corners = corners()
+        chosen = [variant for variant in study.variants if not args.cells or variant.cell in args.cells]
+        cells = [cell for cell in study.lives if not args.cells or cell in args.cells]
+        print(f"study: {len(chosen)} variants of {', '.join(cells)}, {study.wire * 1e3:.2f} fF a net, {args.jobs} workers")
+
+        # Build every variant
+        results = {cell: {} for cell in cells}
+        netlists = {}
+        with ProcessPoolExecutor(args.jobs) as pool:
+            futures = {variant.name + "@" + variant.cell: (variant, pool.submit(run_variant, variant,
+                       out / variant.cell / slug(variant.name))) for variant in chosen}
+            for key, (variant, future) in futures.items():
+                area, netlist = future.result()
+                results[variant.cell][variant.name] = {"area_um2": area}
+                netlists[(variant.cell, variant.name)] = netlist
+                print(f"study: built {variant.cell} {variant.name}, {area:.2f} um2")
+
+        # List the ring and write runs
+        enable_netlist = Path(args.extracted) / f"{ENABLE_CELL}.spice"
+        tasks = []
+        for (cell, name), netlist in netlists.items():
+            for live in study.lives[cell]:
+                body, output, enable_stage = cpl_ring(cell, netlist, live, study.stages, study.wire,
+                                                      enable_netlist)
+                for corner in ring_corners:
+                    folder = out / cell / slug(name) / f"ring_{live.pin}_{corner.name}"
+                    tasks.append(((cell, name, live.pin, corner.name), measure_ring,
+                                  (f"{cell} {name} ring from {live.pin}", body, output, enable_stage, corner,
+                                   study.stages,
+                                   study.cycles, study.bounds[cell][corner.name], folder)))
+            skewed = ring_corners[-1]
+            tasks.append(((cell, name, None, skewed.name), measure_write,
+                          (cell, netlist, skewed, study.wire, study.bounds[cell][skewed.name],
+                           out / cell / slug(name) / f"write_{skewed.name}")))
+        for cell in cells:
+            for reference in study.references[cell]:
+                for live in study.lives[cell]:
+                    body, output, enable_stage = kit_ring(reference, args.extracted, live, study.stages,
+                                                          study.wire)
+                    for corner in ring_corners[:2]:
+                        folder = out / cell / slug(reference) / f"ring_{live.pin}_{corner.name}"
+                        tasks.append(((cell, reference, live.pin, corner.name), measure_ring,
+                                      (f"{reference} ring from {live.pin}", body, output, enable_stage, corner,
+                                       study.stages,
+                                       study.cycles, study.bounds[cell][corner.name], folder)))
+                results[cell][reference] = {"area_um2": reference_area(reference)}
+        print(f"study: {len(tasks)} runs")
+
+        # Run them
+        with ProcessPoolExecutor(args.jobs) as pool:
+            futures = [(key, pool.submit(function, job)) for key, function, job in tasks]
+            for done, (key, future) in enumerate(futures, 1):
+                cell, name, pin, corner = key
+                found = future.result()
+                row = results[cell][name]
+                if "write_margin" in found:
+                    row.update(found)
+                    print(f"study: {done}/{len(futures)} {cell} {name} latch write margin at {corner} "
+                          f"{found['write_margin']:.2f} ({found['write_runs']} runs)")
+                    continue
+                position = "first" if pin == study.lives[cell][0].pin else "last"
+                ran = "stage_ps" in found
+                if corner == ring_corners[-1].name and name not in study.references[cell]:
+                    row["runs"] = row.get("runs", True) and ran
+                if ran and corner in ("tt", "ss"):
+                    row[f"{corner}_{position}_ps"] = found["stage_ps"]
+                    if position == "first":
+                        row[f"{corner}_energy_fj"] = found["energy_fj"]
+                shown = f"{found['stage_ps']:.1f} ps" if ran else f"{found['cycles']} cycles, too few"
+                print(f"study: {done}/{len(futures)} {cell} {name} from {pin} at {corner}: {shown}")
+
+        for cell in cells:
+            variants = {name: row for name, row in results[cell].items() if name not in study.references[cell]}
+            if variants:
+                results[cell]["winner"] = winner(variants)
+                print(f"study: {cell} adopts {results[cell]['winner']}")
+    except (StudyError, characterise.CharacteriseError, ring_bench.BenchError, equal_load.CompareError,
+            kit.KitError, OSError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    (out / "study.md").write_text(markdown(study, results, study.wire) + "\n")
+    print(f"study: wrote {out / 'study.md'}")
+    return 0
+
+
+def reference_area(reference):
+    """Area in um2 of a kit reference, from the kit's LEF"""
+    netlist = map_netlist(reference)
+    sizes = kit.sizes(netlist.cells())
+    return sum(sizes[cell][0] * sizes[cell][1] for cell, _, _ in netlist.instances)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

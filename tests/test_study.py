@@ -1,0 +1,217 @@
+"""Speed and area study tests"""
+
+from pathlib import Path
+
+import pytest
+
+from cotally import study
+from cotally.study import StudyError
+
+CASES = Path(__file__).resolve().parent / "cases" / "study"
+
+
+def configuration(tmp_path, old, new):
+    path = tmp_path / "study.toml"
+    path.write_text((CASES / "study.toml").read_text().replace(old, new))
+    return path
+
+
+# Configuration
+
+def test_reads_cells_lives_and_variants():
+    found = study.load(CASES / "study.toml")
+    assert found.wire == pytest.approx(0.0046)
+    assert [live.pin for live in found.lives["cot_maj3_1"]] == ["A", "C"]
+    assert found.lives["cot_maj3_1"][1].sides == {"A": 1, "B": 0}
+    assert found.variants[0].rows == {"p 0.30": "0.40"}
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(StudyError, match="no study configuration"):
+        study.load(tmp_path / "none.toml")
+
+
+def test_garbled_configuration_fails(tmp_path):
+    with pytest.raises(StudyError):
+        study.load(configuration(tmp_path, "stages = 7", "stages = = 7"))
+
+
+def test_missing_entry_fails(tmp_path):
+    with pytest.raises(StudyError, match="missing or unreadable"):
+        study.load(configuration(tmp_path, 'stage_ns = {tt = 0.5, ss = 0.8, sf = 1.3}', ""))
+
+
+def test_enable_must_be_a_side_input(tmp_path):
+    with pytest.raises(StudyError, match="not a side input"):
+        study.load(configuration(tmp_path, 'sides = {B = 1}, enable = "B"', 'sides = {B = 1}, enable = "A"'))
+
+
+def test_even_stage_count_fails(tmp_path):
+    with pytest.raises(StudyError, match="odd stage count"):
+        study.load(configuration(tmp_path, "stages = 7", "stages = 6"))
+
+
+def test_variant_of_unknown_cell_fails(tmp_path):
+    with pytest.raises(StudyError, match="unknown cell"):
+        study.load(configuration(tmp_path, 'cell = "cot_maj3_1"\nname = "wide latch"', 'cell = "cot_th35_1"\nname = "wide latch"'))
+
+
+# Variant views
+
+def test_row_width_is_replaced_on_its_own_line():
+    variant = study.load(CASES / "study.toml").variants[0]
+    text = study.stick_text(variant)
+    assert "p 0.40 :  .    .    .    .    VDD  Q    P" in text
+    assert "p 0.60 :" in text and "n 0.40 :" in text
+
+
+def test_row_width_that_no_line_has_fails():
+    variant = study.load(CASES / "study.toml").variants[0]
+    variant.rows = {"p 0.35": "0.40"}
+    with pytest.raises(StudyError, match="0 row lines"):
+        study.stick_text(variant)
+
+
+def test_unknown_size_fails():
+    variant = study.load(CASES / "study.toml").variants[0]
+    variant.sizes = {"latch_l": 0.2}
+    with pytest.raises(StudyError, match="not a size"):
+        study.library_text(variant)
+
+
+def test_sizes_land_in_the_cell_section():
+    variant = study.load(CASES / "study.toml").variants[0]
+    text = study.library_text(variant)
+    section = text.split("[cot_maj3_1]")[1].split("\n[")[0]
+    assert "latch_w = 0.4" in section
+
+
+def test_stick_without_sites_fails():
+    with pytest.raises(StudyError, match="no sites line"):
+        study.sites("cell x\n", "x.stick")
+
+
+# Rings
+
+def test_maj3_stage_crosses_the_rails():
+    live = study.Live("A", {"B": 1, "C": 0}, "B")
+    ports = "A A_N B B_N C C_N Y Y_N VDD VSS".split()
+    line, outputs = study.cpl_stage("cot_maj3_1", 1, live, ("y_0", "yn_0"), ports)
+    assert line == "x1 yn_0 y_0 hi lo lo hi y_1 yn_1 VDD VSS cot_maj3_1"
+    assert outputs == ["y_1", "yn_1"]
+
+
+def test_xor2_stage_keeps_the_rails():
+    live = study.Live("A", {"B": 1}, "B")
+    ports = "A A_N B B_N Y Y_N VDD VSS".split()
+    line, _ = study.cpl_stage("cot_xor2_1", 0, live, ("y_6", "yn_6"), ports)
+    assert line == "x0 y_6 yn_6 hi lo y_0 yn_0 VDD VSS cot_xor2_1"
+
+
+def test_stage_with_an_unset_input_fails():
+    live = study.Live("A", {"B": 1}, "B")
+    with pytest.raises(StudyError, match="no net for C"):
+        study.cpl_stage("cot_maj3_1", 0, live, ("a", "b"), "A A_N B B_N C C_N Y Y_N VDD VSS".split())
+
+
+def test_ring_closes_through_a_disabled_enable_stage_on_its_own_supply():
+    live = study.Live("C", {"A": 1, "B": 0}, "A")
+    lines, output, probes = study.cpl_ring("cot_maj3_1", CASES / "maj3.spice", live, 3, 0.0046,
+                                           CASES / "maj3.spice")
+    assert lines[1] == "x_enable y_last yn_last en en_n lo hi enable_y enable_yn VDDE VSS cot_maj3_1"
+    assert lines[2] == "x0 hi lo lo hi enable_yn enable_y y_0 yn_0 VDD VSS cot_maj3_1"
+    assert output == "y_2" and probes == ("y_last", "enable_y")
+    assert "v_close_y y_last y_2 0" in lines
+    assert sum(line.startswith("c_wire_") for line in lines) == 8
+
+
+def test_kit_reference_without_the_live_input_fails(tmp_path):
+    live = study.Live("E", {"A": 1}, "A")
+    with pytest.raises(StudyError, match="no input E"):
+        study.kit_ring("cot_maj3_1_ref_area", tmp_path, live, 7, 0.0046)
+
+
+# Latch write
+
+def test_both_latch_pmos_are_widened():
+    text = study.latch_scaled((CASES / "latch.spice").read_text(), 2.0)
+    assert text.count("w=0.6u") == 2
+    assert "X3 Y p VDD VDD sg13_lv_pmos w=0.9u" in text
+
+
+def test_netlist_without_a_latch_fails():
+    text = (CASES / "latch.spice").read_text().replace("X2 q p", "X2 q r")
+    with pytest.raises(StudyError, match="1 latch pMOS"):
+        study.latch_scaled(text, 2.0)
+
+
+def test_writes_are_the_first_input_deciding_both_ways():
+    first, cases = study.write_cases("cot_maj3_1")
+    assert first == "A"
+    assert cases == [({"B": 0, "C": 1}, True), ({"B": 0, "C": 1}, False),
+                     ({"B": 1, "C": 0}, True), ({"B": 1, "C": 0}, False)]
+
+
+def test_write_deck_expects_the_new_output(tmp_path):
+    text, expected = study.write_deck("cot_maj3_1", CASES / "maj3.spice", corner(), 0.0046, 20.0)
+    assert expected == [1, 0, 1, 0]
+    assert "x0 rise fall lo hi hi lo y_0 yn_0 VDD VSS cot_maj3_1" in text
+
+
+def corner():
+    return study.characterise.Corner("sf", "sf", 1.08, -40.0, "")
+
+
+@pytest.mark.parametrize("finals, result", [([1.0, 0.05], True), ([0.97, 0.05], False), ([1.0, 0.11], False)])
+def test_write_holds_within_ten_percent_of_the_rail(finals, result):
+    assert study.written(finals, [1, 0], 1.08) is result
+
+
+def test_write_levels_that_do_not_match_fail():
+    with pytest.raises(StudyError):
+        study.written([1.0], [1, 0], 1.08)
+
+
+@pytest.mark.parametrize("limit, margin", [(2.3, 2.3), (5.55, 5.55)])
+def test_margin_finds_the_largest_factor_that_writes(limit, margin):
+    found = study.write_margin(lambda factor: factor <= limit)
+    assert margin - 0.05 <= found <= margin
+
+
+def test_margin_is_zero_when_the_drawn_latch_fails():
+    assert study.write_margin(lambda factor: factor < 0.99) == 0.0
+
+
+def test_margin_stops_at_the_largest_factor():
+    assert study.write_margin(lambda factor: True) == study.WRITE_LARGEST
+
+
+# Winner
+
+def row(first, area=40.0, margin=2.0, runs=True):
+    return {"tt_first_ps": first, "area_um2": area, "write_margin": margin, "runs": runs}
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_winner_is_the_fastest_in_either_order(names):
+    rows = {names[0]: row(300.0), names[1]: row(250.0)}
+    assert study.winner(rows) == names[1]
+
+
+def test_winner_breaks_a_tie_by_area():
+    assert study.winner({"a": row(250.0, 45.0), "b": row(250.0, 40.0)}) == "b"
+
+
+def test_winner_needs_its_drawn_latch_to_write():
+    rows = {"fast": row(200.0, margin=0.0), "slow": row(300.0, margin=1.0)}
+    assert study.winner(rows) == "slow"
+
+
+def test_winner_needs_every_corner_to_run():
+    rows = {"fast": row(200.0, runs=False), "slow": row(300.0)}
+    assert study.winner(rows) == "slow"
+
+
+def test_no_eligible_winner_fails():
+    with pytest.raises(StudyError, match="no variant"):
+        study.winner({"a": row(200.0, runs=False)})
