@@ -14,8 +14,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 0.845 2.785 1.055 ;
-        RECT 1.985 0.870 2.495 1.030 ;
+        RECT 2.495 1.110 2.785 1.320 ;
+        RECT 1.985 1.135 2.495 1.295 ;
     END
   END A
   PIN A_N
@@ -23,8 +23,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 0.845 0.455 1.055 ;
-        RECT 0.455 0.870 1.735 1.030 ;
+        RECT 0.095 1.110 0.455 1.320 ;
+        RECT 0.455 1.135 1.735 1.295 ;
     END
   END A_N
   PIN B
@@ -32,9 +32,9 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.255 0.845 8.545 1.055 ;
-        RECT 8.075 0.870 8.255 1.030 ;
-        RECT 8.545 0.870 8.555 1.030 ;
+        RECT 8.255 1.110 8.545 1.320 ;
+        RECT 8.075 1.135 8.255 1.295 ;
+        RECT 8.545 1.135 8.555 1.295 ;
     END
   END B
   PIN B_N
@@ -42,8 +42,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.975 0.845 3.265 1.055 ;
-        RECT 3.265 0.870 7.855 1.030 ;
+        RECT 2.975 1.110 3.265 1.320 ;
+        RECT 3.265 1.135 7.855 1.295 ;
     END
   END B_N
   PIN C
@@ -51,9 +51,9 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.935 0.845 16.225 1.055 ;
-        RECT 15.750 0.870 15.935 1.030 ;
-        RECT 16.225 0.870 16.230 1.030 ;
+        RECT 15.935 1.110 16.225 1.320 ;
+        RECT 15.750 1.135 15.935 1.295 ;
+        RECT 16.225 1.135 16.230 1.295 ;
     END
   END C
   PIN C_N
@@ -61,8 +61,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.735 0.845 9.025 1.055 ;
-        RECT 9.025 0.870 15.505 1.030 ;
+        RECT 8.735 1.110 9.025 1.320 ;
+        RECT 9.025 1.135 15.505 1.295 ;
     END
   END C_N
   PIN D
@@ -70,8 +70,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.135 0.845 22.465 1.055 ;
-        RECT 21.875 0.870 22.135 1.030 ;
+        RECT 22.135 1.110 22.465 1.320 ;
+        RECT 21.875 1.135 22.135 1.295 ;
     END
   END D
   PIN D_N
@@ -79,8 +79,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.415 0.845 16.705 1.055 ;
-        RECT 16.705 0.870 21.625 1.030 ;
+        RECT 16.415 1.110 16.705 1.320 ;
+        RECT 16.705 1.135 21.625 1.295 ;
     END
   END D_N
   PIN E
@@ -88,8 +88,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 26.495 0.845 26.785 1.055 ;
-        RECT 25.955 0.870 26.495 1.030 ;
+        RECT 26.495 1.110 26.785 1.320 ;
+        RECT 25.955 1.135 26.495 1.295 ;
     END
   END E
   PIN E_N
@@ -97,8 +97,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.655 0.845 22.945 1.055 ;
-        RECT 22.945 0.870 25.705 1.030 ;
+        RECT 22.655 1.110 22.945 1.320 ;
+        RECT 22.945 1.135 25.705 1.295 ;
     END
   END E_N
   PIN Y
@@ -149,188 +149,262 @@ MACRO cot_th35_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 30.240 0.150 ;
-        RECT 0.250 0.150 0.410 0.370 ;
-        RECT 2.290 0.150 2.450 0.370 ;
-        RECT 5.860 0.150 6.020 0.370 ;
-        RECT 12.490 0.150 12.650 0.370 ;
+        RECT 0.250 0.150 0.410 0.930 ;
+        RECT 2.290 0.150 2.450 0.930 ;
+        RECT 5.860 0.150 6.020 0.930 ;
+        RECT 12.490 0.150 12.650 0.930 ;
         RECT 27.790 0.150 27.950 0.370 ;
         RECT 29.320 0.150 29.480 0.370 ;
-        RECT 0.175 0.370 0.485 0.665 ;
-        RECT 2.215 0.370 2.525 0.665 ;
-        RECT 5.785 0.370 6.095 0.665 ;
-        RECT 12.415 0.370 12.725 0.665 ;
         RECT 27.715 0.370 28.025 0.665 ;
         RECT 29.245 0.370 29.555 0.665 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 0.370 0.995 0.665 ;
-      RECT 1.195 0.370 1.505 0.665 ;
-      RECT 1.705 0.370 2.015 0.665 ;
-      RECT 3.745 0.370 4.055 0.665 ;
-      RECT 4.255 0.370 4.565 0.665 ;
-      RECT 4.765 0.370 5.075 0.665 ;
-      RECT 5.275 0.370 5.585 0.665 ;
-      RECT 6.295 0.370 6.605 0.665 ;
-      RECT 6.805 0.370 7.115 0.665 ;
-      RECT 7.315 0.370 7.625 0.665 ;
-      RECT 7.825 0.370 8.135 0.665 ;
-      RECT 9.355 0.370 9.665 0.665 ;
-      RECT 9.865 0.370 10.175 0.665 ;
-      RECT 10.375 0.370 10.685 0.665 ;
-      RECT 10.885 0.370 11.195 0.665 ;
-      RECT 11.395 0.370 11.705 0.665 ;
-      RECT 11.905 0.370 12.215 0.665 ;
-      RECT 12.925 0.370 13.235 0.665 ;
-      RECT 13.435 0.370 13.745 0.665 ;
-      RECT 13.945 0.370 14.255 0.665 ;
-      RECT 14.455 0.370 14.765 0.665 ;
-      RECT 14.965 0.370 15.275 0.665 ;
-      RECT 15.475 0.370 15.785 0.665 ;
-      RECT 17.005 0.370 17.315 0.665 ;
-      RECT 17.515 0.370 17.825 0.665 ;
-      RECT 18.025 0.370 18.335 0.665 ;
-      RECT 18.535 0.370 18.845 0.665 ;
-      RECT 19.045 0.370 19.355 0.665 ;
-      RECT 19.555 0.370 19.865 0.665 ;
-      RECT 20.065 0.370 20.375 0.665 ;
-      RECT 20.575 0.370 20.885 0.665 ;
-      RECT 21.085 0.370 21.395 0.665 ;
-      RECT 21.595 0.370 21.905 0.665 ;
-      RECT 23.125 0.370 23.435 0.665 ;
-      RECT 23.635 0.370 23.945 0.665 ;
-      RECT 24.145 0.370 24.455 0.665 ;
-      RECT 24.655 0.370 24.965 0.665 ;
-      RECT 25.165 0.370 25.475 0.665 ;
-      RECT 25.675 0.370 25.985 0.665 ;
-      RECT 0.695 1.215 0.985 1.240 ;
-      RECT 4.775 1.215 5.065 1.425 ;
-      RECT 5.285 1.215 5.575 1.240 ;
-      RECT 11.405 1.215 11.695 1.425 ;
-      RECT 11.915 1.215 12.205 1.240 ;
-      RECT 19.055 1.215 19.345 1.425 ;
-      RECT 20.075 1.215 20.365 1.240 ;
-      RECT 24.665 1.215 24.955 1.425 ;
-      RECT 25.175 1.215 25.465 1.240 ;
+      RECT 0.760 0.330 0.920 0.525 ;
+      RECT 1.270 0.330 1.430 0.525 ;
+      RECT 1.780 0.330 1.940 0.525 ;
+      RECT 3.820 0.330 3.980 0.525 ;
+      RECT 4.330 0.330 4.490 0.525 ;
+      RECT 4.840 0.330 5.000 0.525 ;
+      RECT 5.350 0.330 5.510 0.525 ;
+      RECT 6.370 0.330 6.530 0.525 ;
+      RECT 6.880 0.330 7.040 0.525 ;
+      RECT 7.390 0.330 7.550 0.525 ;
+      RECT 7.900 0.330 8.060 0.525 ;
+      RECT 9.430 0.330 9.590 0.525 ;
+      RECT 9.940 0.330 10.100 0.525 ;
+      RECT 10.450 0.330 10.610 0.525 ;
+      RECT 10.960 0.330 11.120 0.525 ;
+      RECT 11.470 0.330 11.630 0.525 ;
+      RECT 11.980 0.330 12.140 0.525 ;
+      RECT 13.000 0.330 13.160 0.525 ;
+      RECT 13.510 0.330 13.670 0.525 ;
+      RECT 14.020 0.330 14.180 0.525 ;
+      RECT 14.530 0.330 14.690 0.525 ;
+      RECT 15.040 0.330 15.200 0.525 ;
+      RECT 15.550 0.330 15.710 0.525 ;
+      RECT 17.080 0.330 17.240 0.525 ;
+      RECT 17.590 0.330 17.750 0.525 ;
+      RECT 18.100 0.330 18.260 0.525 ;
+      RECT 18.610 0.330 18.770 0.525 ;
+      RECT 19.120 0.330 19.280 0.525 ;
+      RECT 19.630 0.330 19.790 0.525 ;
+      RECT 20.140 0.330 20.300 0.525 ;
+      RECT 20.650 0.330 20.810 0.525 ;
+      RECT 21.160 0.330 21.320 0.525 ;
+      RECT 21.670 0.330 21.830 0.525 ;
+      RECT 23.200 0.330 23.360 0.525 ;
+      RECT 23.710 0.330 23.870 0.525 ;
+      RECT 24.220 0.330 24.380 0.525 ;
+      RECT 24.730 0.330 24.890 0.525 ;
+      RECT 25.240 0.330 25.400 0.525 ;
+      RECT 25.750 0.330 25.910 0.525 ;
+      RECT 0.695 0.525 0.985 0.735 ;
+      RECT 1.205 0.525 1.495 0.735 ;
+      RECT 1.715 0.525 2.005 0.735 ;
+      RECT 3.755 0.525 4.045 0.735 ;
+      RECT 4.265 0.525 4.555 0.735 ;
+      RECT 4.775 0.525 5.065 0.735 ;
+      RECT 5.285 0.525 5.575 0.735 ;
+      RECT 6.305 0.525 6.595 0.735 ;
+      RECT 6.815 0.525 7.105 0.735 ;
+      RECT 7.325 0.525 7.615 0.735 ;
+      RECT 7.835 0.525 8.125 0.735 ;
+      RECT 9.365 0.525 9.655 0.735 ;
+      RECT 9.875 0.525 10.165 0.735 ;
+      RECT 10.385 0.525 10.675 0.735 ;
+      RECT 10.895 0.525 11.185 0.735 ;
+      RECT 11.405 0.525 11.695 0.735 ;
+      RECT 11.915 0.525 12.205 0.735 ;
+      RECT 12.935 0.525 13.225 0.735 ;
+      RECT 13.445 0.525 13.735 0.735 ;
+      RECT 13.955 0.525 14.245 0.735 ;
+      RECT 14.465 0.525 14.755 0.735 ;
+      RECT 14.975 0.525 15.265 0.735 ;
+      RECT 15.485 0.525 15.775 0.735 ;
+      RECT 17.015 0.525 17.305 0.735 ;
+      RECT 17.525 0.525 17.815 0.735 ;
+      RECT 18.035 0.525 18.325 0.735 ;
+      RECT 18.545 0.525 18.835 0.735 ;
+      RECT 19.055 0.525 19.345 0.735 ;
+      RECT 19.565 0.525 19.855 0.735 ;
+      RECT 20.075 0.525 20.365 0.735 ;
+      RECT 20.585 0.525 20.875 0.735 ;
+      RECT 21.095 0.525 21.385 0.735 ;
+      RECT 21.605 0.525 21.895 0.735 ;
+      RECT 23.135 0.525 23.425 0.735 ;
+      RECT 23.645 0.525 23.935 0.735 ;
+      RECT 24.155 0.525 24.445 0.735 ;
+      RECT 24.665 0.525 24.955 0.735 ;
+      RECT 25.175 0.525 25.465 0.735 ;
+      RECT 25.685 0.525 25.975 0.735 ;
+      RECT 0.760 0.735 0.920 0.930 ;
+      RECT 1.270 0.735 1.430 0.930 ;
+      RECT 1.780 0.735 1.940 0.930 ;
+      RECT 3.820 0.735 3.980 0.930 ;
+      RECT 4.330 0.735 4.490 0.930 ;
+      RECT 4.840 0.735 5.000 0.930 ;
+      RECT 5.350 0.735 5.510 0.930 ;
+      RECT 6.370 0.735 6.530 0.930 ;
+      RECT 6.880 0.735 7.040 0.930 ;
+      RECT 7.390 0.735 7.550 0.930 ;
+      RECT 7.900 0.735 8.060 0.930 ;
+      RECT 9.430 0.735 9.590 0.930 ;
+      RECT 9.940 0.735 10.100 0.930 ;
+      RECT 10.450 0.735 10.610 0.930 ;
+      RECT 10.960 0.735 11.120 0.930 ;
+      RECT 11.470 0.735 11.630 0.930 ;
+      RECT 11.980 0.735 12.140 0.930 ;
+      RECT 13.000 0.735 13.160 0.930 ;
+      RECT 13.510 0.735 13.670 0.930 ;
+      RECT 14.020 0.735 14.180 0.930 ;
+      RECT 14.530 0.735 14.690 0.930 ;
+      RECT 15.040 0.735 15.200 0.930 ;
+      RECT 15.550 0.735 15.710 0.930 ;
+      RECT 17.080 0.735 17.240 0.930 ;
+      RECT 17.590 0.735 17.750 0.930 ;
+      RECT 18.100 0.735 18.260 0.930 ;
+      RECT 18.610 0.735 18.770 0.930 ;
+      RECT 19.120 0.735 19.280 0.930 ;
+      RECT 19.630 0.735 19.790 0.930 ;
+      RECT 20.140 0.735 20.300 0.930 ;
+      RECT 20.650 0.735 20.810 0.930 ;
+      RECT 21.160 0.735 21.320 0.930 ;
+      RECT 21.670 0.735 21.830 0.930 ;
+      RECT 23.200 0.735 23.360 0.930 ;
+      RECT 23.710 0.735 23.870 0.930 ;
+      RECT 24.220 0.735 24.380 0.930 ;
+      RECT 24.730 0.735 24.890 0.930 ;
+      RECT 25.240 0.735 25.400 0.930 ;
+      RECT 25.750 0.735 25.910 0.930 ;
       RECT 28.745 1.215 29.035 1.425 ;
-      RECT 0.695 1.240 4.775 1.400 ;
-      RECT 5.285 1.240 11.405 1.400 ;
-      RECT 11.915 1.240 19.055 1.400 ;
-      RECT 20.075 1.240 24.665 1.400 ;
-      RECT 25.175 1.240 28.745 1.400 ;
-      RECT 0.695 1.400 0.985 1.425 ;
-      RECT 5.285 1.400 5.575 1.425 ;
-      RECT 11.915 1.400 12.205 1.425 ;
-      RECT 20.075 1.400 20.365 1.425 ;
-      RECT 25.175 1.400 25.465 1.425 ;
-      RECT 1.715 1.595 2.005 1.620 ;
-      RECT 6.815 1.595 7.105 1.805 ;
-      RECT 7.325 1.595 7.615 1.620 ;
-      RECT 14.465 1.595 14.755 1.805 ;
-      RECT 14.975 1.595 15.265 1.620 ;
-      RECT 21.605 1.595 21.895 1.805 ;
-      RECT 23.645 1.595 23.935 1.780 ;
-      RECT 1.715 1.620 6.815 1.780 ;
-      RECT 7.325 1.620 14.465 1.780 ;
-      RECT 14.975 1.620 21.605 1.780 ;
-      RECT 23.935 1.620 29.275 1.780 ;
-      RECT 1.715 1.780 2.005 1.805 ;
-      RECT 7.325 1.780 7.615 1.805 ;
-      RECT 14.975 1.780 15.265 1.805 ;
-      RECT 23.645 1.780 23.935 1.805 ;
-      RECT 28.300 1.780 28.460 2.275 ;
-      RECT 4.265 1.995 4.555 2.020 ;
-      RECT 10.385 1.995 10.675 2.205 ;
-      RECT 10.895 1.995 11.185 2.020 ;
-      RECT 18.035 1.995 18.325 2.205 ;
-      RECT 18.545 1.995 18.835 2.020 ;
-      RECT 24.155 1.995 24.445 2.205 ;
-      RECT 4.265 2.020 10.385 2.180 ;
-      RECT 10.895 2.020 18.035 2.180 ;
-      RECT 18.545 2.020 24.155 2.180 ;
-      RECT 4.265 2.180 4.555 2.205 ;
-      RECT 10.895 2.180 11.185 2.205 ;
-      RECT 18.545 2.180 18.835 2.205 ;
+      RECT 27.485 1.240 28.745 1.400 ;
+      RECT 0.695 1.475 0.985 1.500 ;
+      RECT 4.775 1.475 5.065 1.685 ;
+      RECT 5.285 1.475 5.575 1.500 ;
+      RECT 11.405 1.475 11.695 1.685 ;
+      RECT 11.915 1.475 12.205 1.500 ;
+      RECT 19.055 1.475 19.345 1.685 ;
+      RECT 20.075 1.475 20.365 1.500 ;
+      RECT 24.665 1.475 24.955 1.685 ;
+      RECT 0.695 1.500 4.775 1.660 ;
+      RECT 5.285 1.500 11.405 1.660 ;
+      RECT 11.915 1.500 19.055 1.660 ;
+      RECT 20.075 1.500 24.665 1.660 ;
+      RECT 28.300 1.620 28.460 2.275 ;
+      RECT 28.460 1.620 29.275 1.780 ;
+      RECT 0.695 1.660 0.985 1.685 ;
+      RECT 5.285 1.660 5.575 1.685 ;
+      RECT 11.915 1.660 12.205 1.685 ;
+      RECT 20.075 1.660 20.365 1.685 ;
+      RECT 1.715 1.865 2.005 1.890 ;
+      RECT 6.815 1.865 7.105 2.075 ;
+      RECT 7.325 1.865 7.615 1.890 ;
+      RECT 14.465 1.865 14.755 2.075 ;
+      RECT 14.975 1.865 15.265 1.890 ;
+      RECT 21.605 1.865 21.895 2.075 ;
+      RECT 1.715 1.890 6.815 2.050 ;
+      RECT 7.325 1.890 14.465 2.050 ;
+      RECT 14.975 1.890 21.605 2.050 ;
+      RECT 1.715 2.050 2.005 2.075 ;
+      RECT 7.325 2.050 7.615 2.075 ;
+      RECT 14.975 2.050 15.265 2.075 ;
+      RECT 4.265 2.255 4.555 2.280 ;
+      RECT 10.385 2.255 10.675 2.465 ;
+      RECT 10.895 2.255 11.185 2.280 ;
+      RECT 18.035 2.255 18.325 2.465 ;
+      RECT 18.545 2.255 18.835 2.280 ;
+      RECT 24.155 2.255 24.445 2.465 ;
       RECT 28.225 2.275 28.535 2.570 ;
       RECT 28.735 2.275 29.045 2.570 ;
+      RECT 4.265 2.280 10.385 2.440 ;
+      RECT 10.895 2.280 18.035 2.440 ;
+      RECT 18.545 2.280 24.155 2.440 ;
+      RECT 4.265 2.440 4.555 2.465 ;
+      RECT 10.895 2.440 11.185 2.465 ;
+      RECT 18.545 2.440 18.835 2.465 ;
     LAYER Metal2 ;
-      RECT 0.740 0.375 0.940 1.220 ;
-      RECT 1.250 0.375 1.450 2.635 ;
-      RECT 1.760 0.375 1.960 1.600 ;
-      RECT 3.800 0.375 4.000 2.635 ;
-      RECT 4.310 0.375 4.510 2.000 ;
-      RECT 4.820 0.375 5.020 1.220 ;
-      RECT 5.330 0.375 5.530 1.220 ;
-      RECT 6.350 0.375 6.550 1.160 ;
-      RECT 6.860 0.375 7.060 1.600 ;
-      RECT 7.370 0.375 7.570 1.600 ;
-      RECT 7.880 0.375 8.080 2.635 ;
-      RECT 9.410 0.375 9.610 2.635 ;
-      RECT 9.920 0.375 10.120 1.580 ;
-      RECT 10.430 0.375 10.630 2.000 ;
-      RECT 10.940 0.375 11.140 2.000 ;
-      RECT 11.450 0.375 11.650 1.220 ;
-      RECT 11.960 0.375 12.160 1.220 ;
-      RECT 12.980 0.375 13.180 2.000 ;
-      RECT 13.490 0.375 13.690 1.160 ;
-      RECT 14.000 0.375 14.200 1.160 ;
-      RECT 14.510 0.375 14.710 1.600 ;
-      RECT 15.020 0.375 15.220 1.600 ;
-      RECT 15.530 0.375 15.730 2.635 ;
-      RECT 17.060 0.375 17.260 1.580 ;
-      RECT 17.570 0.375 17.770 1.580 ;
-      RECT 18.080 0.375 18.280 2.000 ;
-      RECT 18.590 0.375 18.790 2.000 ;
-      RECT 19.100 0.375 19.300 1.220 ;
-      RECT 19.610 0.375 19.810 2.000 ;
-      RECT 20.120 0.375 20.320 1.220 ;
-      RECT 20.630 0.375 20.830 1.160 ;
-      RECT 21.140 0.375 21.340 1.160 ;
-      RECT 21.650 0.375 21.850 1.600 ;
-      RECT 23.180 0.375 23.380 1.580 ;
-      RECT 23.690 0.375 23.890 1.600 ;
-      RECT 24.200 0.375 24.400 2.000 ;
-      RECT 24.710 0.375 24.910 1.220 ;
-      RECT 25.220 0.375 25.420 1.220 ;
-      RECT 25.730 0.375 25.930 1.160 ;
       RECT 27.260 0.375 27.460 2.565 ;
+      RECT 0.740 0.485 0.940 1.480 ;
+      RECT 1.250 0.485 1.450 2.635 ;
+      RECT 1.760 0.485 1.960 1.870 ;
+      RECT 3.800 0.485 4.000 2.635 ;
+      RECT 4.310 0.485 4.510 2.260 ;
+      RECT 4.820 0.485 5.020 1.480 ;
+      RECT 5.330 0.485 5.530 1.480 ;
+      RECT 6.350 0.485 6.550 1.160 ;
+      RECT 6.860 0.485 7.060 1.870 ;
+      RECT 7.370 0.485 7.570 1.870 ;
+      RECT 7.880 0.485 8.080 2.635 ;
+      RECT 9.410 0.485 9.610 2.635 ;
+      RECT 9.920 0.485 10.120 1.580 ;
+      RECT 10.430 0.485 10.630 2.260 ;
+      RECT 10.940 0.485 11.140 2.260 ;
+      RECT 11.450 0.485 11.650 1.480 ;
+      RECT 11.960 0.485 12.160 1.480 ;
+      RECT 12.980 0.485 13.180 2.000 ;
+      RECT 13.490 0.485 13.690 1.160 ;
+      RECT 14.000 0.485 14.200 1.160 ;
+      RECT 14.510 0.485 14.710 1.870 ;
+      RECT 15.020 0.485 15.220 1.870 ;
+      RECT 15.530 0.485 15.730 2.635 ;
+      RECT 17.060 0.485 17.260 1.580 ;
+      RECT 17.570 0.485 17.770 1.580 ;
+      RECT 18.080 0.485 18.280 2.260 ;
+      RECT 18.590 0.485 18.790 2.260 ;
+      RECT 19.100 0.485 19.300 1.480 ;
+      RECT 19.610 0.485 19.810 2.000 ;
+      RECT 20.120 0.485 20.320 1.480 ;
+      RECT 20.630 0.485 20.830 1.160 ;
+      RECT 21.140 0.485 21.340 1.160 ;
+      RECT 21.650 0.485 21.850 1.870 ;
+      RECT 23.180 0.485 23.380 1.580 ;
+      RECT 23.690 0.485 23.890 1.580 ;
+      RECT 24.200 0.485 24.400 2.260 ;
+      RECT 24.710 0.485 24.910 1.480 ;
+      RECT 25.220 0.485 25.420 2.000 ;
+      RECT 25.730 0.485 25.930 1.160 ;
       RECT 6.305 1.160 6.595 1.360 ;
       RECT 13.445 1.160 13.735 1.360 ;
       RECT 13.955 1.160 14.245 1.360 ;
       RECT 20.585 1.160 20.875 1.360 ;
       RECT 21.095 1.160 21.385 1.360 ;
       RECT 25.685 1.160 25.975 1.360 ;
-      RECT 0.695 1.220 0.985 1.420 ;
-      RECT 4.775 1.220 5.065 1.420 ;
-      RECT 5.285 1.220 5.575 1.420 ;
-      RECT 11.405 1.220 11.695 1.420 ;
-      RECT 11.915 1.220 12.205 1.420 ;
-      RECT 19.055 1.220 19.345 1.420 ;
-      RECT 20.075 1.220 20.365 1.420 ;
-      RECT 24.665 1.220 24.955 1.420 ;
-      RECT 25.175 1.220 25.465 1.420 ;
       RECT 28.745 1.220 29.035 1.420 ;
-      RECT 28.790 1.420 28.990 2.565 ;
+      RECT 28.790 1.420 28.990 2.000 ;
+      RECT 0.695 1.480 0.985 1.680 ;
+      RECT 4.775 1.480 5.065 1.680 ;
+      RECT 5.285 1.480 5.575 1.680 ;
+      RECT 11.405 1.480 11.695 1.680 ;
+      RECT 11.915 1.480 12.205 1.680 ;
+      RECT 19.055 1.480 19.345 1.680 ;
+      RECT 20.075 1.480 20.365 1.680 ;
+      RECT 24.665 1.480 24.955 1.680 ;
       RECT 9.875 1.580 10.165 1.780 ;
       RECT 17.015 1.580 17.305 1.780 ;
       RECT 17.525 1.580 17.815 1.780 ;
       RECT 23.135 1.580 23.425 1.780 ;
-      RECT 1.715 1.600 2.005 1.800 ;
-      RECT 6.815 1.600 7.105 1.800 ;
-      RECT 7.325 1.600 7.615 1.800 ;
-      RECT 14.465 1.600 14.755 1.800 ;
-      RECT 14.975 1.600 15.265 1.800 ;
-      RECT 21.605 1.600 21.895 1.800 ;
-      RECT 23.645 1.600 23.935 1.800 ;
-      RECT 4.265 2.000 4.555 2.200 ;
-      RECT 10.385 2.000 10.675 2.200 ;
-      RECT 10.895 2.000 11.185 2.200 ;
+      RECT 23.645 1.580 23.935 1.780 ;
+      RECT 28.235 1.580 28.525 1.780 ;
+      RECT 28.280 1.780 28.480 2.565 ;
+      RECT 1.715 1.870 2.005 2.070 ;
+      RECT 6.815 1.870 7.105 2.070 ;
+      RECT 7.325 1.870 7.615 2.070 ;
+      RECT 14.465 1.870 14.755 2.070 ;
+      RECT 14.975 1.870 15.265 2.070 ;
+      RECT 21.605 1.870 21.895 2.070 ;
       RECT 12.935 2.000 13.225 2.200 ;
-      RECT 18.035 2.000 18.325 2.200 ;
-      RECT 18.545 2.000 18.835 2.200 ;
       RECT 19.565 2.000 19.855 2.200 ;
-      RECT 24.155 2.000 24.445 2.200 ;
+      RECT 25.175 2.000 25.465 2.200 ;
+      RECT 28.745 2.000 29.035 2.200 ;
+      RECT 28.790 2.200 28.990 2.565 ;
+      RECT 4.265 2.260 4.555 2.460 ;
+      RECT 10.385 2.260 10.675 2.460 ;
+      RECT 10.895 2.260 11.185 2.460 ;
+      RECT 18.035 2.260 18.325 2.460 ;
+      RECT 18.545 2.260 18.835 2.460 ;
+      RECT 24.155 2.260 24.445 2.460 ;
       RECT 1.205 2.635 1.495 2.835 ;
       RECT 3.755 2.635 4.045 2.835 ;
       RECT 7.835 2.635 8.125 2.835 ;
@@ -342,7 +416,9 @@ MACRO cot_th35_1
       RECT 21.095 1.160 25.975 1.360 ;
       RECT 9.875 1.580 17.305 1.780 ;
       RECT 17.525 1.580 23.425 1.780 ;
+      RECT 23.645 1.580 28.525 1.780 ;
       RECT 12.935 2.000 19.855 2.200 ;
+      RECT 25.175 2.000 29.035 2.200 ;
   END
 END cot_th35_1
 
