@@ -77,13 +77,25 @@ def threshold_cell(cell, length):
     builder = Builder(cell.name, cell.ports, length)
     names = binding(cell)
 
+    # Take the first column's nodes from the first input pair itself, as the paper draws it
+    driven = {}
+    if getattr(cell, "first_column", "gated") == "input":
+        true, complement = names[0]
+        for rail in ("p", "q"):
+            for mux in network.muxes(rail):
+                if mux.column == 1:
+                    driven[mux.output] = true if (mux.input_on, mux.input_off) == ("VDD", "VSS") else complement
+
     # Pass network on both rails
     for rail in ("p", "q"):
         for mux in network.muxes(rail):
+            if mux.output in driven:
+                continue
             true, complement = names[mux.column - 1]
             stem = f"m{rail}{mux.column}_{mux.level}"
-            builder.device(f"{stem}_on", "n", cell.pass_w, true, mux.input_on, mux.output)
-            builder.device(f"{stem}_off", "n", cell.pass_w, complement, mux.input_off, mux.output)
+            builder.device(f"{stem}_on", "n", cell.pass_w, true, driven.get(mux.input_on, mux.input_on), mux.output)
+            builder.device(f"{stem}_off", "n", cell.pass_w, complement, driven.get(mux.input_off, mux.input_off),
+                           mux.output)
 
     # Output inverters: Y from Q, Y_N from P
     out, out_n = cell.outputs[0], cell.outputs[0] + "_N"
