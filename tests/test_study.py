@@ -1,5 +1,6 @@
 """Speed and area study tests"""
 
+import json
 from pathlib import Path
 
 import pytest
@@ -188,8 +189,8 @@ def test_margin_stops_at_the_largest_factor():
 
 # Winner
 
-def row(first, area=40.0, margin=2.0, runs=True):
-    return {"tt_first_ps": first, "area_um2": area, "write_margin": margin, "runs": runs}
+def row(first, area=40.0, margin=2.0, runs=True, benches=True):
+    return {"tt_first_ps": first, "area_um2": area, "write_margin": margin, "runs": runs, "benches": benches}
 
 
 @pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
@@ -212,6 +213,76 @@ def test_winner_needs_every_corner_to_run():
     assert study.winner(rows) == "slow"
 
 
+def test_winner_needs_its_swing_and_truth_rows():
+    rows = {"fast": row(200.0, benches=False), "slow": row(300.0)}
+    assert study.winner(rows) == "slow"
+
+
 def test_no_eligible_winner_fails():
     with pytest.raises(StudyError, match="no variant"):
         study.winner({"a": row(200.0, runs=False)})
+
+
+# Swing and truth rows
+
+def test_bench_configuration_puts_the_variant_in_place_with_its_rows(tmp_path):
+    variant = study.load(CASES / "study.toml").variants[0]
+    folder = study.ROOT / "build" / "study" / "test"
+    text, names = study.bench_configuration(variant, folder)
+    assert names == ["maj3_truth"]
+    assert 'layout = "build/study/test/cot_maj3_1.gds"' in text
+    assert text.count("[[spec]]") == 1 and text.count("[[bench]]") == 2
+
+
+def test_bench_configuration_without_a_truth_row_fails(tmp_path):
+    config = tmp_path / "cells.toml"
+    config.write_text('[[spec]]\nname = "xor2_truth"\nfigure = "truth.x"\n')
+    variant = study.load(CASES / "study.toml").variants[0]
+    with pytest.raises(StudyError, match="no truth row"):
+        study.bench_configuration(variant, study.ROOT / "build" / "study" / "test", config)
+
+
+def report(tmp_path, status, value):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"spec": {"items": [{"name": "maj3_truth", "status": status}]}},
+                                "figures": {"spec.maj3_truth": value}}))
+    return path
+
+
+@pytest.mark.parametrize("status, value, passed", [("pass", 0.0, True), ("fail", 1.0, False)])
+def test_bench_rows_are_read_from_the_report(tmp_path, status, value, passed):
+    assert study.bench_figures(report(tmp_path, status, value), ["maj3_truth"]) == (passed, {"maj3_truth": value})
+
+
+def test_report_without_the_row_fails(tmp_path):
+    with pytest.raises(StudyError, match="maj3_swing"):
+        study.bench_figures(report(tmp_path, "pass", 0.0), ["maj3_truth", "maj3_swing"])
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(StudyError, match="no report"):
+        study.bench_figures(tmp_path / "report.json", ["maj3_truth"])
+
+
+def test_garbled_report_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text("{checks")
+    with pytest.raises(StudyError, match="unreadable"):
+        study.bench_figures(path, ["maj3_truth"])
+
+
+# Reruns
+
+def test_an_earlier_clean_run_of_the_same_deck_is_read_again(tmp_path):
+    (tmp_path / "deck.sp").write_text("deck")
+    (tmp_path / "ngspice.log").write_text("RESULT 2 final 1.08\nngspice-45 done\n")
+    assert study.finished(tmp_path, "deck")
+    assert not study.finished(tmp_path, "another deck")
+    assert study.results_of(tmp_path) == {2: {"final": 1.08}}
+
+
+def test_an_unfinished_run_is_run_again(tmp_path):
+    (tmp_path / "deck.sp").write_text("deck")
+    (tmp_path / "ngspice.log").write_text("RESULT 2 final 1.08\n")
+    assert not study.finished(tmp_path, "deck")
+    assert not study.finished(tmp_path / "none", "deck")

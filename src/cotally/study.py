@@ -200,6 +200,27 @@ def build(variant, folder):
 
 # Ring decks
 
+def finished(folder, deck):
+    """Whether an earlier run of the same deck in this folder ended cleanly, so that it can be read again"""
+    folder = Path(folder)
+    try:
+        return ((folder / "deck.sp").read_text() == deck and (folder / "ngspice.log").is_file()
+                and "ngspice-45 done" in (folder / "ngspice.log").read_text())
+    except OSError:
+        return False
+
+
+def results_of(folder):
+    """RESULT lines of an earlier run's log, as characterise.run_deck returns them"""
+    found = {}
+    for line in (Path(folder) / "ngspice.log").read_text().splitlines():
+        match = characterise.RESULT.match(line)
+        if match:
+            index, name, value = match.groups()
+            found.setdefault(int(index), {})[name] = float(value)
+    return found
+
+
 def cpl_stage(cell, index, live, previous, ports):
     """One stage of a CPL ring: the live pair from the previous outputs, crossed where the cell does not invert"""
     logic = logic_module.Logic(library.load()[cell])
@@ -226,11 +247,12 @@ def cpl_ring(cell, netlist, live, stages, wire, enable_netlist):
     A side input cannot stop every ring: with both rails of a last-column pair low, no pass device
     conducts and the latch holds both outputs low. The enable stage (live A, B the enable, C low)
     forces a legal pair into the loop while it is disabled, and its own delays come out of the period.
+    A cot_maj3_1 variant is its own enable stage.
     """
     ports = kit.netlist_ports(netlist, cell)
     enable_ports = kit.netlist_ports(enable_netlist, ENABLE_CELL)
     includes = [f".include {netlist}"]
-    if Path(enable_netlist).resolve() != Path(netlist).resolve():
+    if cell != ENABLE_CELL:
         includes.append(f".include {enable_netlist}")
     # The enable stage has a supply of its own, so that its energy stays out of the figures
     nets = {"A": "y_last", "A_N": "yn_last", "B": "en", "B_N": "en_n", "C": "lo", "C_N": "hi",
@@ -315,8 +337,9 @@ def measure_ring(job):
     title, body, output, enable_stage, corner, stages, cycles, bound, folder = job
     extra = 1 if enable_stage else 0
     stop = ENABLE + (cycles + EXTRA) * 2 * (stages + extra) * bound
-    characterise.run_deck(ring_deck(title, body, output, corner, stop, 0.002, enable_stage or ()), folder,
-                          minutes=30)
+    deck = ring_deck(title, body, output, corner, stop, 0.002, enable_stage or ())
+    if not finished(folder, deck):
+        characterise.run_deck(deck, folder, minutes=30)
     waves = ring_bench.read_columns_named(Path(folder) / "waves.txt")
     times = [value * 1e9 for value in waves["time"]]
     counted, period, energy = ring_bench.oscillation(times, waves[f"v({output})"], waves["i(vvdd)"], corner.vdd,
@@ -437,7 +460,7 @@ def measure_write(job):
         scaled = run / f"{cell}.spice"
         scaled.write_text(latch_scaled(text, factor))
         deck, expected = write_deck(cell, scaled, corner, wire, stop)
-        values = characterise.run_deck(deck, run / "run")
+        values = results_of(run / "run") if finished(run / "run", deck) else characterise.run_deck(deck, run / "run")
         finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
         runs.append((factor, written(finals, expected, corner.vdd)))
         return runs[-1][1]
@@ -446,18 +469,86 @@ def measure_write(job):
     return {"write_margin": margin, "write_runs": len(runs)}
 
 
+# Swing and truth rows
+
+def bench_configuration(variant, folder, cells_config=ROOT / "signoff" / "cotally.toml"):
+    """A cells configuration of the library with the variant in its cell's place, and that cell's bench rows"""
+    data = tomllib.loads(Path(cells_config).read_text())
+    short = variant.cell.removeprefix("cot_").removesuffix("_1")
+    rows = [row for row in data.get("spec", []) if row["name"].startswith(f"{short}_")]
+    if not any(row["name"] == f"{short}_truth" for row in rows):
+        raise StudyError(f"{cells_config}: no truth row of {variant.cell}")
+    relative = Path(folder).resolve().relative_to(ROOT)
+    cells = ["cot_maj3_1", "cot_th35_1", "cot_xor2_1", "cot_tap"]
+    lines = ['include = "signoff/cotally.limits.toml"', f'name = "study-benches-{Path(folder).name}"', "[library]",
+             f"cells = {json.dumps(cells)}", 'layout = "build/gds/{cell}.gds"', 'schematic = "spice/{cell}.spice"',
+             'tap = "cot_tap"', 'joined = ["VDD", "VSS"]']
+    for cell in cells:
+        lines += ["[[cell]]", f'name = "{cell}"', f'ports = "{" ".join(library.load()[cell].ports)}"']
+        if cell == variant.cell:
+            lines += [f'layout = "{relative}/{cell}.gds"', f'schematic = "{relative}/{cell}.spice"']
+    for bench in data.get("bench", []):
+        lines += ["[[bench]]", f'name = "{bench["name"]}"', f'deck = "{bench["deck"]}"']
+    for row in rows:
+        lines.append("[[spec]]")
+        lines += [f"{key} = {json.dumps(value)}" for key, value in row.items() if key != "at"]
+        if "at" in row:
+            lines.append("at = {" + ", ".join(f"{key} = {json.dumps(value)}" for key, value in row["at"].items()) + "}")
+    return "\n".join(lines) + "\n", [row["name"] for row in rows]
+
+
+def bench_figures(report, names):
+    """Whether every bench row passed, and each row's worst value, from signoff's report"""
+    path = Path(report)
+    if not path.is_file():
+        raise StudyError(f"{path}: no report")
+    try:
+        data = json.loads(path.read_text())
+        spec = data["checks"]["spec"]
+        items = {item["name"]: item["status"] for item in spec["items"]}
+        values = {name: float(data["figures"][f"spec.{name}"]) for name in names}
+    except (KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path}: unreadable report ({error})") from None
+    missing = [name for name in names if name not in items]
+    if missing:
+        raise StudyError(f"{path}: no result for {', '.join(missing)}")
+    return all(items[name] == "pass" for name in names), values
+
+
+def measure_benches(job):
+    variant, folder = job
+    folder = Path(folder)
+    text, names = bench_configuration(variant, folder)
+    config = folder / "benches.toml"
+    config.write_text(text)
+    subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "pex,spec", "--out",
+                    str(folder / "benches"), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+    passed, values = bench_figures(folder / "benches" / "report.json", names)
+    return {"benches": passed, "bench_values": values}
+
+
 # Results
 
 def winner(rows):
     """Name of the eligible variant with the least stage delay from the first input at tt
 
-    A variant is eligible when its rings ran at every corner and its drawn latch writes at the skewed corner.
+    A variant is eligible when its rings ran at every corner, its swing and truth rows passed, and its
+    drawn latch writes at the skewed corner.
     """
     eligible = {name: row for name, row in rows.items()
-                if row.get("runs") and row.get("write_margin", 0.0) >= 1.0 and "tt_first_ps" in row}
+                if row.get("runs") and row.get("benches") and row.get("write_margin", 0.0) >= 1.0
+                and "tt_first_ps" in row}
     if not eligible:
         raise StudyError("no variant ran at every corner with a positive write margin")
     return min(sorted(eligible), key=lambda name: (eligible[name]["tt_first_ps"], eligible[name]["area_um2"]))
+
+
+def margin_text(value):
+    if value is None:
+        return ""
+    if value >= WRITE_LARGEST:
+        return f"at least {WRITE_LARGEST:g}"
+    return f"{value:.2f}"
 
 
 def cell_value(row, key, digits=1):
@@ -471,7 +562,7 @@ def markdown(study, results, wire):
              "stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable "
              "stage, whose delays and supply are taken out.", ""]
     columns = ["Variant", "Area (um2)", "tt first (ps)", "tt last (ps)", "ss first (ps)", "ss last (ps)",
-               "tt energy (fJ)", "ss energy (fJ)", "sf runs", "sf latch write margin"]
+               "tt energy (fJ)", "ss energy (fJ)", "sf runs", "sf latch write margin", "swing and truth"]
     for cell in study.lives:
         rows = results.get(cell, {})
         if not rows:
@@ -489,7 +580,8 @@ def markdown(study, results, wire):
                                             cell_value(row, "tt_last_ps"), cell_value(row, "ss_first_ps"),
                                             cell_value(row, "ss_last_ps"), cell_value(row, "tt_energy_fj", 2),
                                             cell_value(row, "ss_energy_fj", 2), runs,
-                                            cell_value(row, "write_margin", 2)]) + " |")
+                                            margin_text(row.get("write_margin")),
+                                            {True: "pass", False: "fail", None: ""}[row.get("benches")]]) + " |")
         lines.append("")
     return "\n".join(lines)
 
@@ -540,6 +632,8 @@ def main(argv=None):
                                   (f"{cell} {name} ring from {live.pin}", body, output, enable_stage, corner,
                                    study.stages,
                                    study.cycles, study.bounds[cell][corner.name], folder)))
+            variant = next(one for one in chosen if (one.cell, one.name) == (cell, name))
+            tasks.append(((cell, name, None, "benches"), measure_benches, (variant, out / cell / slug(name))))
             skewed = ring_corners[-1]
             tasks.append(((cell, name, None, skewed.name), measure_write,
                           (cell, netlist, skewed, study.wire, study.bounds[cell][skewed.name],
@@ -565,6 +659,12 @@ def main(argv=None):
                 cell, name, pin, corner = key
                 found = future.result()
                 row = results[cell][name]
+                if "benches" in found:
+                    row.update(found)
+                    shown = ", ".join(f"{key} {value:g}" for key, value in found["bench_values"].items())
+                    print(f"study: {done}/{len(futures)} {cell} {name} swing and truth rows "
+                          f"{'pass' if found['benches'] else 'FAIL'} ({shown})")
+                    continue
                 if "write_margin" in found:
                     row.update(found)
                     print(f"study: {done}/{len(futures)} {cell} {name} latch write margin at {corner} "
