@@ -200,6 +200,95 @@ Findings on the reordered steps
        sign-off runs take 19.3 minutes on 2 cores, over their 16 minutes,
        which stands in ``signoff/pending``; the whole run took 38 minutes.
 
+Review of the two-row layout
+----------------------------
+
+The speed and area study (*cotally architecture*, section Swing and speed at
+1.2 V, and ``doc/study.md``) proposed a layout with two nMOS rows under the
+stepped NWell that the template allows: the true rail in the lower nMOS row
+and the complement rail in an upper row inside y 1.63 to 2.32 um, node for
+node in shared gate columns, with the step at least 0.62 um from each side
+and the latch and output inverters at the right side on the template. The
+proposal was given, with *cotally requirements* and the plan and nothing
+else, to a reviewer who had no part in it. The reviewer drew test layouts
+with klayout.db, ran the kit's DRC deck on them, searched every device order
+of the MAJ3 rail for its Metal1 tracks, and ran schematic decks at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The pSD band stops at the VDD edge in both rows, so a stepped cell's
+       pSD ends at its step on that edge, and a stepped cell in the flipped
+       row above may start its pSD 0 to 0.31 um further along. Two such
+       cells 0.20 um apart gave pSD.b (0.31 um) at the corners.
+     - Serious
+     - A pSD strip at y 2.63 to 2.94 um stays across the pass region, so
+       every cell carries pSD along the whole VDD edge. The reviewer's row
+       with the strip had no pSD marker.
+     - TWOROWS_COVER_N1
+   * - N2
+     - The rows share gate columns and their constants are exchanged, so
+       wherever the lower row has a VDD terminal the upper row has VSS in
+       the same column. The two must cross each other inside a contacted
+       strip, where 0.35 um between pads leaves no room for a Metal1 wire
+       (M1.b at 0.095 um). Constants occur in later columns too (MAJ3
+       column 2, T_3^5 columns 2 and 3).
+     - Serious
+     - Constant columns go to strip ends, or reach their rails by Metal2
+       drops declared as OBS.
+     - TWOROWS_COVER_N2
+   * - N3
+     - On the 0.42 um grid the rows have two and three Metal1 lines and the
+       gate band one, and node straps cannot cross the gate band. An
+       exhaustive search of the MAJ3 rail's device orders found that no
+       unbroken strip fits; one diffusion break (0.51 um) uses every line.
+       T_3^5 was not searched.
+     - Serious
+     - One diffusion break a MAJ3 rail, or Metal2 straps in the pass region
+       declared as OBS.
+     - TWOROWS_COVER_N3
+   * - N4
+     - MAJ3 reaches the kit composite's area only at its bound: 24.0 um2
+       (17 sites) with the 0.62 um strip and one break, against 23.6 um2.
+     - Minor
+     - The study reports the drawn cell's area beside the kit reference's.
+     - The area column of ``doc/study.md``.
+   * - N5
+     - Upper-row contacts at the top of the active, with a vertical Metal1
+       pad, come 0.14 um from a line on track 2.52 (M1.b).
+     - Minor
+     - Upper-row contacts are centred on y 2.10 um.
+     - TWOROWS_COVER_N5
+   * - N6
+     - The kit's LU.b passes an active polygon when any part of it lies
+       within 20 um of a tie, so the far end of a long pass strip is held
+       by the tap placement, not by the deck.
+     - Minor
+     - No change to the cells. The platform places ``cot_tap`` at both ends
+       of every row and at most 40 um apart inside it (D2, D4), so no
+       active of a cell narrower than the tap room is farther than 20 um
+       from a tie. The reviewer's proposal quoted a 39 um pitch against the
+       plan's 30 um; the project's pitch is 40 um since D4.
+     - ``routed`` runs LU.a and LU.b on the block. A check of the largest
+       distance from an active to a tie is not written, and the case stands
+       as a known limit of the deck.
+   * - N7
+     - The plan's 55% is what extraction added to the schematic MAJ3 stage
+       (116 to 180 ps), which is 36% of the extracted stage, not 55% of it.
+       In a schematic stage with 3 fF a steering node, the wire holds 29%
+       (last input) and 37% (first input) of the delay.
+     - Minor
+     - ``doc/study.md`` states the measured share from the extracted rings
+       of both layouts.
+     - The study's ring table.
+
 Minor findings
 --------------
 

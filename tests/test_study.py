@@ -286,3 +286,33 @@ def test_an_unfinished_run_is_run_again(tmp_path):
     (tmp_path / "ngspice.log").write_text("RESULT 2 final 1.08\n")
     assert not study.finished(tmp_path, "deck")
     assert not study.finished(tmp_path / "none", "deck")
+
+
+# Second calculation
+
+LIBERTY = study.ROOT / "lib" / "cotally_typ_1p20V_25C.lib"
+MAJ3_LIVE = study.Live("A", {"B": 1, "C": 0}, "B")
+
+
+def test_prediction_ring_closes_on_itself():
+    text = study.ring_verilog("cot_maj3_1", MAJ3_LIVE, 3)
+    assert "cot_maj3_1 stage_0 (.A(yn_2), .A_N(y_2), .Y(y_0), .Y_N(yn_0)" in text
+    assert "cot_tie tie (.HI(hi), .LO(lo));" in text
+
+
+def test_prediction_without_a_liberty_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="no such Liberty"):
+        study.predicted_stage("cot_maj3_1", MAJ3_LIVE, tmp_path / "none.lib", 0.0046, 7)
+
+
+def test_hand_energy_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.lib"
+    path.write_text(LIBERTY.read_text().replace("cell (cot_maj3_1)", "cell (cot_other_1)"))
+    with pytest.raises(StudyError, match="no capacitance"):
+        study.hand_energy("cot_maj3_1", MAJ3_LIVE, path, 0.0046)
+
+
+def test_hand_energy_grows_with_the_wire_by_its_charge():
+    low = study.hand_energy("cot_maj3_1", MAJ3_LIVE, LIBERTY, 0.0046)
+    high = study.hand_energy("cot_maj3_1", MAJ3_LIVE, LIBERTY, 0.0146)
+    assert high - low == pytest.approx(0.01 * 1.2 ** 2 * 1e3, rel=0.05)

@@ -11,7 +11,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cotally import characterise, equal_load, kit, library, logic as logic_module, ring_bench
+from cotally import characterise, equal_load, kit, library, logic as logic_module, prediction, ring_bench
+from cotally import verilog
 from cotally import template as template_module
 
 ROOT = template_module.ROOT
@@ -467,6 +468,92 @@ def measure_write(job):
 
     margin = write_margin(writes)
     return {"write_margin": margin, "write_runs": len(runs)}
+
+
+# Second calculation
+
+def ring_verilog(cell, live, stages):
+    """The study ring without its enable stage, as Verilog that the Liberty predictor reads"""
+    logic = logic_module.Logic(library.load()[cell])
+    inverting = logic.outputs["Y"]({live.pin: 1} | live.sides) == 0
+    lines = ["module study_ring (en);", "  input en;", "  cot_tie tie (.HI(hi), .LO(lo));"]
+    for index in range(stages):
+        before = (index - 1) % stages
+        true, complement = f"y_{before}", f"yn_{before}"
+        if not inverting:
+            true, complement = complement, true
+        pins = {live.pin: true, f"{live.pin}_N": complement, "Y": f"y_{index}", "Y_N": f"yn_{index}"}
+        for pin, level in live.sides.items():
+            pins[pin], pins[f"{pin}_N"] = ("hi", "lo") if level else ("lo", "hi")
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        lines.append(f"  {cell} stage_{index} ({connections});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def predicted_stage(cell, live, liberty, wire, stages):
+    """Stage delay in ps that the Liberty file predicts for the study ring, following the rising outputs"""
+    text = ring_verilog(cell, live, stages)
+    wires = {f"{kind}_{index}": wire for index in range(stages) for kind in ("y", "yn")}
+    try:
+        period = prediction.ring_period(text, "en", liberty, wires)
+    except prediction.PredictionError as error:
+        raise StudyError(str(error)) from None
+    return period / (2 * stages) * 1e3
+
+
+def internal_energies(liberty, cell, pin, when=""):
+    """Internal energy tables in pJ of a cell's outputs for one input, as {(output, edge): table}"""
+    try:
+        top = verilog.Parser(Path(liberty)).library()
+    except (verilog.VerilogError, OSError) as error:
+        raise StudyError(str(error)) from None
+    found = {}
+    for group in top.find("cell"):
+        if group.name != cell:
+            continue
+        for output in group.find("pin"):
+            for power in output.find("internal_power"):
+                if power.attributes.get("related_pin", ("", 0))[0] != pin:
+                    continue
+                if power.attributes.get("when", ("", 0))[0].replace(" ", "") != when:
+                    continue
+                for edge, kind in (("rise", "rise_power"), ("fall", "fall_power")):
+                    tables = power.find(kind)
+                    if len(tables) != 1:
+                        raise StudyError(f"{liberty}: {cell} {output.name} from {pin} has {len(tables)} {kind} tables")
+                    found[(output.name, edge)] = verilog.table(liberty, tables[0], f"{cell} {output.name}")
+    return found
+
+
+def hand_energy(cell, live, liberty, wire, slew=0.05):
+    """Supply energy in fJ a stage transition from the Liberty tables: the internal energy of both outputs
+    and the charge of the rising output's net (wire and the next stage's input pin)"""
+    caps = prediction.read_library(liberty).get(cell, ({}, {}))[0]
+    if live.pin not in caps or f"{live.pin}_N" not in caps:
+        raise StudyError(f"{liberty}: no capacitance of {cell} {live.pin} and {live.pin}_N")
+    when = prediction.when_of(cell, live.sides)
+    tables = internal_energies(liberty, cell, live.pin, when)
+    load = wire + (caps[live.pin] + caps[f"{live.pin}_N"]) / 2
+    vdd = library_vdd(liberty)
+    logic = logic_module.Logic(library.load()[cell])
+    follows = logic.outputs["Y"]({live.pin: 1} | live.sides) == 1
+    total = 0.0
+    for rising in (True, False):
+        edge_y = "rise" if rising == follows else "fall"
+        edge_yn = "fall" if edge_y == "rise" else "rise"
+        for output, edge in (("Y", edge_y), ("Y_N", edge_yn)):
+            if (output, edge) not in tables:
+                raise StudyError(f"{liberty}: no {edge} energy of {cell} {output} from {live.pin}")
+            total += prediction.interpolate(tables[(output, edge)], slew, load)
+        total += load * vdd ** 2
+    return total / 2 * 1e3
+
+
+def library_vdd(liberty):
+    match = re.search(r"^\s*nom_voltage\s*:\s*([0-9.]+)\s*;", Path(liberty).read_text(), re.M)
+    if not match:
+        raise StudyError(f"{liberty}: no nom_voltage")
+    return float(match.group(1))
 
 
 # Swing and truth rows
