@@ -229,14 +229,14 @@ def test_bench_configuration_puts_the_variant_in_place_with_its_rows(tmp_path):
     variant = study.load(CASES / "study.toml").variants[0]
     folder = study.ROOT / "build" / "study" / "test"
     text, names = study.bench_configuration(variant, folder)
-    assert names == ["maj3_truth"]
+    assert names == ["maj3_latch_swing", "maj3_truth"]
     assert 'layout = "build/study/test/cot_maj3_1.gds"' in text
     assert text.count("[[spec]]") == 1 and text.count("[[bench]]") == 2
 
 
 def test_bench_configuration_without_a_truth_row_fails(tmp_path):
     config = tmp_path / "cells.toml"
-    config.write_text('[[spec]]\nname = "xor2_truth"\nfigure = "truth.x"\n')
+    config.write_text('include = "signoff/cotally.limits.toml"\n[[spec]]\nname = "xor2_truth"\nfigure = "truth.x"\n')
     variant = study.load(CASES / "study.toml").variants[0]
     with pytest.raises(StudyError, match="no truth row"):
         study.bench_configuration(variant, study.ROOT / "build" / "study" / "test", config)

@@ -565,6 +565,10 @@ def bench_configuration(variant, folder, cells_config=ROOT / "signoff" / "cotall
     rows = [row for row in data.get("spec", []) if row["name"].startswith(f"{short}_")]
     if not any(row["name"] == f"{short}_truth" for row in rows):
         raise StudyError(f"{cells_config}: no truth row of {variant.cell}")
+
+    # Rows of the locked limits come in with the include, and are only read back
+    limits = tomllib.loads((ROOT / data["include"]).read_text())
+    locked = [row["name"] for row in limits.get("spec", []) if row["name"].startswith(f"{short}_")]
     relative = Path(folder).resolve().relative_to(ROOT)
     cells = ["cot_maj3_1", "cot_th35_1", "cot_xor2_1", "cot_tap"]
     lines = ['include = "signoff/cotally.limits.toml"', f'name = "study-benches-{Path(folder).name}"', "[library]",
@@ -581,7 +585,7 @@ def bench_configuration(variant, folder, cells_config=ROOT / "signoff" / "cotall
         lines += [f"{key} = {json.dumps(value)}" for key, value in row.items() if key != "at"]
         if "at" in row:
             lines.append("at = {" + ", ".join(f"{key} = {json.dumps(value)}" for key, value in row["at"].items()) + "}")
-    return "\n".join(lines) + "\n", [row["name"] for row in rows]
+    return "\n".join(lines) + "\n", locked + [row["name"] for row in rows]
 
 
 def bench_figures(report, names):

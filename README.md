@@ -18,6 +18,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make rings` | places and routes each CPL cell's ring and each kit reference ring alone, in one row |
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
+| `make study` | builds and extracts every variant of `benches/study.toml`, runs its rings, latch write and swing and truth rows, and writes `build/study/study.md` (see `doc/study.md`) |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, beside their budgets in *cotally architecture* (section Build and CI). The 2-core run was held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2) on commit 614f083, which has every part but the XOR2 disable rows, while the other cores of the machine ran other builds. The 8-core run is of commit 08f0040. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`.
 
