@@ -27,6 +27,7 @@ ENABLE_CELL = "cot_maj3_1"
 WRITE_LARGEST = 8.0
 WRITE_RESOLUTION = 0.05
 WRITE_STAGES = 10
+SLOWER = 2.5
 
 
 class StudyError(RuntimeError):
@@ -710,67 +711,49 @@ def main(argv=None):
                 netlists[(variant.cell, variant.name)] = netlist
                 print(f"study: built {variant.cell} {variant.name}, {area:.2f} um2")
 
-        # List the ring and write runs
+        # List the rings: tt first, then the slower corners sized from the tt period
         enable_netlist = Path(args.extracted) / f"{ENABLE_CELL}.spice"
-        tasks = []
+        rings = []
         for (cell, name), netlist in netlists.items():
             for live in study.lives[cell]:
-                body, output, enable_stage = cpl_ring(cell, netlist, live, study.stages, study.wire,
-                                                      enable_netlist)
-                for corner in ring_corners:
-                    folder = out / cell / slug(name) / f"ring_{live.pin}_{corner.name}"
-                    tasks.append(((cell, name, live.pin, corner.name), measure_ring,
-                                  (f"{cell} {name} ring from {live.pin}", body, output, enable_stage, corner,
-                                   study.stages,
-                                   study.cycles, study.bounds[cell][corner.name], folder)))
-            variant = next(one for one in chosen if (one.cell, one.name) == (cell, name))
-            tasks.append(((cell, name, None, "benches"), measure_benches, (variant, out / cell / slug(name))))
-            skewed = ring_corners[-1]
-            tasks.append(((cell, name, None, skewed.name), measure_write,
-                          (cell, netlist, skewed, study.wire, study.bounds[cell][skewed.name],
-                           out / cell / slug(name) / f"write_{skewed.name}")))
+                rings.append((cell, name, live, cpl_ring(cell, netlist, live, study.stages, study.wire,
+                                                         enable_netlist), ring_corners))
         for cell in cells:
             for reference in study.references[cell]:
                 for live in study.lives[cell]:
-                    body, output, enable_stage = kit_ring(reference, args.extracted, live, study.stages,
-                                                          study.wire)
-                    for corner in ring_corners[:2]:
-                        folder = out / cell / slug(reference) / f"ring_{live.pin}_{corner.name}"
-                        tasks.append(((cell, reference, live.pin, corner.name), measure_ring,
-                                      (f"{reference} ring from {live.pin}", body, output, enable_stage, corner,
-                                       study.stages,
-                                       study.cycles, study.bounds[cell][corner.name], folder)))
+                    rings.append((cell, reference, live, kit_ring(reference, args.extracted, live, study.stages,
+                                                                  study.wire), ring_corners[:2]))
                 results[cell][reference] = {"area_um2": reference_area(reference)}
-        print(f"study: {len(tasks)} runs")
 
-        # Run them
-        with ProcessPoolExecutor(args.jobs) as pool:
-            futures = [(key, pool.submit(function, job)) for key, function, job in tasks]
-            for done, (key, future) in enumerate(futures, 1):
-                cell, name, pin, corner = key
-                found = future.result()
-                row = results[cell][name]
-                if "benches" in found:
-                    row.update(found)
-                    shown = ", ".join(f"{key} {value:g}" for key, value in found["bench_values"].items())
-                    print(f"study: {done}/{len(futures)} {cell} {name} swing and truth rows "
-                          f"{'pass' if found['benches'] else 'FAIL'} ({shown})")
-                    continue
-                if "write_margin" in found:
-                    row.update(found)
-                    print(f"study: {done}/{len(futures)} {cell} {name} latch write margin at {corner} "
-                          f"{found['write_margin']:.2f} ({found['write_runs']} runs)")
-                    continue
-                position = "first" if pin == study.lives[cell][0].pin else "last"
-                ran = "stage_ps" in found
-                if corner == ring_corners[-1].name and name not in study.references[cell]:
-                    row["runs"] = row.get("runs", True) and ran
-                if ran and corner in ("tt", "ss"):
-                    row[f"{corner}_{position}_ps"] = found["stage_ps"]
-                    if position == "first":
-                        row[f"{corner}_energy_fj"] = found["energy_fj"]
-                shown = f"{found['stage_ps']:.1f} ps" if ran else f"{found['cycles']} cycles, too few"
-                print(f"study: {done}/{len(futures)} {cell} {name} from {pin} at {corner}: {shown}")
+        def ring_task(cell, name, live, ring, corner, bound):
+            body, output, enable_stage = ring
+            folder = out / cell / slug(name) / f"ring_{live.pin}_{corner.name}"
+            return ((cell, name, live.pin, corner.name), measure_ring,
+                    (f"{cell} {name} ring from {live.pin}", body, output, enable_stage, corner, study.stages,
+                     study.cycles, bound, folder))
+
+        first = [ring_task(cell, name, live, ring, corners_of[0], study.bounds[cell][corners_of[0].name])
+                 for cell, name, live, ring, corners_of in rings]
+        for (cell, name), netlist in netlists.items():
+            variant = next(one for one in chosen if (one.cell, one.name) == (cell, name))
+            first.append(((cell, name, None, "benches"), measure_benches, (variant, out / cell / slug(name))))
+            skewed = ring_corners[-1]
+            first.append(((cell, name, None, skewed.name), measure_write,
+                          (cell, netlist, skewed, study.wire, study.bounds[cell][skewed.name],
+                           out / cell / slug(name) / f"write_{skewed.name}")))
+        print(f"study: {len(first)} runs at tt, with the benches and latch writes")
+        stages_at_tt = run_tasks(first, results, study, ring_corners, args.jobs)
+
+        later = []
+        for cell, name, live, ring, corners_of in rings:
+            measured = stages_at_tt.get((cell, name, live.pin))
+            for corner in corners_of[1:]:
+                bound = study.bounds[cell][corner.name]
+                if measured:
+                    bound = min(bound, SLOWER * measured * 1e-3)
+                later.append(ring_task(cell, name, live, ring, corner, bound))
+        print(f"study: {len(later)} runs at the other corners")
+        run_tasks(later, results, study, ring_corners, args.jobs)
 
         for cell in cells:
             variants = {name: row for name, row in results[cell].items() if name not in study.references[cell]}
@@ -786,6 +769,41 @@ def main(argv=None):
     (out / "study.md").write_text(markdown(study, results, study.wire) + "\n")
     print(f"study: wrote {out / 'study.md'}")
     return 0
+
+
+def run_tasks(tasks, results, study, ring_corners, jobs):
+    """Run every task on the pool and enter its figures; the tt stage delays by (cell, name, pin)"""
+    stages = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        futures = [(key, pool.submit(function, job)) for key, function, job in tasks]
+        for done, (key, future) in enumerate(futures, 1):
+            cell, name, pin, corner = key
+            found = future.result()
+            row = results[cell][name]
+            if "benches" in found:
+                row.update(found)
+                shown = ", ".join(f"{key} {value:g}" for key, value in found["bench_values"].items())
+                print(f"study: {done}/{len(futures)} {cell} {name} swing and truth rows "
+                      f"{'pass' if found['benches'] else 'FAIL'} ({shown})")
+                continue
+            if "write_margin" in found:
+                row.update(found)
+                print(f"study: {done}/{len(futures)} {cell} {name} latch write margin at {corner} "
+                      f"{margin_text(found['write_margin'])} ({found['write_runs']} runs)")
+                continue
+            position = "first" if pin == study.lives[cell][0].pin else "last"
+            ran = "stage_ps" in found
+            if name not in study.references[cell]:
+                row["runs"] = row.get("runs", True) and ran
+            if ran and corner in ("tt", "ss"):
+                row[f"{corner}_{position}_ps"] = found["stage_ps"]
+                if position == "first":
+                    row[f"{corner}_energy_fj"] = found["energy_fj"]
+            if ran and corner == "tt":
+                stages[(cell, name, pin)] = found["stage_ps"]
+            shown = f"{found['stage_ps']:.1f} ps" if ran else f"{found['cycles']} cycles, too few"
+            print(f"study: {done}/{len(futures)} {cell} {name} from {pin} at {corner}: {shown}")
+    return stages
 
 
 def reference_area(reference):
