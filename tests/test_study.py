@@ -154,7 +154,7 @@ def test_writes_are_the_first_input_deciding_both_ways():
 
 
 def test_write_deck_expects_the_new_output(tmp_path):
-    text, expected = study.write_deck("cot_maj3_1", CASES / "maj3.spice", corner(), 0.0046, 20.0)
+    text, expected = study.write_deck("cot_maj3_1", CASES / "maj3.spice", corner(), 0.0046)
     assert expected == [1, 0, 1, 0]
     assert "x0 rise fall lo hi hi lo y_0 yn_0 VDD VSS cot_maj3_1" in text
 
@@ -173,14 +173,29 @@ def test_write_levels_that_do_not_match_fail():
         study.written([1.0], [1, 0], 1.08)
 
 
-@pytest.mark.parametrize("limit, margin", [(2.3, 2.3), (5.55, 5.55)])
-def test_margin_finds_the_largest_factor_that_writes(limit, margin):
+@pytest.mark.parametrize("limit", [2.3, 29.55])
+def test_margin_finds_the_largest_factor_that_writes(limit):
     found = study.write_margin(lambda factor: factor <= limit)
-    assert margin - 0.05 <= found <= margin
+    assert limit - study.WRITE_RESOLUTION <= found <= limit
 
 
 def test_margin_is_zero_when_the_drawn_latch_fails():
     assert study.write_margin(lambda factor: factor < 0.99) == 0.0
+
+
+def waves(first, second):
+    times = [index * 0.1e-9 for index in range(120)]
+    return {"time": times, "v(y_0)": [1.08 if time * 1e9 >= first else 0.0 for time in times],
+            "v(y_1)": [0.0 if time * 1e9 >= second else 1.08 for time in times]}
+
+
+@pytest.mark.parametrize("first, second, longest", [(3.05, 8.05, 7.0), (8.05, 3.05, 7.0)])
+def test_write_time_is_the_slower_output(first, second, longest):
+    assert study.write_time(waves(first, second), [1, 0], 1.08) == pytest.approx(longest, abs=0.11)
+
+
+def test_write_time_of_an_output_that_never_switches_is_none():
+    assert study.write_time(waves(3.05, 99.0), [1, 0], 1.08) is None
 
 
 def test_margin_stops_at_the_largest_factor():

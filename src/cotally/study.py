@@ -24,9 +24,10 @@ ENABLE = 5.0
 SETTLE = ring_bench.SETTLE
 EXTRA = 2
 ENABLE_CELL = "cot_maj3_1"
-WRITE_LARGEST = 8.0
-WRITE_RESOLUTION = 0.05
-WRITE_STAGES = 10
+WRITE_LARGEST = 64.0
+WRITE_RESOLUTION = 0.25
+WRITE_WINDOW = 10.0
+WRITE_EDGE = 1.0
 SLOWER = 2.5
 
 
@@ -394,17 +395,23 @@ def write_cases(cell):
     return first, cases
 
 
-def write_deck(cell, netlist, corner, wire, stop):
-    """Every write through the deepest chain at once, each in its own copy of the cell"""
+def write_deck(cell, netlist, corner, wire, waves=False):
+    """Every write through the deepest chain at once, each in its own copy of the cell
+
+    The transient starts from the operating point of the old inputs and steps the first input at
+    WRITE_EDGE. It reports each output's level WRITE_WINDOW later, or writes the outputs' waveforms.
+    """
     logic = logic_module.Logic(library.load()[cell])
     ports = kit.netlist_ports(netlist, cell)
     first, cases = write_cases(cell)
     vdd = corner.vdd
+    stop = WRITE_EDGE + WRITE_WINDOW
     lines = [f"* {cell} latch write at {corner.name}",
              f".lib {characterise.kit() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
              f".temp {corner.temp:g}", f".option {characterise.OPTIONS}", f".include {netlist}",
              f"vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"v_hi hi 0 {vdd}", "v_lo lo 0 0",
-             f"v_rise rise 0 pwl(0 0 1n 0 1.05n {vdd})", f"v_fall fall 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"]
+             f"v_rise rise 0 pwl(0 0 {WRITE_EDGE:g}n 0 {WRITE_EDGE + 0.05:g}n {vdd})",
+             f"v_fall fall 0 pwl(0 {vdd} {WRITE_EDGE:g}n {vdd} {WRITE_EDGE + 0.05:g}n 0)"]
     expected = []
     for index, (side, rising) in enumerate(cases):
         nets = {"VDD": "VDD", "VSS": "VSS", "Y": f"y_{index}", "Y_N": f"yn_{index}",
@@ -415,11 +422,28 @@ def write_deck(cell, netlist, corner, wire, stop):
         lines += [f"c_y_{index} y_{index} 0 {wire:.6g}p", f"c_yn_{index} yn_{index} 0 {wire:.6g}p"]
         expected.append(logic.outputs["Y"](side | {first: int(rising)}))
     lines += [".control", "set noaskquit", f"tran 2p {stop:.6g}n 0 {characterise.largest_step(0.01):.4g}n"]
-    for index in range(len(cases)):
-        lines += [f"meas tran final_{index} FIND v(y_{index}) AT={stop:.6g}n",
-                  f'echo "RESULT {index} final $&final_{index}"']
+    if waves:
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  "wrdata waves.txt " + " ".join(f"v(y_{index})" for index in range(len(cases)))]
+    else:
+        for index in range(len(cases)):
+            lines += [f"meas tran final_{index} FIND v(y_{index}) AT={stop:.6g}n",
+                      f'echo "RESULT {index} final $&final_{index}"']
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), expected
+
+
+def write_time(waves, expected, vdd):
+    """Longest time in ns from the input edge to an output within 10% of its new rail, None if one never gets there"""
+    times = [value * 1e9 for value in waves["time"]]
+    longest = 0.0
+    for index, high in enumerate(expected):
+        values = waves[f"v(y_{index})"]
+        found = ring_bench.crossings(times, values, (0.9 if high else 0.1) * vdd, bool(high), WRITE_EDGE)
+        if not found:
+            return None
+        longest = max(longest, found[-1] - WRITE_EDGE)
+    return longest
 
 
 def written(finals, expected, vdd):
@@ -449,26 +473,38 @@ def write_margin(writes, largest=WRITE_LARGEST, resolution=WRITE_RESOLUTION):
 
 
 def measure_write(job):
-    """Latch width factor that the deepest chain still writes at the skewed corner"""
-    cell, netlist, corner, wire, bound, folder = job
+    """Latch width factor that the deepest chain still writes within the window at the skewed corner
+
+    The write times just inside and just past that factor are measured again from the waveforms, as a
+    second reading of the same figure.
+    """
+    cell, netlist, corner, wire, folder = job
     folder = Path(folder)
     text = Path(netlist).read_text()
-    stop = 1.0 + WRITE_STAGES * bound
     runs = []
 
-    def writes(factor):
-        run = folder / f"latch_{len(runs)}"
+    def run_write(factor, waves):
+        run = folder / f"{'waves' if waves else 'final'}_{factor:g}"
         run.mkdir(parents=True, exist_ok=True)
         scaled = run / f"{cell}.spice"
         scaled.write_text(latch_scaled(text, factor))
-        deck, expected = write_deck(cell, scaled, corner, wire, stop)
+        deck, expected = write_deck(cell, scaled, corner, wire, waves)
         values = results_of(run / "run") if finished(run / "run", deck) else characterise.run_deck(deck, run / "run")
+        return values, expected, run / "run"
+
+    def writes(factor):
+        values, expected, _ = run_write(factor, False)
         finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
-        runs.append((factor, written(finals, expected, corner.vdd)))
-        return runs[-1][1]
+        runs.append(factor)
+        return written(finals, expected, corner.vdd)
 
     margin = write_margin(writes)
-    return {"write_margin": margin, "write_runs": len(runs)}
+    found = {"write_margin": margin, "write_runs": len(runs)}
+    for key, factor in (("write_ns_at_margin", margin), ("write_ns_past_margin", margin + WRITE_RESOLUTION)):
+        if 1.0 <= factor <= WRITE_LARGEST:
+            _, expected, run = run_write(factor, True)
+            found[key] = write_time(ring_bench.read_columns_named(run / "waves.txt"), expected, corner.vdd)
+    return found
 
 
 # Second calculation
@@ -739,8 +775,7 @@ def main(argv=None):
             first.append(((cell, name, None, "benches"), measure_benches, (variant, out / cell / slug(name))))
             skewed = ring_corners[-1]
             first.append(((cell, name, None, skewed.name), measure_write,
-                          (cell, netlist, skewed, study.wire, study.bounds[cell][skewed.name],
-                           out / cell / slug(name) / f"write_{skewed.name}")))
+                          (cell, netlist, skewed, study.wire, out / cell / slug(name) / f"write_{skewed.name}")))
         print(f"study: {len(first)} runs at tt, with the benches and latch writes")
         stages_at_tt = run_tasks(first, results, study, ring_corners, args.jobs)
 
