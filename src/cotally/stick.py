@@ -11,7 +11,8 @@ import klayout.db as db
 from cotally import template as template_module
 
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-TERM = re.compile(r"^(?:v(?P<track>\d+)(?P<across>\^)?|(?P<column>\d+)(?:@(?P<at>\d+))?(?P<metal2>\+)?)$")
+TERM = re.compile(r"^(?:v(?P<track>\d+)(?P<across>\^)?|"
+                  r"(?P<column>\d+)(?:@(?P<at>\d+))?(?:(?P<metal2>\+)|(?P<rail>!)|(?P<riser>\|))?)$")
 RAILS = ("VSS", "VDD")
 
 
@@ -47,6 +48,7 @@ class Stick:
     wires: list = field(default_factory=list)
     joins: dict = field(default_factory=dict)
     ties: list = field(default_factory=list)
+    step: tuple = None
     lines: dict = field(default_factory=dict)
 
     def fail(self, line, text):
@@ -83,7 +85,7 @@ def parse(path):
             getattr(stick, keyword).extend(words[1:])
             for word in words[1:]:
                 stick.lines[word] = number
-        elif keyword in ("n", "p") and len(words) >= 4 and words[2] == ":":
+        elif keyword in ("n", "p", "n2") and len(words) >= 4 and words[2] == ":":
             width = number_of(stick, number, words[1])
             tokens = words[3:]
             for token in tokens:
@@ -111,15 +113,23 @@ def parse(path):
             stick.wires.append(Wire(head[0], number_of(stick, number, head[1]), layer, parsed, number))
         elif keyword == "join" and len(words) == 3 and words[2] == "metal2" and NAME.match(words[1]):
             stick.joins[words[1]] = number
+        elif keyword == "step" and len(words) == 3:
+            left, right = number_of(stick, number, words[1]), number_of(stick, number, words[2])
+            if right <= left:
+                stick.fail(number, "a step reads: step LEFT RIGHT, with LEFT below RIGHT")
+            stick.step = (left, right, number)
         elif keyword == "tie" and len(words) == 3 and words[1] in ("n", "p") and words[2] in RAILS:
             stick.ties.append((words[1], words[2], number))
         else:
             stick.fail(number, f"unknown token {keyword!r}" if keyword not in
-                       ("cell", "sites", "pins", "labels", "n", "p", "wire", "join", "tie") else f"garbled {keyword} line")
+                       ("cell", "sites", "pins", "labels", "n", "p", "n2", "wire", "join", "tie", "step") else f"garbled {keyword} line")
     if not stick.name:
         stick.fail(1, "no cell line")
     if not stick.sites:
         stick.fail(1, "no sites line")
+    for row in stick.rows:
+        if row.kind == "n2" and not stick.step:
+            stick.fail(row.line, "an n2 row needs a step line")
 
     # Nets that wires, pins and labels name must exist
     nets = stick.nets()
@@ -178,6 +188,8 @@ class Compiler:
         self.origin = template.edges.active_to_side + r.contact_in_active + r.contact_size / 2
         self.width = stick.sites * template.row.site_width
         self.pads = {}
+        self.gate_contacts = {}
+        self.actives = []
 
     def x(self, column):
         return self.origin + column * self.half_pitch
@@ -188,6 +200,13 @@ class Compiler:
             top = bottom + row.width
             if top > self.t.nmos.top + 1e-9:
                 self.stick.fail(row.line, f"nMOS width {row.width} does not fit the zone {self.t.nmos.bottom} to {self.t.nmos.top}")
+        elif row.kind == "n2":
+            # The upper band keeps its space to the flipped row's NWell and is as wide as the lower band
+            top = self.t.row.height - self.t.nwell.overhang - self.r.nwell_to_nactive
+            bottom = top - row.width
+            zone = top - (self.t.nmos.top - self.t.nmos.bottom)
+            if bottom < zone - 1e-9:
+                self.stick.fail(row.line, f"upper nMOS width {row.width} does not fit the zone {zone:.2f} to {top:.2f}")
         else:
             top = self.t.pmos.top
             bottom = top - row.width
@@ -203,9 +222,12 @@ class Compiler:
         d.box("prBoundary", 0, 0, width, height)
         d.box("Metal1", 0, -t.rails.width / 2, width, t.rails.width / 2, "VSS")
         d.box("Metal1", 0, height - t.rails.width / 2, width, height + t.rails.width / 2, "VDD")
-        d.box("NWell", -t.nwell.overhang, t.nwell.bottom, width + t.nwell.overhang, t.nwell.top)
-        if not any(kind == "n" for kind, _, _ in self.stick.ties):
-            d.box("pSD", 0, t.psd.bottom, width, t.psd.top)
+        if self.stick.step:
+            self.stepped_well()
+        else:
+            d.box("NWell", -t.nwell.overhang, t.nwell.bottom, width + t.nwell.overhang, t.nwell.top)
+            if not any(kind == "n" for kind, _, _ in self.stick.ties):
+                d.box("pSD", 0, t.psd.bottom, width, t.psd.top)
 
         for kind, net, line in self.stick.ties:
             self.tie(kind, net, line)
@@ -216,6 +238,37 @@ class Compiler:
         self.bounds()
         return d
 
+    def stepped_well(self):
+        """NWell and pSD raised over the pass region, with a pSD strip along the VDD edge"""
+        t, d = self.t, self.drawing
+        left, right, line = self.stick.step
+        margin = 2 * t.nwell.overhang
+        if left < margin - 1e-9 or right > self.width - margin + 1e-9:
+            self.stick.fail(line, f"the step must stay {margin:.2f} um from each side of the cell")
+        # Step up to where the flipped row's NWell ends, so that the two wells meet across the VDD edge.
+        low = t.row.height - t.nwell.overhang
+        d.box("NWell", -t.nwell.overhang, t.nwell.bottom, left, t.nwell.top)
+        d.box("NWell", left, low, right, t.nwell.top)
+        d.box("NWell", right, t.nwell.bottom, self.width + t.nwell.overhang, t.nwell.top)
+        # Keep pSD along the whole VDD edge, so that it meets the flipped row's band wherever its step stands
+        d.box("pSD", 0, t.psd.bottom, left, t.psd.top)
+        d.box("pSD", left, low, right, t.psd.top)
+        d.box("pSD", right, t.psd.bottom, self.width, t.psd.top)
+
+    def check_step(self):
+        """Upper nMOS inside the step, pMOS outside it, each with the kit's NWell distance"""
+        if not self.stick.step:
+            return
+        r = self.r
+        left, right, _ = self.stick.step
+        for kind, low, high, line in self.actives:
+            if kind == "n2" and (low < left + r.nwell_to_nactive - 1e-9 or high > right - r.nwell_to_nactive + 1e-9):
+                self.stick.fail(line, f"upper nMOS at {low:.3f} to {high:.3f} is closer than {r.nwell_to_nactive} "
+                                f"to the step at {left} to {right}")
+            if kind == "p" and high > left - r.nwell_over_pactive + 1e-9 and low < right + r.nwell_over_pactive - 1e-9:
+                self.stick.fail(line, f"pMOS at {low:.3f} to {high:.3f} is closer than {r.nwell_over_pactive} "
+                                f"to the step at {left} to {right}")
+
     def devices(self):
         r = self.r
         rows = self.stick.rows
@@ -225,7 +278,7 @@ class Compiler:
             self.stick.fail(rows[0].line, f"the devices need {last + self.t.edges.active_to_side:.3f} um, "
                             f"more than {self.stick.sites} sites")
         self.gates = {}
-        for kind in ("n", "p"):
+        for kind in ("n", "p", "n2"):
             lines = [row for row in rows if row.kind == kind]
             for column in range(columns):
                 used = [row for row in lines if row.tokens[column] != "."]
@@ -234,6 +287,7 @@ class Compiler:
                     self.stick.fail(used[1].line, f"column {column} holds {sorted(nets)} in two {kind} rows")
             for row in lines:
                 self.active(row)
+        self.check_step()
         self.poly()
         self.joins()
 
@@ -261,6 +315,7 @@ class Compiler:
             if self.shared_end(row, column, +1):
                 right = self.x(column) + stub
             d.box("Activ", left, bottom, right, top)
+            self.actives.append((row.kind, left, right, row.line))
             for position in range(start, column + 1):
                 token = tokens[position]
                 if position % 2 == 0 and token != "~":
@@ -285,6 +340,9 @@ class Compiler:
         for other in self.stick.rows:
             if other.kind == row.kind and other.tokens[column] == net and other.width < row.width:
                 return
+        if row.kind == "n2":
+            self.upper_contact(row, column, net, bottom, top)
+            return
         pitch = r.contact_size + r.contact_space
         count = int((top - bottom - 2 * r.contact_in_active - r.contact_size) // pitch + 1e-9) + 1
         if count < 1:
@@ -317,6 +375,24 @@ class Compiler:
             d.box("Metal1", x - r.contact_size / 2, 0, x + r.contact_size / 2, high, net)
         if net == "VDD" and row.kind == "p":
             d.box("Metal1", x - r.contact_size / 2, low, x + r.contact_size / 2, self.t.row.height, net)
+
+    def upper_contact(self, row, column, net, bottom, top):
+        """One contact on the highest Metal1 track inside the upper active, with a pad along x"""
+        r, d, t = self.r, self.drawing, self.t
+        reach = r.contact_in_active + r.contact_size / 2
+        pitch, offset = t.tracks.horizontal_pitch, t.tracks.horizontal_offset
+        middle = t.snap(offset + int((top - reach - offset) / pitch + 1e-9) * pitch)
+        if middle < bottom + reach - 1e-9:
+            self.stick.fail(row.line, f"width {row.width} holds no contact on a Metal1 track")
+        x, half = self.x(column), r.contact_pad_width / 2
+        step = 2 * t.rules.grid
+        height = max(r.contact_size, -(-r.metal1_area / (2 * half) // step) * step)
+        low, high = t.snap(middle - height / 2), t.snap(middle + height / 2)
+        d.box("Cont", x - r.contact_size / 2, middle - r.contact_size / 2, x + r.contact_size / 2, middle + r.contact_size / 2)
+        d.box("Metal1", x - half, low, x + half, high, net)
+        self.pads[("n2", column)] = (net, low, high, middle)
+        if net == "VDD":
+            d.box("Metal1", x - r.contact_size / 2, low, x + r.contact_size / 2, t.row.height, net)
 
     def poly(self):
         r, d = self.r, self.drawing
@@ -399,7 +475,11 @@ class Compiler:
             column = int(term["column"])
             if column >= len(self.stick.rows[0].tokens):
                 self.stick.fail(wire.line, f"column {column} is past the last column")
-            if column % 2 == 1:
+            if term["rail"]:
+                spans.append(self.rail_term(wire, column))
+            elif term["riser"]:
+                spans.append(self.riser_term(wire, column, term))
+            elif column % 2 == 1:
                 spans.append(self.gate_term(wire, column, term))
             else:
                 if wire.layer == "poly":
@@ -489,13 +569,50 @@ class Compiler:
         d.box("Cont", at - r.contact_size / 2, wire.y - r.contact_size / 2, at + r.contact_size / 2, wire.y + r.contact_size / 2)
         reach = r.contact_size / 2 + r.metal1_contact_endcap
         d.box("Metal1", at - reach, wire.y - r.contact_size / 2, at + reach, wire.y + r.contact_size / 2, wire.net)
+        self.gate_contacts.setdefault((column, wire.net), (at, wire.y))
         return (at - reach, at + reach)
+
+    def riser_term(self, wire, column, term):
+        """Metal1 from the wire to the gate's contact, placed mid-band unless an earlier wire placed it"""
+        r, t = self.r, self.t
+        if wire.layer != "metal1":
+            self.stick.fail(wire.line, "only a Metal1 wire rises to a gate contact")
+        if column % 2 == 0:
+            self.stick.fail(wire.line, f"column {column} is no gate column")
+        if (column, wire.net) not in self.gate_contacts:
+            middle = t.snap((t.gate_contact.bottom + t.gate_contact.top) / 2)
+            self.gate_term(Wire(wire.net, middle, "metal1", [], wire.line), column, term)
+        x, y = self.gate_contacts[(column, wire.net)]
+        half = r.metal1_width / 2
+        self.drawing.box("Metal1", x - half, min(y, wire.y), x + half, max(y, wire.y), wire.net)
+        return (x - half, x + half)
+
+    def rail_term(self, wire, column):
+        """A drop from the wire to its own rail, beside the devices"""
+        r, d, t = self.r, self.drawing, self.t
+        if wire.net not in RAILS:
+            self.stick.fail(wire.line, f"only VSS and VDD drop to a rail, not {wire.net}")
+        x = self.x(column)
+        rail = 0 if wire.net == "VSS" else t.row.height
+        if wire.layer == "metal1":
+            half = r.metal1_width / 2
+            d.box("Metal1", x - half, min(rail, wire.y), x + half, max(rail, wire.y), wire.net)
+            return (x - half, x + half)
+        if wire.layer != "metal2":
+            self.stick.fail(wire.line, f"a {wire.layer} wire cannot drop to a rail")
+        # Land Metal2 on a Via1 that keeps its half space from the edge, where Metal1 meets the rail
+        side = r.via1_size / 2 + r.metal2_via1_enclosure
+        land = r.metal2_space / 2 + side
+        y = land if wire.net == "VSS" else t.row.height - land
+        self.via(x, y, wire.net, along="x")
+        self.metal2(x, wire.y, y, wire.net)
+        return (x - r.metal2_width / 2, x + r.metal2_width / 2)
 
     def diffusion_term(self, wire, column, term):
         r, d = self.r, self.drawing
         if term["at"] is not None:
             self.stick.fail(wire.line, "only a gate can be contacted away from its column")
-        pads = [(kind, self.pads[(kind, column)]) for kind in ("n", "p")
+        pads = [(kind, self.pads[(kind, column)]) for kind in ("n", "p", "n2")
                 if (kind, column) in self.pads and self.pads[(kind, column)][0] == wire.net]
         if not pads:
             self.stick.fail(wire.line, f"column {column} has no contacted diffusion of {wire.net}")

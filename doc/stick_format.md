@@ -17,7 +17,7 @@ A device row line gives the kind, the device width and one token per column:
 | `~` | diffusion without a contact, between two gates | |
 | `.` | no active | no gate, which breaks the active |
 
-An active strip runs from a contacted diffusion through its gates to the next one. nMOS rows are placed at the bottom of the nMOS zone and pMOS rows at the top of the pMOS zone. A kind may have several row lines of different widths, as long as no column holds two of them. Where a wider strip shares its end contact with a narrower one (an inverter and a latch device on one VDD contact), the wider active stops 0.23 um past its gate.
+An active strip runs from a contacted diffusion through its gates to the next one. nMOS rows are placed at the bottom of the nMOS zone, `n2` rows at the top of the upper nMOS zone (see below), and pMOS rows at the top of the pMOS zone. A kind may have several row lines of different widths, as long as no column holds two of them. Where a wider strip shares its end contact with a narrower one (an inverter and a latch device on one VDD contact), the wider active stops 0.23 um past its gate.
 
 A gate column that carries the same net in both kinds is one continuous poly line, like an inverter's input. Contacts sit at the rail side of the active, and their Metal1 pads meet the kit's least Metal1 area.
 
@@ -41,8 +41,31 @@ A Metal1 wire runs at height `Y` from its leftmost to its rightmost term. Short 
 | `C+` | diffusion column C through Metal2, with a Via1 at the pad and one at the track |
 | `vK` | vertical routing track K (x = 0.24 + 0.48 K), with room for a Via1 from above |
 | `vK^` | the same room, turned across the wire |
+| `C\|` | gate column C, reached by a Metal1 riser from its contact; an earlier wire may place that contact, or else it sits in the middle of the template's gate-contact zone |
+| `C!` | column C, a drop from the wire to its own rail, for `VSS` and `VDD` only: Metal1 on a Metal1 wire, and Metal2 with a Via1 at the rail on a `metal2` wire |
 
 A `poly` wire is a poly strap between gate columns, and an empty gate column under it can then take the strap's contact. A `metal2` wire is a Metal2 strap whose terms are diffusion columns written as `C+`. A `metal3` wire is a Metal3 strap on a Metal3 track, reached from each diffusion column `C+` by a Metal2 drop and a Via2 whose pad runs along the strap; only cells that cannot close on Metal1 and Metal2 use it. Metal2 stays 0.105 um inside the top and bottom edges, so that it keeps its space to the flipped row.
+
+## Two nMOS rows
+
+A cell without pMOS over part of its width can put a second nMOS row there, under a raised NWell. You declare the part with a step line, which gives its left and right side:
+
+    step 0.62 6.40
+    n2 0.69 :  .  .  .  .  VSS  A  q1_1 ...
+
+Over the step the compiler raises the NWell bottom and removes the pSD band, except for a strip along the VDD edge. The strip meets the band of the flipped row above, wherever that row has its own step. Outside the step the cell keeps the template's well and implant, so a neighbour always meets the template edge.
+
+| Item | Value |
+|---|---|
+| NWell bottom over the step | 2.63 (row height less the NWell overhang) |
+| pSD strip over the step | 2.63 to 2.94 |
+| Step to each side of the cell | at least 0.62 |
+| `n2` active | top at 2.32, at most as wide as the nMOS zone (0.69) |
+| `n2` active to the step | at least 0.31 (NW.d) |
+| pMOS active to the step | at least 0.31 (NW.c) |
+| `n2` contact | one per column, centred on the Metal1 track at 2.10 |
+
+An `n2` row line reads like any other row line and shares the gate columns, so one poly line crosses both nMOS rows. Put the gate contacts between the rows. An `n2` `VDD` contact joins the top rail by itself. An `n2` `VSS` contact does not, because the lower row's contact in the same column is in the way; route it with a `metal2` wire and a `C!` drop beside the strip.
 
 ## Pins and labels
 
@@ -54,4 +77,4 @@ The compiler stops at the first garbled entry and names the file and line, for e
 
     cells/cot_maj3_1.stick:22: undefined net 'p3_1': no device or tie carries it
 
-It also stops when a row does not fit its zone or the cell's sites, when two row lines claim one column, when Metal1 or Metal2 comes closer than 0.09 um to a cell side, and when Metal2 comes closer than 0.105 um to the top or bottom edge.
+It also stops when a row does not fit its zone or the cell's sites, when an `n2` row has no step line or comes too close to the step, when two row lines claim one column, when Metal1 or Metal2 comes closer than 0.09 um to a cell side, and when Metal2 comes closer than 0.105 um to the top or bottom edge.
