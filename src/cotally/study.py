@@ -648,9 +648,17 @@ def measure_benches(job):
     folder = Path(folder)
     text, names = bench_configuration(variant, folder)
     config = folder / "benches.toml"
-    config.write_text(text)
-    subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "pex,spec", "--out",
-                    str(folder / "benches"), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+    report = folder / "benches" / "report.json"
+
+    # Read an earlier run again where the configuration, stick file and schematic are the same
+    sources = folder / "benches.sources"
+    inputs = text + (folder / f"{variant.cell}.stick").read_text() + (folder / f"{variant.cell}.spice").read_text()
+    if not (report.is_file() and sources.is_file() and sources.read_text() == inputs):
+        config.write_text(text)
+        sources.unlink(missing_ok=True)
+        subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "pex,spec", "--out",
+                        str(folder / "benches"), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+        sources.write_text(inputs)
     passed, values = bench_figures(folder / "benches" / "report.json", names)
     return {"benches": passed, "bench_values": values}
 
