@@ -481,7 +481,7 @@ def measure_write(job):
     cell, netlist, corner, wire, folder = job
     folder = Path(folder)
     text = Path(netlist).read_text()
-    runs = []
+    runs, failed = [], []
 
     def run_write(factor, waves):
         run = folder / f"{'waves' if waves else 'final'}_{factor:g}"
@@ -493,13 +493,18 @@ def measure_write(job):
         return values, expected, run / "run"
 
     def writes(factor):
-        values, expected, _ = run_write(factor, False)
-        finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
         runs.append(factor)
+        try:
+            values, expected, _ = run_write(factor, False)
+        except characterise.CharacteriseError:
+            # A transient that stops with too small a time step is a failed write, never a pass
+            failed.append(factor)
+            return False
+        finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
         return written(finals, expected, corner.vdd)
 
     margin = write_margin(writes)
-    found = {"write_margin": margin, "write_runs": len(runs)}
+    found = {"write_margin": margin, "write_runs": len(runs), "write_failed_runs": failed}
     for key, factor in (("write_ns_at_margin", margin), ("write_ns_past_margin", margin + WRITE_RESOLUTION)):
         if 1.0 <= factor <= WRITE_LARGEST:
             _, expected, run = run_write(factor, True)
