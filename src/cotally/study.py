@@ -800,6 +800,8 @@ def main(argv=None):
                 if measured:
                     bound = min(bound, SLOWER * measured * 1e-3)
                 later.append(ring_task(cell, name, live, ring, corner, bound))
+        # Start the longest transients first, so that the pool does not end on one of them
+        later.sort(key=lambda task: -task[2][7] * task[2][5])
         print(f"study: {len(later)} runs at the other corners")
         run_tasks(later, results, study, ring_corners, args.jobs)
 
