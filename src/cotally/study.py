@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -192,12 +193,21 @@ def build(variant, folder):
         (folder / name).write_bytes((ROOT / "build" / "gds" / name).read_bytes())
     (folder / "cot_tap.spice").write_text((ROOT / "spice" / "cot_tap.spice").read_text())
     (folder / "study.toml").write_text(configuration(folder, variant.cell))
+    netlist = folder / "extracted" / f"{variant.cell}.spice"
+    before = netlist.read_text() if netlist.is_file() else None
     done = subprocess.run(["signoff", "extract", str(folder.relative_to(ROOT) / "study.toml"), variant.cell,
                            "--out", str(folder / "extract"), "--to", str(folder / "extracted"), "-j", "1"],
                           cwd=ROOT, capture_output=True, text=True)
-    netlist = folder / "extracted" / f"{variant.cell}.spice"
     if done.returncode != 0 or not netlist.is_file():
         raise StudyError(f"variant {variant.name}: extraction failed: {(done.stdout + done.stderr).strip()[-300:]}")
+
+    # Forget the runs of an earlier, different extraction, which the run folders would otherwise read again
+    if before is not None and netlist.read_text() != before:
+        for run in [*folder.glob("ring_*"), *folder.glob("write_*"), folder / "benches", folder / "benches.sources"]:
+            if run.is_dir():
+                shutil.rmtree(run)
+            elif run.exists():
+                run.unlink()
     return sites(text, stick) * template.row.site_width * template.row.height
 
 
