@@ -204,8 +204,9 @@ def test_margin_stops_at_the_largest_factor():
 
 # Winner
 
-def row(first, area=40.0, margin=2.0, runs=True, benches=True):
-    return {"tt_first_ps": first, "area_um2": area, "write_margin": margin, "runs": runs, "benches": benches}
+def row(first, area=40.0, margin=2.0, runs=True, benches=True, drc=True):
+    return {"tt_first_ps": first, "area_um2": area, "write_margin": margin, "runs": runs, "benches": benches,
+            "drc": drc}
 
 
 @pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
@@ -230,6 +231,11 @@ def test_winner_needs_every_corner_to_run():
 
 def test_winner_needs_its_swing_and_truth_rows():
     rows = {"fast": row(200.0, benches=False), "slow": row(300.0)}
+    assert study.winner(rows) == "slow"
+
+
+def test_winner_needs_a_clean_layout():
+    rows = {"fast": row(200.0, drc=False), "slow": row(300.0)}
     assert study.winner(rows) == "slow"
 
 
@@ -331,3 +337,41 @@ def test_hand_energy_grows_with_the_wire_by_its_charge():
     low = study.hand_energy("cot_maj3_1", MAJ3_LIVE, LIBERTY, 0.0046)
     high = study.hand_energy("cot_maj3_1", MAJ3_LIVE, LIBERTY, 0.0146)
     assert high - low == pytest.approx(0.01 * 1.2 ** 2 * 1e3, rel=0.05)
+
+
+# Drawn rules
+
+def drc_report(tmp_path, status, items):
+    folder = tmp_path / "variant"
+    (folder / "drc").mkdir(parents=True)
+    (folder / "drc" / "report.json").write_text(json.dumps({"checks": {"drc": {"status": status, "items": items}}}))
+    return folder
+
+
+def test_drc_report_names_the_broken_rules(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    items = [{"name": "cot_maj3_1/Gat.d", "status": "fail"}, {"name": "cot_tap", "status": "pass"}]
+    assert study.drawn_rules(drc_report(tmp_path, "fail", items), "cot_maj3_1") == (False, ["Gat.d"])
+
+
+def test_clean_drc_report_passes(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    items = [{"name": "cot_maj3_1", "status": "pass"}]
+    assert study.drawn_rules(drc_report(tmp_path, "pass", items), "cot_maj3_1") == (True, [])
+
+
+def test_failed_drc_without_a_rule_of_the_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    with pytest.raises(StudyError, match="without a rule"):
+        study.drawn_rules(drc_report(tmp_path, "fail", [{"name": "cot_tap/LU.a", "status": "fail"}]), "cot_maj3_1")
+
+
+def test_missing_drc_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    (tmp_path / "variant").mkdir()
+    with pytest.raises(StudyError, match="no DRC report"):
+        study.drawn_rules(tmp_path / "variant", "cot_maj3_1")

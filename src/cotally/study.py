@@ -211,6 +211,26 @@ def build(variant, folder):
     return sites(text, stick) * template.row.site_width * template.row.height
 
 
+def drawn_rules(folder, cell):
+    """Whether the kit's DRC passes on the variant's layout, and the rules it breaks"""
+    folder = Path(folder).resolve()
+    subprocess.run(["signoff", "run", str((folder / "study.toml").relative_to(ROOT)), "--only", "drc", "--out",
+                    str(folder / "drc"), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+    path = folder / "drc" / "report.json"
+    if not path.is_file():
+        raise StudyError(f"{path}: no DRC report")
+    try:
+        check = json.loads(path.read_text())["checks"]["drc"]
+        broken = sorted({item["name"].split("/", 1)[1] for item in check["items"]
+                         if item["status"] != "pass" and item["name"].startswith(f"{cell}/")})
+        passed = check["status"] == "pass"
+    except (KeyError, TypeError, IndexError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path}: unreadable DRC report ({error})") from None
+    if not passed and not broken:
+        raise StudyError(f"{path}: DRC failed without a rule of {cell}")
+    return passed, broken
+
+
 # Ring decks
 
 def finished(folder, deck):
@@ -506,11 +526,11 @@ def measure_write(job):
         runs.append(factor)
         try:
             values, expected, _ = run_write(factor, False)
+            finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
         except characterise.CharacteriseError:
-            # A transient that stops with too small a time step is a failed write, never a pass
+            # A transient that stops early or leaves a level unmeasured is a failed write, never a pass
             failed.append(factor)
             return False
-        finals = [characterise.require(values.get(index, {}), "final") for index in range(len(expected))]
         return written(finals, expected, corner.vdd)
 
     margin = write_margin(writes)
@@ -683,15 +703,21 @@ def measure_benches(job):
 def winner(rows):
     """Name of the eligible variant with the least stage delay from the first input at tt
 
-    A variant is eligible when its rings ran at every corner, its swing and truth rows passed, and its
-    drawn latch writes at the skewed corner.
+    A variant is eligible when its layout passes the kit's DRC, its rings ran at every corner, its swing
+    and truth rows passed, and its drawn latch writes at the skewed corner.
     """
     eligible = {name: row for name, row in rows.items()
-                if row.get("runs") and row.get("benches") and row.get("write_margin", 0.0) >= 1.0
+                if row.get("drc") and row.get("runs") and row.get("benches") and row.get("write_margin", 0.0) >= 1.0
                 and "tt_first_ps" in row}
     if not eligible:
         raise StudyError("no variant ran at every corner with a positive write margin")
     return min(sorted(eligible), key=lambda name: (eligible[name]["tt_first_ps"], eligible[name]["area_um2"]))
+
+
+def drc_text(row):
+    if "drc" not in row:
+        return ""
+    return "clean" if row["drc"] else "fails " + ", ".join(row.get("drc_rules", []))
 
 
 def margin_text(value):
@@ -713,7 +739,7 @@ def markdown(study, results, wire):
              "stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable "
              "stage, whose delays and supply are taken out.", ""]
     columns = ["Variant", "Area (um2)", "tt first (ps)", "tt last (ps)", "ss first (ps)", "ss last (ps)",
-               "tt energy (fJ)", "ss energy (fJ)", "sf runs", "sf latch write margin", "swing and truth"]
+               "tt energy (fJ)", "ss energy (fJ)", "sf runs", "sf latch write margin", "swing and truth", "DRC"]
     for cell in study.lives:
         rows = results.get(cell, {})
         if not rows:
@@ -732,14 +758,16 @@ def markdown(study, results, wire):
                                             cell_value(row, "ss_last_ps"), cell_value(row, "tt_energy_fj", 2),
                                             cell_value(row, "ss_energy_fj", 2), runs,
                                             margin_text(row.get("write_margin")),
-                                            {True: "pass", False: "fail", None: ""}[row.get("benches")]]) + " |")
+                                            {True: "pass", False: "fail", None: ""}[row.get("benches")],
+                                            drc_text(row)]) + " |")
         lines.append("")
     return "\n".join(lines)
 
 
 def run_variant(variant, folder):
     area = build(variant, folder)
-    return area, folder / "extracted" / f"{variant.cell}.spice"
+    passed, broken = drawn_rules(folder, variant.cell)
+    return area, folder / "extracted" / f"{variant.cell}.spice", passed, broken
 
 
 def main(argv=None):
@@ -765,10 +793,11 @@ def main(argv=None):
             futures = {variant.name + "@" + variant.cell: (variant, pool.submit(run_variant, variant,
                        out / variant.cell / slug(variant.name))) for variant in chosen}
             for key, (variant, future) in futures.items():
-                area, netlist = future.result()
-                results[variant.cell][variant.name] = {"area_um2": area}
+                area, netlist, passed, broken = future.result()
+                results[variant.cell][variant.name] = {"area_um2": area, "drc": passed, "drc_rules": broken}
                 netlists[(variant.cell, variant.name)] = netlist
-                print(f"study: built {variant.cell} {variant.name}, {area:.2f} um2")
+                shown = "DRC clean" if passed else "DRC fails " + ", ".join(broken)
+                print(f"study: built {variant.cell} {variant.name}, {area:.2f} um2, {shown}")
 
         # List the rings: tt first, then the slower corners sized from the tt period
         enable_netlist = Path(args.extracted) / f"{ENABLE_CELL}.spice"
