@@ -161,9 +161,10 @@ def configuration(folder, cell):
     return "\n".join([
         'include = "signoff/cotally.limits.toml"', f'name = "study-{folder.name}"', "[library]",
         f'cells = ["{cell}", "cot_tap"]', f'layout = "{relative}/{{cell}}.gds"',
-        f'schematic = "{relative}/{{cell}}.spice"', 'tap = "cot_tap"', 'joined = ["VDD", "VSS"]',
+        f'schematic = "{relative}/{{cell}}.spice"', f'lef = ["{relative}/{{cell}}.lef", "lef/cotally7t.lef"]',
+        'tap = "cot_tap"', 'joined = ["VDD", "VSS"]',
         "[[cell]]", f'name = "{cell}"', f'ports = "{ports}"', "[[cell]]", 'name = "cot_tap"',
-        'ports = "VDD VSS"', ""])
+        'ports = "VDD VSS"', 'lef = ["lef/cot_tap.lef", "lef/cotally7t.lef"]', ""])
 
 
 def slug(text):
@@ -184,6 +185,7 @@ def build(variant, folder):
         [str(HDL21), "-m", "cotally.netlist", "--library", str(folder / "library.toml"), "--out", str(folder),
          variant.cell],
         [sys.executable, "-m", "cotally.stick", "--out", str(folder), str(stick)],
+        [sys.executable, "-m", "cotally.lef", "--gds", str(folder), "--out", str(folder), variant.cell],
     ]
     for step in steps:
         done = subprocess.run(step, cwd=ROOT, env=environment, capture_output=True, text=True)
