@@ -539,7 +539,11 @@ def measure_write(job):
     found = {"write_margin": margin, "write_runs": len(runs), "write_failed_runs": failed}
     for key, factor in (("write_ns_at_margin", margin), ("write_ns_past_margin", margin + WRITE_RESOLUTION)):
         if 1.0 <= factor <= WRITE_LARGEST:
-            _, expected, run = run_write(factor, True)
+            try:
+                _, expected, run = run_write(factor, True)
+            except characterise.CharacteriseError:
+                found[key], found[f"{key}_stopped"] = None, True
+                continue
             found[key] = write_time(ring_bench.read_columns_named(run / "waves.txt"), expected, corner.vdd)
     return found
 
