@@ -239,6 +239,11 @@ def test_winner_needs_a_clean_layout():
     assert study.winner(rows) == "slow"
 
 
+def test_a_variant_held_back_does_not_win():
+    rows = {"fast": row(200.0) | {"held_back": "does not route"}, "slow": row(300.0)}
+    assert study.winner(rows) == "slow"
+
+
 def test_no_eligible_winner_fails():
     with pytest.raises(StudyError, match="no variant"):
         study.winner({"a": row(200.0, runs=False)})

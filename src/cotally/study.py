@@ -53,6 +53,7 @@ class Variant:
     rows: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
     netlist: dict = field(default_factory=dict)
+    held_back: str = ""
 
 
 @dataclass
@@ -93,7 +94,7 @@ def load(path=VARIANTS):
                 raise StudyError(f"{path}: variant {item['name']} of an unknown cell {item['cell']}")
             variants.append(Variant(item["cell"], item["name"], item["about"], ROOT / item["stick"],
                                     dict(item.get("rows", {})), dict(item.get("sizes", {})),
-                                    dict(item.get("netlist", {}))))
+                                    dict(item.get("netlist", {})), str(item.get("held_back", ""))))
         study = Study(float(data["wire_ff"]) * 1e-3, int(data["stages"]), int(data["cycles"]), bounds, lives,
                       references, variants)
     except (KeyError, TypeError, ValueError) as error:
@@ -710,11 +711,12 @@ def winner(rows):
     """Name of the eligible variant with the least stage delay from the first input at tt
 
     A variant is eligible when its layout passes the kit's DRC, its rings ran at every corner, its swing
-    and truth rows passed, and its drawn latch writes at the skewed corner.
+    and truth rows passed, its drawn latch writes at the skewed corner, and nothing found outside the
+    study holds it back.
     """
     eligible = {name: row for name, row in rows.items()
                 if row.get("drc") and row.get("runs") and row.get("benches") and row.get("write_margin", 0.0) >= 1.0
-                and "tt_first_ps" in row}
+                and "tt_first_ps" in row and not row.get("held_back")}
     if not eligible:
         raise StudyError("no variant ran at every corner with a positive write margin")
     return min(sorted(eligible), key=lambda name: (eligible[name]["tt_first_ps"], eligible[name]["area_um2"]))
@@ -759,6 +761,8 @@ def markdown(study, results, wire):
                 continue
             runs = {True: "yes", False: "no", None: ""}[row.get("runs")]
             label = f"{name} (adopted)" if name == best else name
+            if row.get("held_back"):
+                label += " (held back, see below)"
             lines.append("| " + " | ".join([label, cell_value(row, "area_um2", 2), cell_value(row, "tt_first_ps"),
                                             cell_value(row, "tt_last_ps"), cell_value(row, "ss_first_ps"),
                                             cell_value(row, "ss_last_ps"), cell_value(row, "tt_energy_fj", 2),
@@ -800,7 +804,8 @@ def main(argv=None):
                        out / variant.cell / slug(variant.name))) for variant in chosen}
             for key, (variant, future) in futures.items():
                 area, netlist, passed, broken = future.result()
-                results[variant.cell][variant.name] = {"area_um2": area, "drc": passed, "drc_rules": broken}
+                results[variant.cell][variant.name] = {"area_um2": area, "drc": passed, "drc_rules": broken,
+                                                       "held_back": variant.held_back}
                 netlists[(variant.cell, variant.name)] = netlist
                 shown = "DRC clean" if passed else "DRC fails " + ", ".join(broken)
                 print(f"study: built {variant.cell} {variant.name}, {area:.2f} um2, {shown}")
