@@ -380,3 +380,9 @@ def test_missing_drc_report_fails(tmp_path, monkeypatch):
     (tmp_path / "variant").mkdir()
     with pytest.raises(StudyError, match="no DRC report"):
         study.drawn_rules(tmp_path / "variant", "cot_maj3_1")
+
+
+def test_a_run_that_failed_is_run_again(tmp_path):
+    (tmp_path / "deck.sp").write_text("deck")
+    (tmp_path / "ngspice.log").write_text("Error: Transient solution failed\nngspice-45 done\n")
+    assert not study.finished(tmp_path, "deck")

@@ -240,8 +240,9 @@ def finished(folder, deck):
     """Whether an earlier run of the same deck in this folder ended cleanly, so that it can be read again"""
     folder = Path(folder)
     try:
-        return ((folder / "deck.sp").read_text() == deck and (folder / "ngspice.log").is_file()
-                and "ngspice-45 done" in (folder / "ngspice.log").read_text())
+        log = (folder / "ngspice.log").read_text()
+        return ((folder / "deck.sp").read_text() == deck and "ngspice-45 done" in log
+                and not re.search(r"^\s*Error|failed", log, re.I | re.M))
     except OSError:
         return False
 
@@ -542,10 +543,11 @@ def measure_write(job):
         if 1.0 <= factor <= WRITE_LARGEST:
             try:
                 _, expected, run = run_write(factor, True)
-            except characterise.CharacteriseError:
+                waves = ring_bench.read_columns_named(run / "waves.txt")
+            except (characterise.CharacteriseError, ring_bench.BenchError):
                 found[key], found[f"{key}_stopped"] = None, True
                 continue
-            found[key] = write_time(ring_bench.read_columns_named(run / "waves.txt"), expected, corner.vdd)
+            found[key] = write_time(waves, expected, corner.vdd)
     return found
 
 
