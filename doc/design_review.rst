@@ -232,7 +232,8 @@ of the MAJ3 rail for its Metal1 tracks, and ran schematic decks at tt.
      - A pSD strip at y 2.63 to 2.94 um stays across the pass region, so
        every cell carries pSD along the whole VDD edge. The reviewer's row
        with the strip had no pSD marker.
-     - TWOROWS_COVER_N1
+     - ``abutment`` with each two-row study cell in its cell's place (run by
+       hand, not in CI, since the cells are not adopted; see D5).
    * - N2
      - The rows share gate columns and their constants are exchanged, so
        wherever the lower row has a VDD terminal the upper row has VSS in
@@ -243,7 +244,10 @@ of the MAJ3 rail for its Metal1 tracks, and ran schematic decks at tt.
      - Serious
      - Constant columns go to strip ends, or reach their rails by Metal2
        drops declared as OBS.
-     - TWOROWS_COVER_N2
+     - ``drc`` and ``lvs`` of the two-row study cells in the study
+       (``make study``), whose constants sit only at strip ends (``step`` and
+       ``C!`` terms in ``doc/stick_format.md``), and the stick compiler's unit
+       tests.
    * - N3
      - On the 0.42 um grid the rows have two and three Metal1 lines and the
        gate band one, and node straps cannot cross the gate band. An
@@ -253,19 +257,26 @@ of the MAJ3 rail for its Metal1 tracks, and ran schematic decks at tt.
      - Serious
      - One diffusion break a MAJ3 rail, or Metal2 straps in the pass region
        declared as OBS.
-     - TWOROWS_COVER_N3
+     - ``drc`` and ``lvs`` of the two-row study cells in the study: MAJ3 is
+       two strips a row with one break and Metal3 straps, and T_3^5 four
+       strips a row with three Metal3 lines a row. Their routing is D5.
    * - N4
      - MAJ3 reaches the kit composite's area only at its bound: 24.0 um2
        (17 sites) with the 0.62 um strip and one break, against 23.6 um2.
      - Minor
      - The study reports the drawn cell's area beside the kit reference's.
+       The drawn MAJ3 is 21 sites (29.6 um2), because its output pMOS need
+       two strips side by side and the upper row's first column cannot start
+       before x 1.35 um on the column grid; T_3^5 is 35 sites (49.4 um2),
+       against the reviewer's 27-site bound, which assumed one unbroken strip.
      - The area column of ``doc/study.md``.
    * - N5
      - Upper-row contacts at the top of the active, with a vertical Metal1
        pad, come 0.14 um from a line on track 2.52 (M1.b).
      - Minor
      - Upper-row contacts are centred on y 2.10 um.
-     - TWOROWS_COVER_N5
+     - ``drc`` of the two-row study cells in the study, whose upper-row
+       contacts the compiler centres on y 2.10 um.
    * - N6
      - The kit's LU.b passes an active polygon when any part of it lies
        within 20 um of a tie, so the far end of a long pass strip is held
@@ -500,3 +511,34 @@ Findings from the sign-off runs
        which keeps every case within 19.4 um of the row's own ties.
      - ``routed`` with its latch-up rules on the test block, which now holds
        the ``cot_th35_1`` ring.
+   * - D5
+     - The two-row ``cot_maj3_1`` and ``cot_th35_1`` passed DRC, LVS,
+       abutment and the LEF check, but OpenROAD's detailed route of the test
+       block kept 365 Metal2 spacing violations and shorts after nine
+       iterations, and the ``cot_maj3_1`` ring 105, all at the pins of the
+       two-row cells, whose Metal2 stubs and drops leave the router's
+       vertical tracks no clear way out.
+     - Serious
+     - The two-row cells stay study variants, held back in
+       ``benches/study.toml``, and the library keeps the one-row layouts.
+       A two-row layout must keep a whole vertical track free of the cell's
+       own Metal2 at each pin before it is adopted.
+     - ``routed`` on the test block with the adopted cells. The held-back
+       cells stand in ``signoff/pending``.
+   * - D6
+     - Study variants with 0.75 um output pMOS broke Gat.d (gate poly 0.07 um
+       from the wider active), and those with a 0.22 um latch broke Cnt.c
+       (a contact needs 0.30 um of active). Extraction and LVS passed on
+       them, so only the DRC run found it.
+     - Minor
+     - The study runs the kit's DRC on every variant, and a variant that
+       breaks a rule cannot be adopted. 0.70 um output pMOS pass.
+     - The DRC column of ``doc/study.md`` and ``test_winner_needs_a_clean_layout``.
+   * - D7
+     - A latch-write transient of the study stopped with 'Transient solution
+       failed' at some latch widths of ``cot_th35_1``, which first ended the
+       whole study.
+     - Minor
+     - A write run that stops, or leaves a level unmeasured, counts as a
+       failed write, never as a pass, so the margin it gives is a lower bound.
+     - ``test_a_run_that_failed_is_run_again`` and the study's write runs.

@@ -386,3 +386,36 @@ def test_a_run_that_failed_is_run_again(tmp_path):
     (tmp_path / "deck.sp").write_text("deck")
     (tmp_path / "ngspice.log").write_text("Error: Transient solution failed\nngspice-45 done\n")
     assert not study.finished(tmp_path, "deck")
+
+
+# The study's figures against a second calculation
+
+RESULTS = study.ROOT / "doc" / "study_results.json"
+LIVES = {"cot_maj3_1": MAJ3_LIVE, "cot_xor2_1": study.Live("A", {"B": 1}, "B"),
+         "cot_th35_1": study.Live("A", {"B": 1, "C": 1, "D": 0, "E": 0}, "B")}
+
+
+def adopted(cell):
+    results = json.loads(RESULTS.read_text())
+    return results["wire_ff"] * 1e-3, results[cell][results[cell]["winner"]]
+
+
+@pytest.mark.parametrize("cell", sorted(LIVES))
+def test_stage_delay_of_the_adopted_cell_agrees_with_its_liberty_prediction(cell):
+    wire, row = adopted(cell)
+    predicted = study.predicted_stage(cell, LIVES[cell], LIBERTY, wire, 7)
+    assert predicted == pytest.approx(row["tt_first_ps"], rel=0.15)
+
+
+@pytest.mark.parametrize("cell", sorted(LIVES))
+def test_energy_of_the_adopted_cell_agrees_with_a_hand_calculation(cell):
+    wire, row = adopted(cell)
+    assert study.hand_energy(cell, LIVES[cell], LIBERTY, wire) == pytest.approx(row["tt_energy_fj"], rel=0.15)
+
+
+@pytest.mark.parametrize("cell", sorted(LIVES))
+def test_write_time_of_the_adopted_cell_straddles_the_window(cell):
+    _, row = adopted(cell)
+    assert row["write_ns_at_margin"] is not None and row["write_ns_at_margin"] <= study.WRITE_WINDOW
+    past = row.get("write_ns_past_margin")
+    assert past is None or past > study.WRITE_WINDOW

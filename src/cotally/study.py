@@ -867,7 +867,8 @@ def main(argv=None):
         print(f"study: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    report = {"generator": "src/cotally/study.py (make study); do not edit", "wire_ff": study.wire * 1e3, **results}
+    (out / "results.json").write_text(json.dumps(report, indent=1) + "\n")
     (out / "study.md").write_text(markdown(study, results, study.wire) + "\n")
     print(f"study: wrote {out / 'study.md'}")
     return 0

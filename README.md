@@ -86,14 +86,14 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The char
 
 The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2).
 
-The CPL cells route their steering nodes on Metal1 tracks reached through Metal2 drops, and `cot_th35_1`, which does not close that way, adds Metal3 straps on the row's Metal3 tracks (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three.
+Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. The complement gates are contacted on a Metal1 line just above the band (near y 1.22 um), and the true gates on poly straps above that (near y 1.62 um). The steering nodes run on Metal1 tracks reached through Metal2 drops, and on Metal3 straps on the row's Metal3 tracks where Metal1 runs out (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three. Layouts with two nMOS rows under a stepped NWell, which halve the area of MAJ3 and T_3^5, are drawn in `cells/study/` and measured in the study, but they are not adopted, because the router could not reach their pins cleanly (see `doc/study.md`).
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have one nMOS row, no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists at ss (1.08 V, 125 C) from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays after the characteriser's steps were changed:
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um):
 
-| Netlist | Rise (ps) | Fall (ps) |
-|---|---|---|
-| full chain | 508.7 | 588.7 |
-| latch after three devices | 554.0 | 599.1 |
+| Netlist | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|
+| full chain | 223.2 | 279.1 | 354.0 | 450.4 |
+| latch after three devices | 251.9 | 286.0 | 401.3 | 464.7 |
 
 Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
 
@@ -206,31 +206,33 @@ Each CPL cell has a ring of seven stages of its own, built as the test block bui
 
 `signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction, and runs `src/cotally/ring_bench.py` on each extracted ring at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C). The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient is as long as 15 cycles at the period that `benches/ring_periods.toml` expects for that ring and corner. The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count. Where the enable stage is another cell (the `cot_maj3_1` stage of the XOR2 ring and the `sg13g2_nand2_1` of every kit ring), its own rise and fall delays, measured in the same transient, are taken out of the period first. A second run of every ring enables it from the supply ramp and reports whether it runs, which every ring did at every corner. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
 
-These figures come from `signoff run signoff/rings.toml` on the commit that added the rings. The rate ratio is the kit ring's stage delay over the cotally ring's, and the target is at least 1 on MAJ3 and T_3^5.
+These figures come from `signoff run signoff/rings.toml` on the cells that the speed and area study adopted (one nMOS row, pass devices 0.69 um, output pMOS 0.70 um). The rate ratio is the kit ring's stage delay over the cotally ring's, and the target is at least 1 on MAJ3 and T_3^5.
 
 | Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio | Target |
 |---|---|---|---|---|---|---|---|
-| `cot_maj3_1` | tt | 166.7 | 428.5 | 443.4 | 175.6 | 0.41 | missed |
-| `cot_maj3_1` | ss | 100.5 | 710.5 | 277.8 | 280.2 | 0.39 | missed |
-| `cot_th35_1` | tt | 77.2 | 924.9 | 404.8 | 184.2 | 0.20 | missed |
-| `cot_th35_1` | ss | 46.4 | 1540.9 | 249.7 | 298.3 | 0.19 | missed |
-| `cot_xor2_1` | tt | 205.9 | 283.3 | 802.0 | 92.0 | 0.32 | none set |
-| `cot_xor2_1` | ss | 124.8 | 468.1 | 498.9 | 148.1 | 0.32 | none set |
+| `cot_maj3_1` | tt | 240.1 | 297.5 | 443.4 | 175.6 | 0.59 | missed |
+| `cot_maj3_1` | ss | 147.5 | 484.4 | 277.8 | 280.2 | 0.58 | missed |
+| `cot_th35_1` | tt | 119.7 | 596.9 | 404.8 | 184.2 | 0.31 | missed |
+| `cot_th35_1` | ss | 73.0 | 978.5 | 249.7 | 298.3 | 0.30 | missed |
+| `cot_xor2_1` | tt | 275.9 | 213.4 | 802.1 | 92.0 | 0.43 | none set |
+| `cot_xor2_1` | ss | 169.7 | 346.7 | 498.9 | 148.1 | 0.43 | none set |
 
 | Ring | Stage delay at tt, ss, ff, sf (ps) | Energy a period at tt (fJ) |
 |---|---|---|
-| `cot_maj3_1` | 428.5, 710.5, 283.7, 612.1 | 761 |
-| `cot_th35_1` | 924.9, 1540.9, 628.3, 1440.5 | 1269 |
-| `cot_xor2_1` | 283.3, 468.1, 184.2, 390.4 | 715 |
+| `cot_maj3_1` | 297.5, 484.4, 196.8, 393.9 | 858 |
+| `cot_th35_1` | 596.9, 978.5, 405.5, 841.1 | 1341 |
+| `cot_xor2_1` | 213.4, 346.7, 138.9, 276.8 | 884 |
 | NOT MAJ3, area map | 175.6, 280.2, 118.4, 219.0 | 300 |
 | NOT T_3^5, delay map | 184.2, 298.3, 123.2, 240.1 | 388 |
 | `sg13g2_xor2_1` | 92.0, 148.1, 60.4, 116.1 | 153 |
+
+The first drawn cells (pass devices 0.40 um) ran these rings at 428.5 ps (MAJ3), 924.9 ps (T_3^5) and 283.3 ps (XOR2) a stage at tt, so the study's sizes bought 31%, 35% and 25%.
 
 Every latched ring ran at sf and -40 C, where the latch write is hardest. The routed wire dominates the CPL stages: each rail of the one-row rings carries about 9 to 13 fF of wire, and the same `cot_maj3_1` ring built from schematic netlists without wire ran 2.9 times faster at tt. The kit rings' live path is short, because their side inputs are constant and only the cells on the path from A switch.
 
 The XOR2 ring is also disabled while it runs, at four moments a quarter of a period apart, at tt. Its `cot_maj3_1` enable stage forces the loop to one state, which it held at all four moments when judged 8 periods after the disable, and each time it restarted at its period to within 0.01% (`xor2_disable`).
 
-The bench also predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives, the load being the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. A unit test works one three-stage ring out from straight tables and holds the code to it. The prediction reads 11.2% (tt) and 10.8% (ss) fast for `cot_maj3_1`, 8.5% and 8.0% for `cot_th35_1`, and 15.1% and 15.0% for `cot_xor2_1`, against a limit of 10%, so the MAJ3 and XOR2 rows stand in `signoff/pending`. The ff and sf rows have no prediction until the fast corner is characterised. As a second simulation, the `cot_maj3_1` ring was also built from its cells' own extracted netlists with each net's routed wire lumped to ground, and the extracted ring runs at 0.91 of its frequency at tt (the row holds it between 0.9 and 1.1). The tables and the lumped ring agree more closely with each other than with the extracted ring, which points at the wire as extracted (the two rails of a pair run side by side and switch the opposite way) rather than at the tables.
+The bench also predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives, the load being the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. A unit test works one three-stage ring out from straight tables and holds the code to it. The prediction reads 15.0% (tt) and 15.3% (ss) fast for `cot_maj3_1`, 7.2% and 7.5% for `cot_th35_1`, and 16.8% and 17.3% for `cot_xor2_1`, against a limit of 10%, so the MAJ3 and XOR2 rows stand in `signoff/pending`. The ff and sf rows have no prediction until the fast corner is characterised. As a second simulation, the `cot_maj3_1` ring is also built from its cells' own extracted netlists with each net's routed wire lumped to ground, and the extracted ring runs at 0.888 of its frequency at tt, just below the row's 0.9, which also stands in `signoff/pending`. The tables and the lumped ring agree more closely with each other than with the extracted ring, which points at the wire as extracted (the two rails of a pair run side by side and switch the opposite way) rather than at the tables. In the study's rings, where every net carries the same wire to ground, the Liberty prediction of the adopted cells reads 4 to 7% fast at tt (`doc/study.md`).
 
 ## Benches
 
