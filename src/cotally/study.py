@@ -29,7 +29,7 @@ WRITE_LARGEST = 64.0
 WRITE_RESOLUTION = 0.25
 WRITE_WINDOW = 10.0
 WRITE_EDGE = 1.0
-SLOWER = 2.5
+SLOWER = 1.9
 
 
 class StudyError(RuntimeError):
@@ -844,8 +844,12 @@ def main(argv=None):
         print(f"study: {len(first)} runs at tt, with the benches and latch writes")
         stages_at_tt = run_tasks(first, results, study, ring_corners, args.jobs)
 
+        # The slower corners run only for layouts that pass the kit's DRC
         later = []
         for cell, name, live, ring, corners_of in rings:
+            if results[cell][name].get("drc") is False:
+                results[cell][name]["slow_corners"] = "not run: the layout breaks the kit's DRC"
+                continue
             measured = stages_at_tt.get((cell, name, live.pin))
             for corner in corners_of[1:]:
                 bound = study.bounds[cell][corner.name]
