@@ -761,7 +761,7 @@ def markdown(study, results, wire):
         for name, row in rows.items():
             if name == "winner":
                 continue
-            runs = {True: "yes", False: "no", None: ""}[row.get("runs")]
+            runs = {True: "yes", False: "no", None: ""}[row.get("runs")] if "slow_corners" not in row else "not run"
             label = f"{name} (adopted)" if name == best else name
             if row.get("held_back"):
                 label += " (held back, see below)"
