@@ -17,7 +17,7 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make kit` | extracts the kit cells that the references use with `signoff extract` and characterises them on a 3 x 3 grid at tt and ss into `build/kit/lib/` |
 | `make rings` | places and routes each CPL cell's ring and each kit reference ring alone, in one row |
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
-| `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss |
+| `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss (`--corner tt` for tt) |
 | `make study` | builds and extracts every variant of `benches/study.toml`, runs its rings, latch write and swing and truth rows, and writes `build/study/study.md` (see `doc/study.md`) |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, beside their budgets in *cotally architecture* (section Build and CI). The 2-core run was held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2) on commit 614f083, which has every part but the XOR2 disable rows, while the other cores of the machine ran other builds. The 8-core run is of commit 08f0040. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`.
@@ -88,12 +88,12 @@ The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotall
 
 Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. The complement gates are contacted on a Metal1 line just above the band (near y 1.22 um), and the true gates on poly straps above that (near y 1.62 um). The steering nodes run on Metal1 tracks reached through Metal2 drops, and on Metal3 straps on the row's Metal3 tracks where Metal1 runs out (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three. Layouts with two nMOS rows under a stepped NWell, which halve the area of MAJ3 and T_3^5, are drawn in `cells/study/` and measured in the study, but they are not adopted, because the router could not reach their pins cleanly (see `doc/study.md`).
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um):
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um):
 
 | Netlist | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|
-| full chain | 223.2 | 279.1 | 354.0 | 450.4 |
-| latch after three devices | 251.9 | 286.0 | 401.3 | 464.7 |
+| full chain | 220.3 | 286.3 | 349.4 | 462.1 |
+| latch after three devices | 249.2 | 292.3 | 396.9 | 475.0 |
 
 Their latch nets `P` (p(n,T)) and `Q` (q(n,T)) are labelled in the layout for benches. Cells are tapless, so `cot_tap` must close both ends of every row and stand at most every 40 um inside it, which keeps every active within 20 um of a tie.
 

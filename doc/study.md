@@ -18,7 +18,22 @@ The first drawn CPL cells ran at 0.41 (MAJ3) and 0.20 (T_3^5) of the rate of the
 
 A last-column pair with both rails low switches no pass device, so a side input cannot stop a ring from its last input. Every CPL ring therefore closes through one `cot_maj3_1` stage (live A, enable on B, C low), whose rise and fall delays are measured in the same transient and taken out of the period, and whose supply is kept out of the energy. A kit reference ring is seven stages of the mapped complement, enabled through the same side input, with every inner net carrying the same wire.
 
-The slow corners' transients are sized from the tt period, and a run that stops on a time-step failure counts as a failed write, never as a pass.
+The slow corners' transients are sized from the tt period, and run only on layouts that pass the kit's DRC. A write run that stops on a time-step failure counts as a failed write, never as a pass.
+
+The adopted variant of each cell is the one with the least stage delay from the first input at tt among those whose layout passes DRC, whose rings run at tt, ss and sf, whose swing and truth rows pass and whose drawn latch writes within the window at sf. A variant can also be held back by a finding from outside the study, which its row states.
+
+The variants are these. Every width is in um, and a variant not named for a size keeps pass 0.69, latch 0.30, output nMOS 0.40 and output pMOS 0.60.
+
+| Variant | What changes |
+|---|---|
+| pass 0.40 | the first drawn cell, pass devices 0.40 wide with the complement gates contacted just above them |
+| pass 0.69, pass 0.55 | pass devices across the whole nMOS band, or 0.55, with the gate contacts moved above the band |
+| latch 0.22, latch 0.40 | both latch pMOS |
+| output pMOS 0.70, output pMOS 0.75, output 0.55 and 0.75 | the output inverters, skewed toward the rising output that starts the next stage |
+| input first | the first column's four transistors removed and its nodes taken from the A pair itself, as the paper draws it; A and A_N then drive the pass network |
+| two rows | the true rail in the nMOS band and the complement rail in an upper nMOS row under a stepped NWell, node for node on shared gates (design review N1 to N7) |
+
+The output pMOS of the one-row cells and the latch can be varied by the row widths of the stick file alone. The input-first and two-row layouts were drawn as their own stick files in `cells/study/`.
 
 ## Results
 
@@ -34,7 +49,12 @@ ADOPTED
 
 ## Restoration after three devices
 
-RESTORE
+`make restore` compares the schematic `cot_th35_1` with a variant that adds a pMOS latch on the three node pairs after the third device, from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output. At the adopted sizes the full chain is still the faster one, so `cot_th35_1` keeps its five-deep chain. The restored variant was run as a schematic only and was not drawn.
+
+| Netlist | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|
+| full chain | 220.3 | 286.3 | 349.4 | 462.1 |
+| latch after three devices | 249.2 | 292.3 | 396.9 | 475.0 |
 
 ## Still short
 
