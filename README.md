@@ -110,15 +110,15 @@ Each CPL cell is compared with the kit's own cells at the same input slew and lo
 
 The delay map of NOT MAJ3 came out slower than the area map, so the area map is the faster MAJ3 reference. Every kit cell of these references is extracted by `signoff extract` and characterised by the project's characteriser on a 3 x 3 grid (15, 50 and 150 ps, 4, 12 and 35 fF) at tt and ss, into `build/kit/lib/`. These tables serve the comparison only and are not a signed-off Liberty.
 
-`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (4.60 fF over 59 nets of `6_final.spef`). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
+`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (4.52 fF over 59 nets of `6_final.spef` with the adopted cells). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
 
 The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.5% (rise) and 8.0% (fall) above it. At 12 fF the fall reads 10.1% (tt) and 10.9% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
 
-At equal load the CPL cells are slower than their kit references. From A at tt and 4 fF, `cot_maj3_1` takes 251 ps (rise) and 353 ps (fall) against 170 ps for the NOT MAJ3 area map, and `cot_th35_1` takes 552 and 718 ps against 167 and 148 ps for the NOT T_3^5 delay map (370 and 391 ps from its worst input). These figures come from `make compare` in the build of the commit that added this section.
+At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 170 ps for the NOT MAJ3 area map and 156 and 135 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 166 and 148 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures come from `make compare` on the adopted cells.
 
-Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 59 routed nets of the test block).
+Input slew 50 ps, every inner net of a kit map loaded with 4.52 fF (the mean of 59 routed nets of the test block).
 
-*tt, 4 fF on each output*
+tt, 4 fF on each output
 
 | Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -126,16 +126,16 @@ Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 
 | sg13g2_inv_1 | 5.44 | A | 41.2 | 38.4 | 41.2 | 38.4 | 41.2/38.4 | 1.61 |
 | cot_buf_1 | 7.06 | A | 73.0 | 76.3 | 73.0 | 76.3 | 73.0/76.3 | 4.74 |
 | sg13g2_buf_1 | 7.26 | A | 69.0 | 71.4 | 69.0 | 71.4 | 69.0/71.4 | 5.63 |
-| cot_xor2_1 | 29.64 | A | 178.5 | 244.1 | 178.5 | 244.1 | 170.6/244.1 | 18.39 |
+| cot_xor2_1 | 29.64 | A | 121.2 | 190.2 | 121.2 | 190.2 | 114.7/190.2 | 18.83 |
 | sg13g2_xor2_1 | 29.03 | A | 102.2 | 103.9 | 99.8 | 103.9 | 78.2/62.8 | 4.06 |
-| cot_maj3_1 | 46.57 | A | 250.8 | 352.7 | 250.8 | 352.7 | 250.9/352.7 | 22.88 |
-| NOT MAJ3, area map | 21.77 | A | 170.1 | 170.1 | 170.1 | 170.1 | 169.3/157.5 | 16.16 |
-| NOT MAJ3, delay map | 30.84 | B | 172.4 | 163.3 | 156.2 | 134.8 | 155.4/134.3 | 14.70 |
-| cot_th35_1 | 88.91 | A | 551.2 | 717.2 | 551.2 | 717.2 | 536.7/700.7 | 35.49 |
-| NOT T_3^5, area map | 83.46 | B | 514.1 | 492.6 | 513.0 | 491.5 | 247.9/241.5 | 65.51 |
-| NOT T_3^5, delay map | 97.98 | C | 369.6 | 391.0 | 166.9 | 148.3 | 168.0/149.1 | 18.11 |
+| cot_maj3_1 | 46.57 | A | 154.9 | 237.8 | 154.9 | 237.8 | 154.9/237.8 | 22.11 |
+| NOT MAJ3, area map | 21.77 | A | 169.8 | 169.8 | 169.8 | 169.8 | 169.0/157.2 | 16.10 |
+| NOT MAJ3, delay map | 30.84 | B | 172.2 | 162.9 | 155.8 | 134.5 | 155.0/134.0 | 14.65 |
+| cot_th35_1 | 88.91 | A | 322.9 | 496.4 | 322.9 | 496.4 | 322.9/496.4 | 39.41 |
+| NOT T_3^5, area map | 83.46 | B | 512.6 | 490.9 | 511.4 | 489.8 | 247.3/240.8 | 65.23 |
+| NOT T_3^5, delay map | 97.98 | C | 367.6 | 389.0 | 166.2 | 147.7 | 167.1/148.5 | 18.00 |
 
-*tt, 12 fF on each output*
+tt, 12 fF on each output
 
 | Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -143,16 +143,16 @@ Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 
 | sg13g2_inv_1 | 5.44 | A | 63.7 | 56.7 | 63.7 | 56.7 | 63.7/56.6 | 1.76 |
 | cot_buf_1 | 7.06 | A | 97.9 | 97.3 | 97.9 | 97.3 | 97.9/97.3 | 4.86 |
 | sg13g2_buf_1 | 7.26 | A | 92.0 | 90.7 | 92.0 | 90.7 | 92.0/90.7 | 5.81 |
-| cot_xor2_1 | 29.64 | A | 227.5 | 282.9 | 227.5 | 282.9 | 219.4/282.9 | 18.54 |
+| cot_xor2_1 | 29.64 | A | 160.0 | 229.5 | 160.0 | 229.5 | 153.1/229.5 | 18.99 |
 | sg13g2_xor2_1 | 29.03 | B | 148.3 | 126.1 | 147.2 | 126.1 | 125.1/96.7 | 4.12 |
-| cot_maj3_1 | 46.57 | A | 308.3 | 392.1 | 308.3 | 392.1 | 308.3/392.1 | 23.00 |
-| NOT MAJ3, area map | 21.77 | A | 197.6 | 204.1 | 197.6 | 204.1 | 197.6/185.3 | 16.37 |
-| NOT MAJ3, delay map | 30.84 | C | 195.0 | 196.5 | 178.8 | 168.1 | 179.1/168.9 | 14.88 |
-| cot_th35_1 | 88.91 | A | 631.8 | 757.6 | 631.8 | 757.6 | 615.6/740.2 | 35.56 |
-| NOT T_3^5, area map | 83.46 | B | 561.0 | 526.2 | 559.9 | 525.1 | 284.5/276.4 | 65.36 |
-| NOT T_3^5, delay map | 97.98 | C | 393.1 | 424.3 | 190.5 | 181.6 | 194.6/184.2 | 18.29 |
+| cot_maj3_1 | 46.57 | A | 197.7 | 278.2 | 197.7 | 278.2 | 197.7/278.2 | 22.31 |
+| NOT MAJ3, area map | 21.77 | A | 197.3 | 203.8 | 197.3 | 203.8 | 197.3/184.9 | 16.32 |
+| NOT MAJ3, delay map | 30.84 | C | 194.8 | 196.2 | 178.5 | 167.8 | 178.8/168.6 | 14.83 |
+| cot_th35_1 | 88.91 | A | 386.4 | 540.6 | 386.4 | 540.6 | 386.4/540.6 | 39.60 |
+| NOT T_3^5, area map | 83.46 | B | 559.4 | 524.5 | 558.3 | 523.4 | 283.9/275.7 | 65.09 |
+| NOT T_3^5, delay map | 97.98 | C | 391.2 | 422.2 | 189.7 | 181.0 | 193.7/183.5 | 18.18 |
 
-*ss, 4 fF on each output*
+ss, 4 fF on each output
 
 | Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -160,16 +160,16 @@ Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 
 | sg13g2_inv_1 | 5.44 | A | 53.7 | 50.2 | 53.7 | 50.2 | 53.7/50.2 | 1.39 |
 | cot_buf_1 | 7.06 | A | 106.2 | 110.3 | 106.2 | 110.3 | 106.3/110.3 | 3.88 |
 | sg13g2_buf_1 | 7.26 | A | 99.4 | 102.8 | 99.4 | 102.8 | 99.5/102.8 | 4.66 |
-| cot_xor2_1 | 29.64 | A | 283.8 | 398.9 | 283.8 | 398.9 | 271.2/398.9 | 14.83 |
+| cot_xor2_1 | 29.64 | A | 184.5 | 303.3 | 184.5 | 303.3 | 174.4/303.3 | 15.15 |
 | sg13g2_xor2_1 | 29.03 | A | 153.2 | 158.4 | 148.9 | 158.4 | 115.3/93.0 | 3.40 |
-| cot_maj3_1 | 46.57 | A | 410.3 | 587.3 | 410.3 | 587.3 | 410.2/587.3 | 18.45 |
-| NOT MAJ3, area map | 21.77 | A | 261.0 | 267.0 | 261.0 | 267.0 | 260.3/246.4 | 13.11 |
-| NOT MAJ3, delay map | 30.84 | B | 265.6 | 255.4 | 239.3 | 205.6 | 239.1/205.0 | 11.94 |
-| cot_th35_1 | 88.91 | A | 925.6 | 1212.7 | 925.6 | 1212.7 | 900.4/1184.6 | 28.53 |
-| NOT T_3^5, area map | 83.46 | B | 811.3 | 786.6 | 811.0 | 784.6 | 389.3/380.9 | 52.96 |
-| NOT T_3^5, delay map | 97.98 | C | 590.4 | 621.6 | 258.0 | 225.6 | 261.7/229.0 | 14.71 |
+| cot_maj3_1 | 46.57 | A | 242.7 | 383.2 | 242.7 | 383.2 | 242.7/383.2 | 17.81 |
+| NOT MAJ3, area map | 21.77 | A | 260.5 | 266.5 | 260.5 | 266.5 | 259.7/245.9 | 13.07 |
+| NOT MAJ3, delay map | 30.84 | B | 265.3 | 254.8 | 238.8 | 205.0 | 238.5/204.4 | 11.90 |
+| cot_th35_1 | 88.91 | A | 524.3 | 814.0 | 524.3 | 814.0 | 524.3/814.0 | 31.65 |
+| NOT T_3^5, area map | 83.46 | A | 809.2 | 783.8 | 809.2 | 781.8 | 388.3/379.7 | 52.73 |
+| NOT T_3^5, delay map | 97.98 | C | 587.2 | 618.3 | 256.7 | 224.6 | 260.3/227.9 | 14.62 |
 
-*ss, 12 fF on each output*
+ss, 12 fF on each output
 
 | Cell | Area (um2) | Worst input | Rise (ps) | Fall (ps) | A rise (ps) | A fall (ps) | A simulated rise/fall (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -177,28 +177,14 @@ Input slew 50 ps, every inner net of a kit map loaded with 4.60 fF (the mean of 
 | sg13g2_inv_1 | 5.44 | A | 88.9 | 80.1 | 88.9 | 80.1 | 88.9/80.2 | 1.51 |
 | cot_buf_1 | 7.06 | A | 145.2 | 144.8 | 145.2 | 144.8 | 145.3/144.8 | 3.98 |
 | sg13g2_buf_1 | 7.26 | A | 135.4 | 134.5 | 135.4 | 134.5 | 135.5/134.5 | 4.79 |
-| cot_xor2_1 | 29.64 | A | 361.6 | 462.7 | 361.6 | 462.7 | 348.7/462.7 | 14.95 |
+| cot_xor2_1 | 29.64 | A | 245.2 | 368.2 | 245.2 | 368.2 | 234.7/368.2 | 15.28 |
 | sg13g2_xor2_1 | 29.03 | B | 225.3 | 194.3 | 223.4 | 194.3 | 188.8/149.1 | 3.45 |
-| cot_maj3_1 | 46.57 | A | 501.9 | 651.1 | 501.9 | 651.1 | 501.9/651.1 | 18.57 |
-| NOT MAJ3, area map | 21.77 | A | 303.6 | 323.9 | 303.6 | 323.9 | 303.7/292.0 | 13.27 |
-| NOT MAJ3, delay map | 30.84 | C | 301.3 | 310.7 | 275.5 | 260.9 | 276.1/261.8 | 12.08 |
-| cot_th35_1 | 88.91 | A | 1056.4 | 1277.2 | 1056.4 | 1277.2 | 1028.1/1247.4 | 28.63 |
-| NOT T_3^5, area map | 83.46 | B | 885.1 | 842.4 | 884.7 | 840.4 | 447.1/438.5 | 52.86 |
-| NOT T_3^5, delay map | 97.98 | C | 628.0 | 677.0 | 295.6 | 280.9 | 303.4/286.4 | 14.85 |
-
-## Test block
-
-`make block` writes the block's netlist (`src/cotally/rings.py`) and the generated parts of the OpenROAD platform (`src/cotally/platform.py` writes the tracks, supply grid, tap rule and merged LEF from `spec/template.toml` into `build/platform/`, beside the platform's fixed files in `flow/platform/`), and places and routes the block with OpenROAD-flow-scripts into `build/block/`. The netlist is taken as written: no synthesis runs, and every instance and signal net is marked dont_touch before the repair steps. `signoff run` judges the result as `[routed]`, with the kit's DRC and LVS on the merged GDS.
-
-| Ring | Stages | Live input | Side inputs | Enable |
-|---|---|---|---|---|
-| `cot_maj3_1` | 7, rails crossed | A and A_N | B = 1, C = 0 from `cot_tie` | B of the first stage, B_N from a `cot_inv_1` |
-| `cot_xor2_1` | 7, each inverting with B = 1 | A and A_N | B = 1 from `cot_tie` | a non-inverting `cot_maj3_1` stage with C = 0, whose B is the enable |
-| `cot_th35_1` | 7, rails crossed | A and A_N | B = C = 1, D = E = 0 from `cot_tie` | B of the first stage, B_N from a `cot_inv_1` |
-
-Each ring drives a block output through a `cot_buf_1`, and taps and fill come from the flow. Disabling any ring forces it to one state. You can open the routed block in KLayout with the kit's layer colours:
-
-    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/cotally_block/base/6_final.gds
+| cot_maj3_1 | 46.57 | A | 309.9 | 449.5 | 309.9 | 449.5 | 309.8/449.5 | 17.98 |
+| NOT MAJ3, area map | 21.77 | A | 303.1 | 323.3 | 303.1 | 323.3 | 303.2/291.4 | 13.22 |
+| NOT MAJ3, delay map | 30.84 | C | 301.0 | 310.2 | 275.0 | 260.4 | 275.6/261.2 | 12.03 |
+| cot_th35_1 | 88.91 | A | 625.1 | 886.2 | 625.1 | 886.2 | 625.1/886.2 | 31.85 |
+| NOT T_3^5, area map | 83.46 | A | 883.0 | 839.6 | 883.0 | 837.6 | 446.1/437.3 | 52.63 |
+| NOT T_3^5, delay map | 97.98 | C | 624.7 | 673.7 | 294.2 | 279.9 | 301.9/285.3 | 14.76 |
 
 ## Rings
 
