@@ -72,7 +72,9 @@ MACRO cot_maj3_1
         RECT 12.490 0.665 12.650 0.870 ;
         RECT 13.055 0.845 13.345 1.055 ;
         RECT 12.490 0.870 13.055 1.030 ;
-        RECT 12.415 2.275 12.725 2.570 ;
+        RECT 12.490 2.010 12.650 2.205 ;
+        RECT 12.425 2.205 12.715 2.415 ;
+        RECT 12.490 2.415 12.650 2.610 ;
     END
   END Y
   PIN Y_N
@@ -83,8 +85,7 @@ MACRO cot_maj3_1
         RECT 14.965 0.370 15.275 0.665 ;
         RECT 15.040 0.665 15.200 1.175 ;
         RECT 15.015 1.175 15.225 1.465 ;
-        RECT 15.040 1.465 15.200 2.275 ;
-        RECT 14.965 2.275 15.275 2.570 ;
+        RECT 15.040 1.465 15.200 2.610 ;
     END
   END Y_N
   PIN VDD
@@ -194,7 +195,7 @@ MACRO cot_maj3_1
       RECT 13.945 2.275 14.255 2.570 ;
       RECT 3.755 2.395 4.045 2.420 ;
     LAYER Metal2 ;
-      RECT 12.470 0.375 12.670 2.565 ;
+      RECT 12.470 0.375 12.670 2.455 ;
       RECT 0.740 0.485 0.940 1.485 ;
       RECT 1.250 0.485 1.450 2.635 ;
       RECT 1.760 0.485 1.960 1.850 ;

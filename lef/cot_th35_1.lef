@@ -110,7 +110,9 @@ MACRO cot_th35_1
         RECT 27.280 0.665 27.440 0.870 ;
         RECT 27.935 0.845 28.225 1.055 ;
         RECT 27.280 0.870 27.935 1.030 ;
-        RECT 27.205 2.275 27.515 2.570 ;
+        RECT 27.280 2.010 27.440 2.205 ;
+        RECT 27.215 2.205 27.505 2.415 ;
+        RECT 27.280 2.415 27.440 2.610 ;
     END
   END Y
   PIN Y_N
@@ -119,9 +121,8 @@ MACRO cot_th35_1
     PORT
       LAYER Metal1 ;
         RECT 29.755 0.370 30.065 0.665 ;
-        RECT 29.830 0.665 29.990 2.275 ;
+        RECT 29.830 0.665 29.990 2.610 ;
         RECT 29.990 1.175 30.105 1.465 ;
-        RECT 29.755 2.275 30.065 2.570 ;
     END
   END Y_N
   PIN VDD
@@ -325,7 +326,7 @@ MACRO cot_th35_1
       RECT 10.895 2.440 11.185 2.465 ;
       RECT 18.545 2.440 18.835 2.465 ;
     LAYER Metal2 ;
-      RECT 27.260 0.375 27.460 2.565 ;
+      RECT 27.260 0.375 27.460 2.455 ;
       RECT 0.740 0.485 0.940 1.480 ;
       RECT 1.250 0.485 1.450 2.635 ;
       RECT 1.760 0.485 1.960 1.870 ;

@@ -54,7 +54,9 @@ MACRO cot_xor2_1
         RECT 6.880 0.665 7.040 0.870 ;
         RECT 7.295 0.845 7.585 1.055 ;
         RECT 6.880 0.870 7.295 1.030 ;
-        RECT 6.805 2.275 7.115 2.570 ;
+        RECT 6.880 2.010 7.040 2.205 ;
+        RECT 6.815 2.205 7.105 2.415 ;
+        RECT 6.880 2.415 7.040 2.610 ;
     END
   END Y
   PIN Y_N
@@ -63,9 +65,8 @@ MACRO cot_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 9.355 0.370 9.665 0.665 ;
-        RECT 9.430 0.665 9.590 2.275 ;
+        RECT 9.430 0.665 9.590 2.610 ;
         RECT 9.255 1.175 9.430 1.465 ;
-        RECT 9.355 2.275 9.665 2.570 ;
     END
   END Y_N
   PIN VDD
@@ -142,7 +143,7 @@ MACRO cot_xor2_1
       RECT 1.715 2.560 2.005 2.585 ;
       RECT 3.755 2.560 4.045 2.585 ;
     LAYER Metal2 ;
-      RECT 6.860 0.375 7.060 2.565 ;
+      RECT 6.860 0.375 7.060 2.455 ;
       RECT 0.740 0.485 0.940 2.000 ;
       RECT 1.250 0.485 1.450 2.635 ;
       RECT 1.760 0.485 1.960 2.380 ;
