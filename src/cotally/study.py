@@ -29,7 +29,7 @@ WRITE_LARGEST = 64.0
 WRITE_RESOLUTION = 0.25
 WRITE_WINDOW = 10.0
 WRITE_EDGE = 1.0
-SLOWER = 2.5
+SLOWER = 1.9
 
 
 class StudyError(RuntimeError):
@@ -240,8 +240,9 @@ def finished(folder, deck):
     """Whether an earlier run of the same deck in this folder ended cleanly, so that it can be read again"""
     folder = Path(folder)
     try:
-        return ((folder / "deck.sp").read_text() == deck and (folder / "ngspice.log").is_file()
-                and "ngspice-45 done" in (folder / "ngspice.log").read_text())
+        log = (folder / "ngspice.log").read_text()
+        return ((folder / "deck.sp").read_text() == deck and "ngspice-45 done" in log
+                and not re.search(r"^\s*Error|failed", log, re.I | re.M))
     except OSError:
         return False
 
@@ -542,10 +543,11 @@ def measure_write(job):
         if 1.0 <= factor <= WRITE_LARGEST:
             try:
                 _, expected, run = run_write(factor, True)
-            except characterise.CharacteriseError:
+                waves = ring_bench.read_columns_named(run / "waves.txt")
+            except (characterise.CharacteriseError, ring_bench.BenchError):
                 found[key], found[f"{key}_stopped"] = None, True
                 continue
-            found[key] = write_time(ring_bench.read_columns_named(run / "waves.txt"), expected, corner.vdd)
+            found[key] = write_time(waves, expected, corner.vdd)
     return found
 
 
@@ -759,7 +761,7 @@ def markdown(study, results, wire):
         for name, row in rows.items():
             if name == "winner":
                 continue
-            runs = {True: "yes", False: "no", None: ""}[row.get("runs")]
+            runs = {True: "yes", False: "no", None: ""}[row.get("runs")] if "slow_corners" not in row else "not run"
             label = f"{name} (adopted)" if name == best else name
             if row.get("held_back"):
                 label += " (held back, see below)"
@@ -842,8 +844,12 @@ def main(argv=None):
         print(f"study: {len(first)} runs at tt, with the benches and latch writes")
         stages_at_tt = run_tasks(first, results, study, ring_corners, args.jobs)
 
+        # The slower corners run only for layouts that pass the kit's DRC
         later = []
         for cell, name, live, ring, corners_of in rings:
+            if results[cell][name].get("drc") is False:
+                results[cell][name]["slow_corners"] = "not run: the layout breaks the kit's DRC"
+                continue
             measured = stages_at_tt.get((cell, name, live.pin))
             for corner in corners_of[1:]:
                 bound = study.bounds[cell][corner.name]
@@ -865,7 +871,8 @@ def main(argv=None):
         print(f"study: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    report = {"generator": "src/cotally/study.py (make study); do not edit", "wire_ff": study.wire * 1e3, **results}
+    (out / "results.json").write_text(json.dumps(report, indent=1) + "\n")
     (out / "study.md").write_text(markdown(study, results, study.wire) + "\n")
     print(f"study: wrote {out / 'study.md'}")
     return 0
