@@ -12,8 +12,9 @@ and of *cotally requirements*, and nothing was simulated for them.
 The library now holds the template, the steering-network generator, the
 Hdl21 netlister, the stick compiler, the LEF writer, the characteriser with
 its Liberty and Verilog writers, the swing and truth benches, the latch and
-link-cut faults, the OpenROAD platform, a routed test block, and the kit
-references with their equal-load tables, with the cells ``cot_inv_1``,
+link-cut faults, the OpenROAD platform, a routed test block, the kit
+references with their equal-load tables, the rings and the speed and area
+study, with the cells ``cot_inv_1``,
 ``cot_buf_1``, ``cot_tie``, ``cot_tap``, the fill cells, ``cot_maj3_1``,
 ``cot_th35_1`` and ``cot_xor2_1``. Where a cover belongs to a part that is not built yet, the table
 gives the step of *cotally architecture* (section Delivery order) that adds

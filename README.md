@@ -220,6 +220,10 @@ The XOR2 ring is also disabled while it runs, at four moments a quarter of a per
 
 The bench also predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives, the load being the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. A unit test works one three-stage ring out from straight tables and holds the code to it. The prediction reads 15.0% (tt) and 15.3% (ss) fast for `cot_maj3_1`, 7.2% and 7.5% for `cot_th35_1`, and 16.8% and 17.3% for `cot_xor2_1`, against a limit of 10%, so the MAJ3 and XOR2 rows stand in `signoff/pending`. The ff and sf rows have no prediction until the fast corner is characterised. As a second simulation, the `cot_maj3_1` ring is also built from its cells' own extracted netlists with each net's routed wire lumped to ground, and the extracted ring runs at 0.888 of its frequency at tt, just below the row's 0.9, which also stands in `signoff/pending`. The tables and the lumped ring agree more closely with each other than with the extracted ring, which points at the wire as extracted (the two rails of a pair run side by side and switch the opposite way) rather than at the tables. In the study's rings, where every net carries the same wire to ground, the Liberty prediction of the adopted cells reads 4 to 7% fast at tt (`doc/study.md`).
 
+## Speed and area study
+
+`make study` builds every variant of `benches/study.toml` (pass, latch and output widths, an input-first network as the paper draws it, and layouts with two nMOS rows under a stepped NWell), extracts each one, runs its rings from the first and the last input at tt, ss and sf, its latch write at sf and its swing and truth rows, and adopts the fastest variant that passes all of them and the kit's DRC. It is run by hand and is not part of `make` or CI, because it takes about an hour on 8 cores. `doc/study.md` gives the method and the tables, and `doc/study_results.json` the figures of the run that it quotes.
+
 ## Benches
 
 The project's own benches run in `signoff run` over the specification's corners, each at -40, 25 and 125 C as well.
@@ -247,6 +251,6 @@ With the second patch, `logic` found 17 of its 102 input steps wrong at tt and a
 
 `signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json` (and `build/signoff/rings/report.json` for the rings, whose bench logs under `spec/` hold every printed figure), with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
 
-The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans and schematics, the ring bench's waveform reading, and the ring prediction against a ring worked out from straight tables, the platform parts, the restoring study and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans and schematics, the ring bench's waveform reading, and the ring prediction against a ring worked out from straight tables, the platform parts, the restoring study, the speed and area study (its configuration, ring and latch-write decks, its readings of signoff's DRC and bench reports, and the adopted cells' study figures against a Liberty prediction and a hand calculation of their energy) and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
-`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the speed and area study, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references, the ring prediction of MAJ3 and XOR2, and one point of the equal-load second simulation.
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references (routed and in the study), the T_3^5 area, the two-row layouts that do not route, the ring prediction of MAJ3 and XOR2, the MAJ3 ring's second simulation, and one point of the equal-load second simulation.
