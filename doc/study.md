@@ -45,7 +45,19 @@ CHECKS
 
 ## What is adopted
 
-ADOPTED
+| Cell | Adopted variant | Area (um2) | tt stage from the first input (ps) | Faster kit reference (ps) | Rate ratio |
+|---|---|---|---|---|---|
+| `cot_maj3_1` | output pMOS 0.70, one row | 46.57 | 190.3 | 160.5 (NOT MAJ3, delay map) | 0.84 |
+| `cot_th35_1` | output pMOS 0.70, one row | 88.91 | 397.1 | 177.8 (NOT T_3^5, delay map) | 0.45 |
+| `cot_xor2_1` | output pMOS 0.70 | 29.64 | 145.0 | 114.1 (`sg13g2_xor2_1`) | 0.79 |
+
+Every adopted cell has pass devices 0.69 um wide, a 0.30 um latch and output inverters of 0.40 um nMOS and 0.70 um pMOS. Widening the pass devices from 0.40 um to the whole band gave most of the gain (MAJ3 303.2 to 197.6 ps, T_3^5 617.8 to 402.5 ps, XOR2 205.1 to 151.9 ps), and skewing the output inverters toward the rising output gave a few percent more. The narrower latch was as fast, but a 0.22 um latch cannot hold a contact (Cnt.c), and 0.75 um output pMOS bring the gate poly too close to the active (Gat.d), so neither is drawable with this template.
+
+The two-row layouts are the fastest and smallest variants of MAJ3 (172.2 ps, 29.64 um2) and T_3^5 (284.1 ps, 49.39 um2, under the NOT T_3^5 area map's 83.4 um2). They pass DRC, LVS, abutment and the LEF check, but OpenROAD's detailed route of the test block left 365 Metal2 spacing violations and shorts at their pins, and the MAJ3 ring 105, because their Metal2 stubs and drops leave the router no clear vertical track out of a pin. They are held back until a layout keeps such a track free at every pin (design review D5).
+
+The input-first variants are slower from A (MAJ3 246.1 ps, XOR2 183.7 ps), because the driving stage then pushes its current through the pass network into the latch, and they are faster only from the last input. The plan keeps such a variant only if its Liberty still predicts its ring within 10%, and since it lost on rate that was not tried.
+
+The routed rings of `signoff/rings.toml` on the adopted cells give the rate on the test block's own wiring, where each rail of a one-row ring carries 9 to 13 fF: 0.59 (MAJ3), 0.31 (T_3^5) and 0.43 (XOR2) of the kit reference rings at tt, up from 0.41, 0.20 and 0.32 (README, section Rings).
 
 ## Restoration after three devices
 
@@ -58,4 +70,4 @@ ADOPTED
 
 ## Still short
 
-SHORT
+No adopted cell reaches the kit reference's rate, and the T_3^5 area stays above the kit reference's. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 (`study:maj3_rate`, `study:th35_rate`), the T_3^5 area (`study:th35_area`), the two-row layouts that do not route (`study:two_rows`), and the routed ring rates (`miss:rings:maj3_rate`, `miss:rings:th35_rate`). Only the two-row MAJ3 comes near the rate (0.93 of the delay map's, 1.11 of the area map's), and only the two-row T_3^5 meets the area.
