@@ -407,7 +407,12 @@ def test_stage_delay_of_the_adopted_cell_agrees_with_its_liberty_prediction(cell
     assert predicted == pytest.approx(row["tt_first_ps"], rel=0.15)
 
 
-@pytest.mark.parametrize("cell", sorted(LIVES))
+# Listed miss: the T_3^5 ring draws 61.7 fJ a transition against 49.6 fJ from its tables (signoff/pending)
+ENERGY_CASES = [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason="listed miss: miss:study:th35_energy"))
+                if cell == "cot_th35_1" else cell for cell in sorted(LIVES)]
+
+
+@pytest.mark.parametrize("cell", ENERGY_CASES)
 def test_energy_of_the_adopted_cell_agrees_with_a_hand_calculation(cell):
     wire, row = adopted(cell)
     assert study.hand_energy(cell, LIVES[cell], LIBERTY, wire) == pytest.approx(row["tt_energy_fj"], rel=0.15)

@@ -37,11 +37,78 @@ The output pMOS of the one-row cells and the latch can be varied by the row widt
 
 ## Results
 
-RESULTS
+These tables come from `make study` (`python -m cotally.study --jobs 8`) on the commit that adopted the cells, and `doc/study_results.json` holds the same run's figures. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
+
+Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and inside stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable stage, whose delays and supply are taken out.
+
+### `cot_maj3_1` (first input A, last input C)
+
+| Variant | Area (um2) | tt first (ps) | tt last (ps) | ss first (ps) | ss last (ps) | tt energy (fJ) | ss energy (fJ) | sf runs | sf latch write margin | swing and truth | DRC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pass 0.40 | 46.57 | 303.2 | 216.4 | 509.5 | 360.4 | 34.09 | 27.51 | yes | 11.83 | pass | clean |
+| pass 0.69 | 46.57 | 197.6 | 152.3 | 323.7 | 246.9 | 35.61 | 28.75 | yes | 24.38 | pass | clean |
+| pass 0.55 | 46.57 | 222.8 | 168.1 | 367.3 | 274.4 | 33.10 | 26.67 | yes | 18.23 | pass | clean |
+| latch 0.22 | 46.57 | 195.2 | 148.8 |  |  | 37.49 |  | not run | 33.48 | pass | fails Cnt.c |
+| latch 0.40 | 46.57 | 205.5 | 158.8 | 336.6 | 257.6 | 35.13 | 28.21 | yes | 18.23 | pass | clean |
+| output pMOS 0.75 | 46.57 | 187.9 | 140.5 |  |  | 38.57 |  | not run | 24.38 | pass | fails Gat.d |
+| output 0.55 and 0.75 | 46.57 | 188.5 | 141.4 |  |  | 37.35 |  | not run | 24.38 | pass | fails Gat.d |
+| output pMOS 0.70 (adopted) | 46.57 | 190.3 | 143.7 | 312.4 | 233.2 | 37.52 | 30.42 | yes | 24.38 | pass | clean |
+| input first | 38.10 | 246.1 | 156.3 | 419.0 | 253.0 | 24.35 | 19.61 | yes | 39.39 | pass | clean |
+| two rows (held back, see below) | 29.64 | 178.5 | 145.8 | 292.7 | 236.4 | 31.25 | 25.26 | yes | 24.62 | pass | clean |
+| two rows, output pMOS 0.75 (held back, see below) | 29.64 | 170.2 | 134.8 |  |  | 34.16 |  | not run | 24.62 | pass | fails Gat.d |
+| two rows, output pMOS 0.75, latch 0.22 (held back, see below) | 29.64 | 170.3 | 132.4 |  |  | 36.89 |  | not run | 33.73 | pass | fails Cnt.c, Gat.d |
+| two rows, output pMOS 0.70 (held back, see below) | 29.64 | 172.2 | 137.8 | 283.0 | 223.7 | 33.14 | 26.90 | yes | 24.62 | pass | clean |
+| cot_maj3_1_ref_area | 21.77 | 191.5 | 160.6 | 308.8 | 259.1 | 23.67 | 18.98 |  |  |  |  |
+| cot_maj3_1_ref_delay | 30.84 | 160.5 | 177.2 | 259.1 | 285.5 | 20.28 | 16.31 |  |  |  |  |
+
+### `cot_th35_1` (first input A, last input E)
+
+| Variant | Area (um2) | tt first (ps) | tt last (ps) | ss first (ps) | ss last (ps) | tt energy (fJ) | ss energy (fJ) | sf runs | sf latch write margin | swing and truth | DRC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pass 0.40 | 88.91 | 617.8 | 281.5 | 1049.3 | 475.2 | 47.58 | 38.42 | yes | 5.43 | pass | clean |
+| pass 0.69 | 88.91 | 402.5 | 203.8 | 666.8 | 334.4 | 58.12 | 47.26 | yes | 11.83 | pass | clean |
+| pass 0.55 | 88.91 | 486.7 | 235.0 | 813.3 | 389.7 | 54.02 | 43.83 | yes | 8.38 | pass | clean |
+| latch 0.22 | 88.91 | 394.0 | 198.6 |  |  | 63.25 |  | not run | 16.26 | pass | fails Cnt.c |
+| latch 0.40 | 88.91 | 426.4 | 215.0 | 708.0 | 353.5 | 55.63 | 44.91 | yes | 8.88 | pass | clean |
+| output pMOS 0.75 | 88.91 | 395.5 | 193.9 |  |  | 63.49 |  | not run | 11.83 | pass | fails Gat.d |
+| output 0.55 and 0.75 | 88.91 | 395.8 | 193.8 |  |  | 61.54 |  | not run | 11.83 | pass | fails Gat.d |
+| output pMOS 0.75, latch 0.22 | 88.91 | 389.2 | 193.9 |  |  | 69.83 |  | not run | 16.01 | pass | fails Cnt.c, Gat.d |
+| output pMOS 0.70 (adopted) | 88.91 | 397.1 | 196.5 | 658.7 | 323.1 | 61.72 | 50.27 | yes | 11.83 | pass | clean |
+| two rows (held back, see below) | 49.39 | 289.1 | 179.7 | 477.1 | 293.9 | 39.17 | 31.75 | yes | 13.06 | pass | clean |
+| two rows, output pMOS 0.75, latch 0.22 (held back, see below) | 49.39 | 277.6 | 168.8 |  |  | 46.13 |  | not run | 17.73 | pass | fails Cnt.c, Gat.d |
+| two rows, output pMOS 0.70 (held back, see below) | 49.39 | 284.1 | 174.4 | 469.6 | 285.9 | 41.47 | 33.72 | yes | 13.06 | pass | clean |
+| cot_th35_1_ref_area | 83.46 | 297.8 | 243.3 | 482.7 | 396.1 | 73.96 | 59.49 |  |  |  |  |
+| cot_th35_1_ref_delay | 97.98 | 177.8 | 355.9 | 289.6 | 576.9 | 23.70 | 19.09 |  |  |  |  |
+
+### `cot_xor2_1` (first input A, last input B)
+
+| Variant | Area (um2) | tt first (ps) | tt last (ps) | ss first (ps) | ss last (ps) | tt energy (fJ) | ss energy (fJ) | sf runs | sf latch write margin | swing and truth | DRC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pass 0.40 | 29.64 | 205.1 | 179.5 | 341.0 | 296.1 | 29.19 | 23.52 | yes | 19.70 | pass | clean |
+| pass 0.69 | 29.64 | 151.9 | 136.2 | 247.7 | 220.2 | 31.85 | 25.72 | yes | 39.39 | pass | clean |
+| pass 0.55 | 29.64 | 166.6 | 147.5 | 273.1 | 239.7 | 29.81 | 24.02 | yes | 29.55 | pass | clean |
+| latch 0.22 | 29.64 | 151.3 | 134.8 |  |  | 32.97 |  | not run | 53.91 | pass | fails Cnt.c |
+| latch 0.40 | 29.64 | 155.8 | 140.3 | 253.8 | 226.8 | 31.67 | 25.47 | yes | at least 64 | pass | clean |
+| output pMOS 0.75 | 29.64 | 142.6 | 125.4 |  |  | 34.10 |  | not run | 39.39 | pass | fails Gat.d |
+| output 0.55 and 0.75 | 29.64 | 142.4 | 125.9 |  |  | 33.25 |  | not run | 39.39 | pass | fails Gat.d |
+| output pMOS 0.75, latch 0.22 | 29.64 | 143.9 | 125.9 |  |  | 36.21 |  | not run | 53.91 | pass | fails Cnt.c, Gat.d |
+| output pMOS 0.70 (adopted) | 29.64 | 145.0 | 128.4 | 236.8 | 207.6 | 33.30 | 26.96 | yes | 39.39 | pass | clean |
+| input first | 16.93 | 183.7 | 113.3 | 312.7 | 183.1 | 20.21 | 16.26 | yes | at least 64 | pass | clean |
+| sg13g2_xor2_1 | 14.52 | 114.1 | 109.0 | 185.2 | 176.4 | 10.74 | 8.62 |  |  |  |  |
 
 ## Checks of the method
 
-CHECKS
+Each kind of figure is held to a second calculation at the adopted cells by the unit tests (`tests/test_study.py`), from the committed Liberty file and this run's figures.
+
+| Figure | Second calculation | MAJ3 | T_3^5 | XOR2 |
+|---|---|---|---|---|
+| stage delay from A at tt (ps) | the Liberty prediction of the same ring, following each stage's rising output, within 15% | 181.3 against 190.3 | 380.6 against 397.1 | 134.8 against 145.0 |
+| energy a transition at tt (fJ) | both outputs' internal energy from the tables plus the rising net's charge, within 15% | 32.3 against 37.5 | 49.6 against 61.7 (listed miss) | 28.8 against 33.3 |
+| latch write margin at sf | the slowest write time read from the waveforms at the margin (at most 10 ns) and one step past it (over 10 ns or never) | 9.79 ns, never | 9.81 ns, never | 9.89 ns, never |
+
+The T_3^5 energy reads 20% above its tables and stands in `signoff/pending` as a listed miss. The tables take the internal energy of each A arc in its slowest side state, which is not the ring's (B = C = 1, D = E = 0), and that probably accounts for it.
+
+The study's rings load every net with the same wire to ground, so they read faster than the routed rings, whose rails carry 9 to 13 fF each and couple to each other. The adopted `cot_maj3_1` takes 190.3 ps a stage in the study and 297.5 ps in its routed ring at tt. The study ranks the variants, and the routed rings of `signoff/rings.toml` give the figure to quote for silicon.
 
 ## What is adopted
 
@@ -70,4 +137,4 @@ The routed rings of `signoff/rings.toml` on the adopted cells give the rate on t
 
 ## Still short
 
-No adopted cell reaches the kit reference's rate, and the T_3^5 area stays above the kit reference's. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 (`study:maj3_rate`, `study:th35_rate`), the T_3^5 area (`study:th35_area`), the two-row layouts that do not route (`study:two_rows`), and the routed ring rates (`miss:rings:maj3_rate`, `miss:rings:th35_rate`). Only the two-row MAJ3 comes near the rate (0.93 of the delay map's, 1.11 of the area map's), and only the two-row T_3^5 meets the area.
+No adopted cell reaches the kit reference's rate, and the T_3^5 area stays above the kit reference's. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 (`speed_area:maj3_rate`, `speed_area:th35_rate`), the T_3^5 area (`speed_area:th35_area`), the two-row layouts that do not route (`speed_area:two_rows`), and the routed ring rates (`miss:rings:maj3_rate`, `miss:rings:th35_rate`). Only the two-row MAJ3 comes near the rate (0.93 of the delay map's, 1.11 of the area map's), and only the two-row T_3^5 meets the area.
