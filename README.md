@@ -88,7 +88,7 @@ The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotall
 
 Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. The complement gates are contacted on a Metal1 line just above the band (near y 1.22 um), and the true gates on poly straps above that (near y 1.62 um). The steering nodes run on Metal1 tracks reached through Metal2 drops, and on Metal3 straps on the row's Metal3 tracks where Metal1 runs out (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three. Layouts with two nMOS rows under a stepped NWell, which halve the area of MAJ3 and T_3^5, are drawn in `cells/study/` and measured in the study, but they are not adopted, because the router could not reach their pins cleanly (see `doc/study.md`).
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um):
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um) in the build of commit bef5261:
 
 | Netlist | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The delay map of NOT MAJ3 came out slower than the area map, so the area map is 
 
 The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.5% (rise) and 8.0% (fall) above it. At 12 fF the fall reads 10.1% (tt) and 10.9% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
 
-At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 170 ps for the NOT MAJ3 area map and 156 and 135 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 166 and 148 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures come from `make compare` on the adopted cells.
+At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 170 ps for the NOT MAJ3 area map and 156 and 135 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 166 and 148 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures come from `make compare` in the build of commit bef5261, which adopted the cells.
 
 Input slew 50 ps, every inner net of a kit map loaded with 4.52 fF (the mean of 59 routed nets of the test block).
 
@@ -192,7 +192,7 @@ Each CPL cell has a ring of seven stages of its own, built as the test block bui
 
 `signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction, and runs `src/cotally/ring_bench.py` on each extracted ring at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C). The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient is as long as 15 cycles at the period that `benches/ring_periods.toml` expects for that ring and corner. The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count. Where the enable stage is another cell (the `cot_maj3_1` stage of the XOR2 ring and the `sg13g2_nand2_1` of every kit ring), its own rise and fall delays, measured in the same transient, are taken out of the period first. A second run of every ring enables it from the supply ramp and reports whether it runs, which every ring did at every corner. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
 
-These figures come from `signoff run signoff/rings.toml` on the cells that the speed and area study adopted (one nMOS row, pass devices 0.69 um, output pMOS 0.70 um). The rate ratio is the kit ring's stage delay over the cotally ring's, and the target is at least 1 on MAJ3 and T_3^5.
+These figures come from `signoff run signoff/rings.toml` on commit 91f86a7, with the cells that the speed and area study adopted (one nMOS row, pass devices 0.69 um, output pMOS 0.70 um). The rate ratio is the kit ring's stage delay over the cotally ring's, and the target is at least 1 on MAJ3 and T_3^5.
 
 | Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio | Target |
 |---|---|---|---|---|---|---|---|

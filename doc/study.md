@@ -37,7 +37,7 @@ The output pMOS of the one-row cells and the latch can be varied by the row widt
 
 ## Results
 
-These tables come from `make study` (`python -m cotally.study --jobs 8`) on the commit that adopted the cells, and `doc/study_results.json` holds the same run's figures. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
+These tables come from `make study` (`python -m cotally.study --jobs 8`) on commit 5b1355d, with the adopted cells, and `doc/study_results.json` holds the same run's figures. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
 
 Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and inside stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable stage, whose delays and supply are taken out.
 
