@@ -424,3 +424,9 @@ def test_write_time_of_the_adopted_cell_straddles_the_window(cell):
     assert row["write_ns_at_margin"] is not None and row["write_ns_at_margin"] <= study.WRITE_WINDOW
     past = row.get("write_ns_past_margin")
     assert past is None or past > study.WRITE_WINDOW
+
+
+def test_a_garbled_result_of_an_earlier_run_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text("RESULT 0 final\nngspice-45 done\n")
+    with pytest.raises(study.characterise.CharacteriseError, match="unreadable result line"):
+        study.results_of(tmp_path)

@@ -218,17 +218,22 @@ def run_deck(text, folder, minutes=20):
         line = next(line for line in (done.stdout + done.stderr).splitlines()
                     if re.search(r"^\s*Error[: ]|error on line|failed|no such vector", line, re.I))
         raise CharacteriseError(f"{folder}/deck.sp: {line.strip()}")
+    return read_results(done.stdout, folder / "deck.sp")
+
+
+def read_results(text, deck):
+    """RESULT lines of an ngspice run's output as {index: {name: value}}"""
     found = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         if line.startswith("RESULT"):
             match = RESULT.match(line)
             if not match:
-                raise CharacteriseError(f"{folder}/deck.sp: unreadable result line {line.strip()!r}")
+                raise CharacteriseError(f"{deck}: unreadable result line {line.strip()!r}")
             index, name, value = match.groups()
             try:
                 number = float(value)
             except ValueError:
-                raise CharacteriseError(f"{folder}/deck.sp: {name} at point {index} measured nothing ({value!r})") from None
+                raise CharacteriseError(f"{deck}: {name} at point {index} measured nothing ({value!r})") from None
             found.setdefault(int(index), {})[name] = number
     return found
 

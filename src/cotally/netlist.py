@@ -77,7 +77,8 @@ def threshold_cell(cell, length):
     builder = Builder(cell.name, cell.ports, length)
     names = binding(cell)
 
-    # Take the first column's nodes from the first input pair itself, as the paper draws it
+    # Tie the first input pair straight into the second column (Practical Low-Cost CPL Implementations of
+    # Threshold Logic Functions, section 3)
     driven = {}
     if getattr(cell, "first_column", "gated") == "input":
         true, complement = names[0]

@@ -192,8 +192,7 @@ def build(variant, folder):
         done = subprocess.run(step, cwd=ROOT, env=environment, capture_output=True, text=True)
         if done.returncode != 0:
             raise StudyError(f"variant {variant.name}: {' '.join(step[1:3])} failed: {(done.stderr or done.stdout).strip()[-300:]}")
-    for name in ("cot_tap.gds",):
-        (folder / name).write_bytes((ROOT / "build" / "gds" / name).read_bytes())
+    (folder / "cot_tap.gds").write_bytes((ROOT / "build" / "gds" / "cot_tap.gds").read_bytes())
     (folder / "cot_tap.spice").write_text((ROOT / "spice" / "cot_tap.spice").read_text())
     (folder / "study.toml").write_text(configuration(folder, variant.cell))
     netlist = folder / "extracted" / f"{variant.cell}.spice"
@@ -249,13 +248,8 @@ def finished(folder, deck):
 
 def results_of(folder):
     """RESULT lines of an earlier run's log, as characterise.run_deck returns them"""
-    found = {}
-    for line in (Path(folder) / "ngspice.log").read_text().splitlines():
-        match = characterise.RESULT.match(line)
-        if match:
-            index, name, value = match.groups()
-            found.setdefault(int(index), {})[name] = float(value)
-    return found
+    folder = Path(folder)
+    return characterise.read_results((folder / "ngspice.log").read_text(), folder / "deck.sp")
 
 
 def cpl_stage(cell, index, live, previous, ports):
@@ -356,8 +350,8 @@ def ring_deck(title, body, output, corner, stop, step, probes=()):
     return "\n".join([
         f"* {title}", f".lib {characterise.kit() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".temp {corner.temp:g}", f".option {characterise.OPTIONS}", *body,
-        f"vvdd VDD 0 pwl(0 0 {ramp:g}n {vdd})", f"vvdde VDDE 0 pwl(0 0 {ramp:g}n {vdd})", "vvss VSS 0 0", "v_hi hi 0 pwl(0 0 {0}n {1})".format(ramp, vdd),
-        "v_lo lo 0 0", f"v_en en 0 pwl(0 0 {ENABLE:g}n 0 {ENABLE + 0.05:g}n {vdd})",
+        f"vvdd VDD 0 pwl(0 0 {ramp:g}n {vdd})", f"vvdde VDDE 0 pwl(0 0 {ramp:g}n {vdd})", "vvss VSS 0 0",
+        f"v_hi hi 0 pwl(0 0 {ramp}n {vdd})", "v_lo lo 0 0", f"v_en en 0 pwl(0 0 {ENABLE:g}n 0 {ENABLE + 0.05:g}n {vdd})",
         f"v_en_n en_n 0 pwl(0 0 {ramp:g}n {vdd} {ENABLE:g}n {vdd} {ENABLE + 0.05:g}n 0)",
         ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
         f"tran {step:g}n {stop:.6g}n 0 {characterise.largest_step(0.01):.4g}n",
@@ -857,7 +851,7 @@ def main(argv=None):
                     bound = min(bound, SLOWER * measured * 1e-3)
                 later.append(ring_task(cell, name, live, ring, corner, bound))
         # Start the longest transients first, so that the pool does not end on one of them
-        later.sort(key=lambda task: -task[2][7] * task[2][5])
+        later.sort(key=lambda task: -task[2][7])
         print(f"study: {len(later)} runs at the other corners")
         run_tasks(later, results, study, ring_corners, args.jobs)
 

@@ -222,7 +222,7 @@ The bench also predicts each CPL ring's period from the Liberty file alone (`src
 
 ## Speed and area study
 
-`make study` builds every variant of `benches/study.toml` (pass, latch and output widths, an input-first network as the paper draws it, and layouts with two nMOS rows under a stepped NWell), extracts each one, runs its rings from the first and the last input at tt, ss and sf, its latch write at sf and its swing and truth rows, and adopts the fastest variant that passes all of them and the kit's DRC. It is run by hand and is not part of `make` or CI, because its rings, latch writes and bench runs take far longer than the CI budget allows. It reads back the runs of an earlier invocation whose decks and sources are unchanged. `doc/study.md` gives the method and the tables, and `doc/study_results.json` the figures of the run that it quotes.
+`make study` builds every variant of `benches/study.toml` (pass, latch and output widths, an input-first network with A tied straight into the second column, as in *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (section 3), and layouts with two nMOS rows under a stepped NWell), extracts each one, runs its rings from the first and the last input at tt, ss and sf, its latch write at sf and its swing and truth rows, and adopts the fastest variant that passes all of them and the kit's DRC. It is run by hand and is not part of `make` or CI, because its rings, latch writes and bench runs take far longer than the CI budget allows. It reads back the runs of an earlier invocation whose decks and sources are unchanged. `doc/study.md` gives the method and the tables, and `doc/study_results.json` the figures of the run that it quotes.
 
 ## Benches
 

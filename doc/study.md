@@ -30,7 +30,7 @@ The variants are these. Every width is in um, and a variant not named for a size
 | pass 0.69, pass 0.55 | pass devices across the whole nMOS band, or 0.55, with the gate contacts moved above the band |
 | latch 0.22, latch 0.40 | both latch pMOS |
 | output pMOS 0.70, output pMOS 0.75, output 0.55 and 0.75 | the output inverters, skewed toward the rising output that starts the next stage |
-| input first | the first column's four transistors removed and its nodes taken from the A pair itself, as the paper draws it; A and A_N then drive the pass network |
+| input first | the first column's four transistors removed and its nodes taken from the A pair itself, as in *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (section 3); A and A_N then drive the pass network |
 | two rows | the true rail in the nMOS band and the complement rail in an upper nMOS row under a stepped NWell, node for node on shared gates (design review N1 to N7) |
 
 The output pMOS of the one-row cells and the latch can be varied by the row widths of the stick file alone. The input-first and two-row layouts were drawn as their own stick files in `cells/study/`.
