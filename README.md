@@ -112,7 +112,7 @@ The delay map of NOT MAJ3 came out slower than the area map, so the area map is 
 
 `make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (4.52 fF over 59 nets of `6_final.spef` with the adopted cells). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
 
-The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.5% (rise) and 8.0% (fall) above it. At 12 fF the fall reads 10.1% (tt) and 10.9% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
+The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.5% (rise) and 8.0% (fall) above it. At 12 fF the fall reads 10.2% (tt) and 11.0% (ss) above (make compare on the adopted cells, with 4.52 fF of wire), which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
 
 At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 170 ps for the NOT MAJ3 area map and 156 and 135 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 166 and 148 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures come from `make compare` in the build of commit bef5261, which adopted the cells.
 
