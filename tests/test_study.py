@@ -430,3 +430,120 @@ def test_a_garbled_result_of_an_earlier_run_fails(tmp_path):
     (tmp_path / "ngspice.log").write_text("RESULT 0 final\nngspice-45 done\n")
     with pytest.raises(study.characterise.CharacteriseError, match="unreadable result line"):
         study.results_of(tmp_path)
+
+
+# Every input over every side state
+
+def test_maj3_input_has_two_side_states():
+    assert study.side_states("cot_maj3_1", "A") == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+
+
+def test_th35_input_has_six_side_states():
+    for pin in "ABCDE":
+        states = study.side_states("cot_th35_1", pin)
+        assert len(states) == 6 and all(sum(state.values()) == 2 for state in states)
+    assert len(study.sweep("cot_th35_1")) == 30
+
+
+def test_unknown_input_fails():
+    with pytest.raises(StudyError, match="no input F"):
+        study.side_states("cot_maj3_1", "F")
+
+
+def test_sweep_enables_through_the_first_side_input_at_one():
+    lives = study.sweep("cot_xor2_1")
+    assert [(live.pin, live.sides, live.enable) for live in lives] == [
+        ("A", {"B": 0}, ""), ("A", {"B": 1}, "B"), ("B", {"A": 0}, ""), ("B", {"A": 1}, "A")]
+    assert study.label(lives[1]) == "A (B=1)"
+
+
+def test_maps_invert_and_the_kit_xor2_inverts_only_with_a_side_at_one():
+    assert study.reference_inverts("cot_maj3_1", "cot_maj3_1_ref_area", study.Live("A", {"B": 0, "C": 1}, "C"))
+    assert study.reference_inverts("cot_xor2_1", "sg13g2_xor2_1", study.Live("A", {"B": 1}, "B"))
+    assert not study.reference_inverts("cot_xor2_1", "sg13g2_xor2_1", study.Live("A", {"B": 0}, ""))
+
+
+def kit_cells(folder):
+    (folder / "sg13g2_xor2_1.spice").write_text(".SUBCKT sg13g2_xor2_1 B A X VDD VSS\n.ENDS\n")
+    (folder / "sg13g2_nand2_1.spice").write_text(".SUBCKT sg13g2_nand2_1 Y A B VDD VSS\n.ENDS\n")
+
+
+def test_kit_ring_that_does_not_invert_closes_through_a_nand2(tmp_path):
+    kit_cells(tmp_path)
+    live = study.Live("A", {"B": 0}, "")
+    lines, output, probes = study.kit_ring("sg13g2_xor2_1", tmp_path, live, 3, 0.0046, inverting=False)
+    print("study: kit XOR2 ring with B = 0 closes through", [line for line in lines if "x_enable" in line])
+    assert "x0_u0 lo y_last y_0 VDD VSS sg13g2_xor2_1" in lines
+    assert "x_enable y_last en y_2 VDDE VSS sg13g2_nand2_1" in lines
+    assert output == "y_2" and probes == ("y_2", "y_last", True)
+    assert not any(line.startswith("v_close") for line in lines)
+    assert sum(line.startswith("c_wire_") for line in lines) == 4
+
+
+def test_inverting_kit_ring_takes_its_enable_from_a_side_input(tmp_path):
+    kit_cells(tmp_path)
+    lines, _, probes = study.kit_ring("sg13g2_xor2_1", tmp_path, study.Live("A", {"B": 1}, "B"), 3, 0.0046)
+    assert "x0_u0 en y_last y_0 VDD VSS sg13g2_xor2_1" in lines
+    assert "x1_u0 hi y_0 y_1 VDD VSS sg13g2_xor2_1" in lines
+    assert probes is None and "v_close y_last y_2 0" in lines
+
+
+def test_inverting_kit_ring_without_a_side_at_one_fails(tmp_path):
+    kit_cells(tmp_path)
+    with pytest.raises(StudyError, match="no side input to enable it"):
+        study.kit_ring("sg13g2_xor2_1", tmp_path, study.Live("A", {"B": 0}, ""), 3, 0.0046)
+
+
+def entry(tt, ss=None):
+    found = {"tt_ps": tt}
+    if ss is not None:
+        found["ss_ps"] = ss
+    return found
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_slowest_and_fastest_inputs_in_both_orders(order):
+    values = {"A": entry(200.0, 320.0), "B": entry(150.0, 240.0)}
+    entries = {name: values[name] for name in order}
+    print(f"study: inputs in the order {order}")
+    assert study.extremes(entries) == ("A", "B")
+
+
+def test_input_that_missed_a_corner_takes_no_part():
+    assert study.extremes({"A": entry(900.0), "B": entry(150.0, 240.0), "C": entry(100.0, 160.0)}) == ("B", "C")
+    with pytest.raises(StudyError, match="no input ran"):
+        study.extremes({"A": entry(900.0)})
+
+
+@pytest.mark.parametrize("order", [("area", "delay"), ("delay", "area")])
+def test_each_column_takes_the_faster_map(order):
+    maps = {"area": {"A (B=1)": entry(170.0), "B (A=1)": entry(160.0)},
+            "delay": {"A (B=1)": entry(150.0), "B (A=1)": entry(180.0)}}
+    references = {f"ref_{name}": maps[name] for name in order}
+    cell = {"A (B=1)": entry(200.0), "B (A=1)": entry(100.0)}
+    found = study.ratios(cell, references, "tt")
+    print(f"study: maps in the order {order}: {found}")
+    assert found["slowest"]["reference"] == "ref_area" and found["slowest"]["reference_ps"] == 170.0
+    assert found["slowest"]["cell_input"] == "A (B=1)" and found["slowest"]["ratio"] == pytest.approx(0.85)
+    assert found["fastest"]["reference"] == "ref_delay" and found["fastest"]["reference_input"] == "A (B=1)"
+    assert found["fastest"]["ratio"] == pytest.approx(1.5)
+
+
+def test_reference_that_never_ran_fails():
+    with pytest.raises(StudyError, match="no input of ref ran"):
+        study.ratios({"A (B=1)": entry(200.0)}, {"ref": {"A (B=1)": {}}}, "tt")
+
+
+def test_ring_inputs_name_the_slowest_of_the_cell_and_of_the_faster_reference():
+    names = {"cot_maj3_1": {"A (B=1 C=0)": {"pin": "A", "sides": {"B": 1, "C": 0}, **entry(190.0, 310.0)},
+                            "C (A=1 B=0)": {"pin": "C", "sides": {"A": 1, "B": 0}, **entry(140.0, 230.0)}},
+             "ref_area": {"A (B=1 C=0)": {"pin": "A", "sides": {"B": 1, "C": 0}, **entry(190.0, 300.0)}},
+             "ref_delay": {"B (A=0 C=1)": {"pin": "B", "sides": {"A": 0, "C": 1}, **entry(177.0, 290.0)},
+                           "A (B=1 C=0)": {"pin": "A", "sides": {"B": 1, "C": 0}, **entry(160.0, 260.0)}}}
+    text = study.ring_inputs({"cot_maj3_1": names})
+    print(text)
+    import tomllib
+    found = tomllib.loads(text)["maj3"]
+    assert found["cell"] == {"pin": "A", "sides": {"B": 1, "C": 0}}
+    assert found["kit"] == {"reference": "ref_delay", "pin": "B", "sides": {"A": 0, "C": 1}}
+    assert "| tt | slowest | A (B=1 C=0) | 190.0 |" in study.inputs_markdown({"cot_maj3_1": names})

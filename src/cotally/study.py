@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from itertools import product
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -25,6 +26,7 @@ ENABLE = 5.0
 SETTLE = ring_bench.SETTLE
 EXTRA = 2
 ENABLE_CELL = "cot_maj3_1"
+CLOSING_CELL = "sg13g2_nand2_1"
 WRITE_LARGEST = 64.0
 WRITE_RESOLUTION = 0.25
 WRITE_WINDOW = 10.0
@@ -65,6 +67,8 @@ class Study:
     lives: dict
     references: dict
     variants: list
+    reference_bounds: dict = field(default_factory=dict)
+    inputs_bounds: dict = field(default_factory=dict)
 
 
 # Configuration
@@ -79,12 +83,16 @@ def load(path=VARIANTS):
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{path}: {error}") from None
     try:
-        lives, bounds, references = {}, {}, {}
+        lives, bounds, references, reference_bounds, inputs_bounds = {}, {}, {}, {}, {}
         for cell in data["cell"]:
             lives[cell["name"]] = [Live(pin, dict(live["sides"]), live["enable"])
                                    for pin, live in cell["live"].items()]
             bounds[cell["name"]] = {corner: float(value) for corner, value in cell["stage_ns"].items()}
             references[cell["name"]] = list(cell["references"])
+            reference_bounds[cell["name"]] = {corner: float(value) for corner, value
+                                              in cell.get("reference_stage_ns", cell["stage_ns"]).items()}
+            inputs_bounds[cell["name"]] = {corner: float(value) for corner, value
+                                           in cell.get("inputs_stage_ns", cell["stage_ns"]).items()}
             for live in lives[cell["name"]]:
                 if live.enable not in live.sides:
                     raise StudyError(f"{path}: {cell['name']} enable {live.enable} is not a side input of {live.pin}")
@@ -96,7 +104,7 @@ def load(path=VARIANTS):
                                     dict(item.get("rows", {})), dict(item.get("sizes", {})),
                                     dict(item.get("netlist", {})), str(item.get("held_back", ""))))
         study = Study(float(data["wire_ff"]) * 1e-3, int(data["stages"]), int(data["cycles"]), bounds, lives,
-                      references, variants)
+                      references, variants, reference_bounds, inputs_bounds)
     except (KeyError, TypeError, ValueError) as error:
         raise StudyError(f"{path}: missing or unreadable entry {error}") from None
     if study.stages % 2 == 0 or study.cycles <= SETTLE:
@@ -314,13 +322,31 @@ def kit_output(cell):
     return next(iter(outputs))
 
 
-def kit_ring(reference, extracted, live, stages, wire):
-    """Body of a ring of the kit reference, each stage its mapped netlist with the stated wire on every net"""
+def reference_inverts(cell, reference, live):
+    """Whether a kit reference stage inverts its live input in the live side state
+
+    The threshold maps compute the complement of the cell's function, and a single kit cell computes it.
+    """
+    logic = logic_module.Logic(library.load()[cell])
+    follows = logic.outputs["Y"]({live.pin: 1} | live.sides) == 1
+    return follows != reference.startswith("sg13g2_")
+
+
+def kit_ring(reference, extracted, live, stages, wire, inverting=True):
+    """Body of a ring of the kit reference, each stage its mapped netlist with the stated wire on every net
+
+    An inverting ring is enabled through the live side input named as its enable. A stage that does not
+    invert in its side state closes the loop through a sg13g2_nand2_1 enable stage, whose own delays
+    come out of the period as the cot_maj3_1 stage's do in a CPL ring.
+    """
     netlist = map_netlist(reference)
     unknown = [pin for pin in [live.pin, *live.sides] if pin not in netlist.inputs]
     if unknown:
         raise StudyError(f"{reference} has no input {', '.join(unknown)}")
-    cells = netlist.cells()
+    closing = not inverting
+    if inverting and not live.enable:
+        raise StudyError(f"{reference} from {live.pin} inverts but has no side input to enable it")
+    cells = netlist.cells() + ([CLOSING_CELL] if closing and CLOSING_CELL not in netlist.cells() else [])
     includes = [Path(extracted) / f"{cell}.spice" for cell in cells]
     lines = [f".include {path}" for path in includes]
     ports = {cell: kit.netlist_ports(path, cell) for cell, path in zip(cells, includes)}
@@ -328,7 +354,8 @@ def kit_ring(reference, extracted, live, stages, wire):
     for index in range(stages):
         nets = {live.pin: previous, netlist.output: f"y_{index}"}
         for pin, level in live.sides.items():
-            nets[pin] = "en" if index == 0 and pin == live.enable else ("hi" if level else "lo")
+            enabled = index == 0 and pin == live.enable and not closing
+            nets[pin] = "en" if enabled else ("hi" if level else "lo")
         for net in netlist.nets():
             nets[net] = f"s{index}_{net}"
             wires.append(nets[net])
@@ -338,18 +365,29 @@ def kit_ring(reference, extracted, live, stages, wire):
             lines.append(f"x{index}_{name.strip('_')} {' '.join(order)} {cell}")
         wires.append(f"y_{index}")
         previous = f"y_{index}"
-    lines.append(f"v_close y_last {previous} 0")
+    if not closing:
+        lines.append(f"v_close y_last {previous} 0")
+        lines += [f"c_wire_{net} {net} 0 {wire:.6g}p" for net in wires]
+        return lines, previous, None
+
+    # Close through the NAND2 on a supply of its own
+    nets = {"A": "en", "B": previous, "Y": "y_last", "VDD": "VDDE", "VSS": "VSS"}
+    missing = [port for port in ports[CLOSING_CELL] if port not in nets]
+    if missing:
+        raise StudyError(f"{CLOSING_CELL}: no net for {', '.join(missing)}")
+    lines.append(f"x_enable {' '.join(nets[port] for port in ports[CLOSING_CELL])} {CLOSING_CELL}")
+    wires.append("y_last")
     lines += [f"c_wire_{net} {net} 0 {wire:.6g}p" for net in wires]
-    return lines, previous, None
+    return lines, previous, (previous, "y_last", True)
 
 
-def ring_deck(title, body, output, corner, stop, step, probes=()):
+def ring_deck(title, body, output, corner, stop, step, probes=(), options=characterise.OPTIONS):
     """A supply ramp, the enable held low until it rises at ENABLE, and the output and supply current written out"""
     vdd = corner.vdd
     ramp = ring_bench.RAMP
     return "\n".join([
         f"* {title}", f".lib {characterise.kit() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".temp {corner.temp:g}", f".option {characterise.OPTIONS}", *body,
+        f".temp {corner.temp:g}", f".option {options}", *body,
         f"vvdd VDD 0 pwl(0 0 {ramp:g}n {vdd})", f"vvdde VDDE 0 pwl(0 0 {ramp:g}n {vdd})", "vvss VSS 0 0",
         f"v_hi hi 0 pwl(0 0 {ramp}n {vdd})", "v_lo lo 0 0", f"v_en en 0 pwl(0 0 {ENABLE:g}n 0 {ENABLE + 0.05:g}n {vdd})",
         f"v_en_n en_n 0 pwl(0 0 {ramp:g}n {vdd} {ENABLE:g}n {vdd} {ENABLE + 0.05:g}n 0)",
@@ -365,10 +403,11 @@ def measure_ring(job):
     Where the ring closes through an enable stage, its rise and fall delays come out of the period, and
     the energy is that of the whole loop shared among the stages under study.
     """
-    title, body, output, enable_stage, corner, stages, cycles, bound, folder = job
+    title, body, output, enable_stage, corner, stages, cycles, bound, folder, *options = job
     extra = 1 if enable_stage else 0
     stop = ENABLE + (cycles + EXTRA) * 2 * (stages + extra) * bound
-    deck = ring_deck(title, body, output, corner, stop, 0.002, enable_stage or ())
+    deck = ring_deck(title, body, output, corner, stop, 0.002, enable_stage[:2] if enable_stage else (),
+                     *options)
     if not finished(folder, deck):
         characterise.run_deck(deck, folder, minutes=30)
     waves = ring_bench.read_columns_named(Path(folder) / "waves.txt")
@@ -379,8 +418,10 @@ def measure_ring(job):
         return {"cycles": counted}
     rise = fall = 0.0
     if enable_stage:
-        source, target = (waves[f"v({net})"] for net in enable_stage)
-        rise, fall = ring_bench.enable_delays(times, source, target, corner.vdd, ENABLE + SETTLE * period)
+        source, target = (waves[f"v({net})"] for net in enable_stage[:2])
+        inverting = len(enable_stage) > 2 and enable_stage[2]
+        rise, fall = ring_bench.enable_delays(times, source, target, corner.vdd, ENABLE + SETTLE * period,
+                                              inverting)
     stage = ring_bench.stage_delay(period, stages, rise, fall)
     return {"cycles": counted, "stage_ps": stage * 1e3, "energy_fj": energy / (2 * stages)}
 
@@ -782,9 +823,37 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "study"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--extracted", default=str(EXTRACTED))
+    parser.add_argument("--only", choices=("variants", "inputs"),
+                        help="only the variants, or only the library cells and references from every input")
     parser.add_argument("cells", nargs="*", help="only these cells")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
+    if args.only != "inputs":
+        status = run_variants(args, out)
+        if status or args.only == "variants":
+            return status
+    try:
+        study = load(args.config)
+        cells = [cell for cell in study.lives if not args.cells or cell in args.cells]
+        results = run_inputs(study, out, args.jobs, args.extracted, cells)
+        table = inputs_markdown(results)
+        chosen = ring_inputs(results)
+    except (StudyError, characterise.CharacteriseError, ring_bench.BenchError, equal_load.CompareError,
+            kit.KitError, OSError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    report = {"generator": "src/cotally/study.py --only inputs (make study); do not edit",
+              "wire_ff": study.wire * 1e3, **results}
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "inputs.json").write_text(json.dumps(report, indent=1) + "\n")
+    (out / "inputs.md").write_text(table + "\n")
+    (out / "ring_inputs.toml").write_text(chosen)
+    print(f"study: wrote {out / 'inputs.md'} and {out / 'ring_inputs.toml'}")
+    return 0
+
+
+def run_variants(args, out):
+    """Build and measure every variant, and adopt the fastest eligible one of each cell"""
     try:
         study = load(args.config)
         ring_corners = corners()
@@ -905,6 +974,198 @@ def run_tasks(tasks, results, study, ring_corners, jobs):
             shown = f"{found['stage_ps']:.1f} ps" if ran else f"{found['cycles']} cycles, too few"
             print(f"study: {done}/{len(futures)} {cell} {name} from {pin} at {corner}: {shown}")
     return stages
+
+
+# Every input over every side state
+
+NAMES = {"cot_maj3_1": "NOT MAJ3", "cot_th35_1": "NOT T_3^5"}
+
+# Run the 232 rings of every input with the solver's default tolerances. One T_3^5 area-map ring at tt took
+# 57 s and read 1.6% slower than with the variants' reltol of 1e-5, and 143 s and 0.6% slower with 1e-4.
+INPUTS_OPTIONS = "method=trap"
+RING_INPUTS = ROOT / "benches" / "ring_inputs.toml"
+
+
+def side_states(cell, pin):
+    """Every level of the other inputs under which the cell's output depends on the pin"""
+    logic = logic_module.Logic(library.load()[cell])
+    if pin not in logic.inputs:
+        raise StudyError(f"{cell} has no input {pin}")
+    others = [name for name in logic.inputs if name != pin]
+    found = []
+    for levels in product((0, 1), repeat=len(others)):
+        sides = dict(zip(others, levels))
+        if logic.outputs["Y"](sides | {pin: 1}) != logic.outputs["Y"](sides | {pin: 0}):
+            found.append(sides)
+    return found
+
+
+def sweep(cell):
+    """Every input of the cell in every side state that sensitises it, enabled through its first side input at 1"""
+    lives = []
+    for pin in logic_module.Logic(library.load()[cell]).inputs:
+        for sides in side_states(cell, pin):
+            enable = next((name for name, level in sides.items() if level), "")
+            lives.append(Live(pin, sides, enable))
+    if not lives:
+        raise StudyError(f"{cell} has no sensitised input")
+    return lives
+
+
+def label(live):
+    return f"{live.pin} ({' '.join(f'{pin}={level}' for pin, level in live.sides.items())})"
+
+
+def display(cell, name):
+    """How the tables name a cell or reference"""
+    if name.startswith("sg13g2_") or name == cell:
+        return name
+    kind = name.rsplit("_", 1)[-1]
+    return f"{NAMES.get(cell, cell)}, {kind} map"
+
+
+def extremes(entries, corners=("tt", "ss")):
+    """The slowest and the fastest entry over the corners, as labels, by the sum of their stage delays
+
+    Entries that did not run at every corner take no part.
+    """
+    ran = {name: sum(entry[f"{corner}_ps"] for corner in corners) for name, entry in entries.items()
+           if all(f"{corner}_ps" in entry for corner in corners)}
+    if not ran:
+        raise StudyError("no input ran at every corner")
+    ordered = sorted(ran, key=lambda name: (ran[name], name))
+    return ordered[-1], ordered[0]
+
+
+def ratios(cell_entries, references, corner):
+    """Rate ratios at one corner, slowest against slowest and fastest against fastest
+
+    For each column the kit reference is whichever map is faster in it. Each ratio is the reference's
+    stage delay over the cell's, so above 1 the cell is faster.
+    """
+    found = {}
+    for column, pick in (("slowest", max), ("fastest", min)):
+        timed = {name: entry for name, entry in cell_entries.items() if f"{corner}_ps" in entry}
+        if not timed:
+            raise StudyError(f"no input of the cell ran at {corner}")
+        own = pick(timed, key=lambda name: (timed[name][f"{corner}_ps"], name))
+        candidates = []
+        for reference, entries in references.items():
+            timed_reference = {name: entry for name, entry in entries.items() if f"{corner}_ps" in entry}
+            if not timed_reference:
+                raise StudyError(f"no input of {reference} ran at {corner}")
+            chosen = pick(timed_reference, key=lambda name: (timed_reference[name][f"{corner}_ps"], name))
+            candidates.append((timed_reference[chosen][f"{corner}_ps"], reference, chosen))
+        delay, reference, chosen = min(candidates)
+        found[column] = {"cell_input": own, "cell_ps": timed[own][f"{corner}_ps"], "reference": reference,
+                         "reference_input": chosen, "reference_ps": delay,
+                         "ratio": delay / timed[own][f"{corner}_ps"]}
+    return found
+
+
+def ring_inputs(results):
+    """Live input and side state of each routed ring, the cell's and the faster kit reference's slowest"""
+    lines = ["# Generated by src/cotally/study.py --only inputs (make study); do not edit.",
+             "# Live input and side state of each routed ring: the slowest over tt and ss in the study's rings.", ""]
+    for cell, names in results.items():
+        slowest = {name: extremes(entries)[0] for name, entries in names.items()}
+        references = [name for name in names if name != cell]
+        if cell not in names or not references:
+            raise StudyError(f"{cell}: the cell and a reference must both have run")
+        total = lambda name: sum(names[name][slowest[name]][f"{corner}_ps"] for corner in ("tt", "ss"))
+        reference = min(references, key=lambda name: (total(name), name))
+        lines.append(f"[{cell.removeprefix('cot_').rsplit('_', 1)[0]}]")
+        for key, name in (("cell", cell), ("kit", reference)):
+            entry = names[name][slowest[name]]
+            sides = ", ".join(f"{pin} = {level}" for pin, level in entry["sides"].items())
+            shown = f'reference = "{name}", ' if key == "kit" else ""
+            lines.append(f'{key} = {{{shown}pin = "{entry["pin"]}", sides = {{{sides}}}}}')
+        lines.append("")
+    return "\n".join(lines)
+
+
+def inputs_markdown(results, corners=("tt", "ss")):
+    """A table a cell of stage delay by input and side state, and one of the rate ratios"""
+    lines = []
+    for cell, names in results.items():
+        labels = list(names[cell])
+        columns = ["Input and side state"] + [f"{display(cell, name)} {corner} (ps)" for name in names
+                                              for corner in corners]
+        lines += [f"### `{cell}`", "", "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+        every = sorted({entry for entries in names.values() for entry in entries}, key=labels_order(labels))
+        for entry in every:
+            cells = [entry]
+            for name in names:
+                for corner in corners:
+                    value = names[name].get(entry, {}).get(f"{corner}_ps")
+                    cells.append("" if value is None else f"{value:.1f}")
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+        references = {name: entries for name, entries in names.items() if name != cell}
+        lines += ["| Corner | Column | Cell input | Cell (ps) | Kit reference | Reference input | Reference (ps) | "
+                  "Rate ratio |", "|---|---|---|---|---|---|---|---|"]
+        for corner in corners:
+            for column, row in ratios(names[cell], references, corner).items():
+                lines.append(f"| {corner} | {column} | {row['cell_input']} | {row['cell_ps']:.1f} | "
+                             f"{display(cell, row['reference'])} | {row['reference_input']} | "
+                             f"{row['reference_ps']:.1f} | {row['ratio']:.2f} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def labels_order(labels):
+    return lambda entry: (labels.index(entry) if entry in labels else len(labels), entry)
+
+
+def run_inputs(study, out, jobs, extracted, cells):
+    """Rings of every library cell and kit reference from every input and side state, at tt and then ss"""
+    ring_corners = corners(names=("tt", "ss"))
+    enable_netlist = Path(extracted) / f"{ENABLE_CELL}.spice"
+    rings, results = [], {}
+    for cell in cells:
+        results[cell] = {cell: {}}
+        for live in sweep(cell):
+            body = cpl_ring(cell, Path(extracted) / f"{cell}.spice", live, study.stages, study.wire, enable_netlist)
+            rings.append((cell, cell, live, body, study.inputs_bounds[cell]))
+        for reference in study.references[cell]:
+            results[cell][reference] = {}
+            for live in sweep(cell):
+                inverting = reference_inverts(cell, reference, live)
+                body = kit_ring(reference, extracted, live, study.stages, study.wire, inverting)
+                rings.append((cell, reference, live, body, study.reference_bounds[cell]))
+    print(f"study: {len(rings)} rings from every input, {', '.join(cells)}")
+
+    def task(cell, name, live, ring, corner, bound):
+        body, output, enable_stage = ring
+        folder = out / "inputs" / cell / slug(name) / f"ring_{slug(label(live))}_{corner.name}"
+        return ((cell, name, label(live), corner.name), measure_ring,
+                (f"{cell} {name} ring from {label(live)}", body, output, enable_stage, corner, study.stages,
+                 study.cycles, bound, folder, INPUTS_OPTIONS))
+
+    for position, corner in enumerate(ring_corners):
+        tasks = []
+        for cell, name, live, ring, bounds in rings:
+            bound = bounds[corner.name]
+            measured = results[cell][name].get(label(live), {}).get("tt_ps")
+            if position and measured:
+                bound = min(bound, SLOWER * measured * 1e-3)
+            elif position:
+                continue
+            results[cell][name].setdefault(label(live), {"pin": live.pin, "sides": live.sides})
+            tasks.append(task(cell, name, live, ring, corner, bound))
+        tasks.sort(key=lambda item: -item[2][7])
+        print(f"study: {len(tasks)} rings at {corner.name}")
+        with ProcessPoolExecutor(jobs) as pool:
+            futures = [(key, pool.submit(function, job)) for key, function, job in tasks]
+            for done, ((cell, name, entry, corner_name), future) in enumerate(futures, 1):
+                found = future.result()
+                if "stage_ps" in found:
+                    results[cell][name][entry][f"{corner_name}_ps"] = found["stage_ps"]
+                    shown = f"{found['stage_ps']:.1f} ps"
+                else:
+                    shown = f"{found['cycles']} cycles, too few"
+                print(f"study: {done}/{len(futures)} {display(cell, name)} from {entry} at {corner_name}: {shown}")
+    return results
 
 
 def reference_area(reference):

@@ -96,6 +96,93 @@ Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and i
 | input first | 16.93 | 183.7 | 113.3 | 312.7 | 183.1 | 20.21 | 16.26 | yes | at least 64 | pass | clean |
 | sg13g2_xor2_1 | 14.52 | 114.1 | 109.0 | 185.2 | 176.4 | 10.74 | 8.62 |  |  |  |  |
 
+## Every input
+
+The variant tables run each ring from two inputs, and the first rings compared the cell's slowest input (A, the first column) with a kit map's A, which is the fastest input of the NOT T_3^5 delay map. The library's cells and the kit references are therefore also run from every input in every side state that sensitises it (MAJ3 two states an input, T_3^5 six, XOR2 two), in the same seven-stage rings with the same wire. The enable is one of the side inputs at 1. A kit stage that does not invert in its side state (`sg13g2_xor2_1` with the other input at 0) closes its loop through a `sg13g2_nand2_1` stage, whose delays come out of the period as those of the CPL rings' `cot_maj3_1` stage do. There are 232 of these rings, so they run with the solver's default tolerances, which puts them 0.3% to 2% above the variant tables where the two overlap (MAJ3 from A 191.8 against 190.3 ps, the NOT T_3^5 delay map from A 180.9 against 177.8 ps).
+
+The slowest input of a cell or map is the one with the largest sum of its tt and ss stage delays, and the fastest the least. The rate ratio is the kit reference's stage delay over the cell's, so the cell is faster above 1. In each column the kit reference is whichever map is faster in that column, and the table names it. `python -m cotally.study --only inputs` runs this part alone, and writes `benches/ring_inputs.toml`, which gives the routed rings of `signoff/rings.toml` the cell's and the faster reference's slowest input and side state.
+
+These tables come from `python -m cotally.study --only inputs --jobs 6` on the adopted cells of commit 1f5866a, and `doc/study_inputs.json` holds the same run's figures.
+
+#### `cot_maj3_1`
+
+| Input and side state | cot_maj3_1 tt (ps) | cot_maj3_1 ss (ps) | NOT MAJ3, area map tt (ps) | NOT MAJ3, area map ss (ps) | NOT MAJ3, delay map tt (ps) | NOT MAJ3, delay map ss (ps) |
+|---|---|---|---|---|---|---|
+| A (B=0 C=1) | 190.9 | 311.6 | 131.0 | 208.2 | 157.8 | 252.0 |
+| A (B=1 C=0) | 191.8 | 313.2 | 194.4 | 310.5 | 163.9 | 261.0 |
+| B (A=0 C=1) | 174.0 | 281.5 | 134.3 | 214.2 | 186.0 | 298.6 |
+| B (A=1 C=0) | 171.3 | 277.3 | 188.9 | 301.2 | 181.6 | 290.4 |
+| C (A=0 B=1) | 145.2 | 233.8 | 176.2 | 281.0 | 190.4 | 306.1 |
+| C (A=1 B=0) | 145.4 | 234.1 | 163.8 | 260.8 | 180.0 | 287.7 |
+
+| Corner | Column | Cell input | Cell (ps) | Kit reference | Reference input | Reference (ps) | Rate ratio |
+|---|---|---|---|---|---|---|---|
+| tt | slowest | A (B=1 C=0) | 191.8 | NOT MAJ3, delay map | C (A=0 B=1) | 190.4 | 0.99 |
+| tt | fastest | C (A=0 B=1) | 145.2 | NOT MAJ3, area map | A (B=0 C=1) | 131.0 | 0.90 |
+| ss | slowest | A (B=1 C=0) | 313.2 | NOT MAJ3, delay map | C (A=0 B=1) | 306.1 | 0.98 |
+| ss | fastest | C (A=0 B=1) | 233.8 | NOT MAJ3, area map | A (B=0 C=1) | 208.2 | 0.89 |
+
+#### `cot_th35_1`
+
+| Input and side state | cot_th35_1 tt (ps) | cot_th35_1 ss (ps) | NOT T_3^5, area map tt (ps) | NOT T_3^5, area map ss (ps) | NOT T_3^5, delay map tt (ps) | NOT T_3^5, delay map ss (ps) |
+|---|---|---|---|---|---|---|
+| A (B=0 C=0 D=1 E=1) | 383.6 | 636.1 | 411.2 | 662.1 | 180.9 | 291.4 |
+| A (B=0 C=1 D=0 E=1) | 376.5 | 624.4 | 502.7 | 806.7 | 180.9 | 291.4 |
+| A (B=0 C=1 D=1 E=0) | 373.2 | 619.1 | 393.6 | 633.5 | 180.9 | 291.4 |
+| A (B=1 C=0 D=0 E=1) | 388.3 | 643.8 | 325.5 | 521.9 | 180.9 | 291.4 |
+| A (B=1 C=0 D=1 E=0) | 385.6 | 639.4 | 494.5 | 797.6 | 180.9 | 291.4 |
+| A (B=1 C=1 D=0 E=0) | 396.4 | 657.4 | 302.7 | 485.7 | 180.9 | 291.4 |
+| B (A=0 C=0 D=1 E=1) | 347.2 | 572.3 | 412.8 | 663.4 | 328.8 | 530.4 |
+| B (A=0 C=1 D=0 E=1) | 341.9 | 563.9 | 503.8 | 807.4 | 328.8 | 530.4 |
+| B (A=0 C=1 D=1 E=0) | 339.2 | 559.7 | 394.9 | 634.6 | 328.8 | 530.4 |
+| B (A=1 C=0 D=0 E=1) | 353.1 | 581.9 | 326.9 | 525.0 | 193.7 | 311.2 |
+| B (A=1 C=0 D=1 E=0) | 350.6 | 578.1 | 489.6 | 788.5 | 193.4 | 310.6 |
+| B (A=1 C=1 D=0 E=0) | 359.8 | 593.4 | 304.5 | 489.3 | 193.7 | 311.2 |
+| C (A=0 B=0 D=1 E=1) | 309.5 | 507.8 | 196.0 | 315.1 | 386.3 | 626.4 |
+| C (A=0 B=1 D=0 E=1) | 334.6 | 550.1 | 196.0 | 315.0 | 402.1 | 649.2 |
+| C (A=0 B=1 D=1 E=0) | 332.6 | 547.3 | 239.5 | 386.9 | 405.0 | 648.9 |
+| C (A=1 B=0 D=0 E=1) | 332.8 | 547.1 | 196.0 | 315.0 | 363.0 | 584.3 |
+| C (A=1 B=0 D=1 E=0) | 330.5 | 543.7 | 239.5 | 386.9 | 366.5 | 585.2 |
+| C (A=1 B=1 D=0 E=0) | 318.7 | 523.4 | 239.3 | 386.4 | 363.4 | 582.6 |
+| D (A=0 B=0 C=1 E=1) | 255.9 | 421.2 | 350.5 | 563.5 | 370.0 | 599.5 |
+| D (A=0 B=1 C=0 E=1) | 272.7 | 449.5 | 260.8 | 419.7 | 385.2 | 620.5 |
+| D (A=0 B=1 C=1 E=0) | 282.3 | 466.0 | 240.9 | 387.9 | 385.1 | 620.3 |
+| D (A=1 B=0 C=0 E=1) | 276.7 | 456.6 | 260.8 | 419.7 | 346.1 | 555.6 |
+| D (A=1 B=0 C=1 E=0) | 277.3 | 457.0 | 240.9 | 387.9 | 345.9 | 555.4 |
+| D (A=1 B=1 C=0 E=0) | 254.6 | 419.0 | 384.2 | 618.2 | 322.2 | 518.0 |
+| E (A=0 B=0 C=1 D=1) | 203.9 | 334.7 | 114.2 | 183.2 | 387.9 | 628.8 |
+| E (A=0 B=1 C=0 D=1) | 214.1 | 351.6 | 246.6 | 398.6 | 402.1 | 645.8 |
+| E (A=0 B=1 C=1 D=0) | 212.8 | 349.6 | 114.2 | 183.2 | 402.3 | 648.6 |
+| E (A=1 B=0 C=0 D=1) | 212.2 | 348.2 | 246.6 | 398.6 | 363.7 | 582.3 |
+| E (A=1 B=0 C=1 D=0) | 212.8 | 349.3 | 114.2 | 183.2 | 363.2 | 583.7 |
+| E (A=1 B=1 C=0 D=0) | 197.0 | 322.7 | 246.3 | 398.0 | 360.7 | 580.0 |
+
+| Corner | Column | Cell input | Cell (ps) | Kit reference | Reference input | Reference (ps) | Rate ratio |
+|---|---|---|---|---|---|---|---|
+| tt | slowest | A (B=1 C=1 D=0 E=0) | 396.4 | NOT T_3^5, delay map | C (A=0 B=1 D=1 E=0) | 405.0 | 1.02 |
+| tt | fastest | E (A=1 B=1 C=0 D=0) | 197.0 | NOT T_3^5, area map | E (A=1 B=0 C=1 D=0) | 114.2 | 0.58 |
+| ss | slowest | A (B=1 C=1 D=0 E=0) | 657.4 | NOT T_3^5, delay map | C (A=0 B=1 D=0 E=1) | 649.2 | 0.99 |
+| ss | fastest | E (A=1 B=1 C=0 D=0) | 322.7 | NOT T_3^5, area map | E (A=0 B=0 C=1 D=1) | 183.2 | 0.57 |
+
+#### `cot_xor2_1`
+
+| Input and side state | cot_xor2_1 tt (ps) | cot_xor2_1 ss (ps) | sg13g2_xor2_1 tt (ps) | sg13g2_xor2_1 ss (ps) |
+|---|---|---|---|---|
+| A (B=0) | 146.1 | 236.6 | 136.6 | 218.5 |
+| A (B=1) | 146.1 | 236.6 | 114.8 | 185.6 |
+| B (A=0) | 129.8 | 207.9 | 136.8 | 218.6 |
+| B (A=1) | 129.4 | 207.1 | 109.7 | 176.7 |
+
+| Corner | Column | Cell input | Cell (ps) | Kit reference | Reference input | Reference (ps) | Rate ratio |
+|---|---|---|---|---|---|---|---|
+| tt | slowest | A (B=0) | 146.1 | sg13g2_xor2_1 | B (A=0) | 136.8 | 0.94 |
+| tt | fastest | B (A=1) | 129.4 | sg13g2_xor2_1 | B (A=1) | 109.7 | 0.85 |
+| ss | slowest | A (B=1) | 236.6 | sg13g2_xor2_1 | B (A=0) | 218.6 | 0.92 |
+| ss | fastest | B (A=1) | 207.1 | sg13g2_xor2_1 | B (A=1) | 176.7 | 0.85 |
+
+
+On its slowest input, every CPL cell is within 8% of its kit reference's slowest input. The slowest arc of the NOT MAJ3 and NOT T_3^5 delay maps is C, not A, and the kit `sg13g2_xor2_1` is slowest from B with A at 0, where it does not invert. On the fastest inputs the kit stays ahead, most of all on T_3^5, whose area map passes E through a single gate (114.2 ps at tt against 197.0 ps for the cell's last column).
+
 ## Checks of the method
 
 Each kind of figure is held to a second calculation at the adopted cells by the unit tests (`tests/test_study.py`), from the committed Liberty file and this run's figures.
@@ -112,11 +199,13 @@ The study's rings load every net with the same wire to ground, so they read fast
 
 ## What is adopted
 
-| Cell | Adopted variant | Area (um2) | tt stage from the first input (ps) | Faster kit reference (ps) | Rate ratio |
-|---|---|---|---|---|---|
-| `cot_maj3_1` | output pMOS 0.70, one row | 46.57 | 190.3 | 160.5 (NOT MAJ3, delay map) | 0.84 |
-| `cot_th35_1` | output pMOS 0.70, one row | 88.91 | 397.1 | 177.8 (NOT T_3^5, delay map) | 0.45 |
-| `cot_xor2_1` | output pMOS 0.70 | 29.64 | 145.0 | 114.1 (`sg13g2_xor2_1`) | 0.79 |
+| Cell | Adopted variant | Area (um2) | tt stage from the first input (ps) | Faster kit reference on its slowest input at tt (ps) | Rate ratio at tt, slowest inputs | Rate ratio at tt, fastest inputs |
+|---|---|---|---|---|---|---|
+| `cot_maj3_1` | output pMOS 0.70, one row | 46.57 | 190.3 | 190.4 (NOT MAJ3, delay map, from C) | 0.99 | 0.90 |
+| `cot_th35_1` | output pMOS 0.70, one row | 88.91 | 397.1 | 405.0 (NOT T_3^5, delay map, from C) | 1.02 | 0.58 |
+| `cot_xor2_1` | output pMOS 0.70 | 29.64 | 145.0 | 136.8 (`sg13g2_xor2_1`, from B) | 0.94 | 0.85 |
+
+The ratios come from the tables of every input above, where the first input is the slowest of each cell.
 
 Every adopted cell has pass devices 0.69 um wide, a 0.30 um latch and output inverters of 0.40 um nMOS and 0.70 um pMOS. Widening the pass devices from 0.40 um to the whole band gave most of the gain (MAJ3 303.2 to 197.6 ps, T_3^5 617.8 to 402.5 ps, XOR2 205.1 to 151.9 ps), and skewing the output inverters toward the rising output gave a few percent more. The narrower latch was as fast, but a 0.22 um latch cannot hold a contact (Cnt.c), and 0.75 um output pMOS bring the gate poly too close to the active (Gat.d), so neither is drawable with this template.
 
