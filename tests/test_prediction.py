@@ -85,4 +85,49 @@ def test_wire_from_the_extracted_ring_less_the_cells_own(tmp_path):
     assert found["b"] == pytest.approx(0.0025)
     ring_netlist.write_text("C0 a VSS 3x\n")
     with pytest.raises(PredictionError, match="unreadable value"):
-        prediction.net_caps(ring_netlist)
+        prediction.capacitors(ring_netlist)
+    ring_netlist.write_text("C0 a VSS\n")
+    with pytest.raises(PredictionError, match="unreadable capacitor"):
+        prediction.capacitors(ring_netlist)
+    with pytest.raises(PredictionError, match="no such netlist"):
+        prediction.capacitors(tmp_path / "none.spice")
+
+
+def coupled_ring(folder, ring):
+    """The three-stage ring's nets with 6 fF to ground, 2.5 fF between the two outputs of each stage, of which
+    0.5 fF is inside the cell, and 1 fF between y_0 and y_n_1 of different stages"""
+    (folder / "cot_maj3_1.spice").write_text(".subckt cot_maj3_1 A A_N Y Y_N VDD VSS\nC0 Y Y_N 0.5f\n.ends\n")
+    for cell in ("cot_tie", "cot_inv_1", "cot_buf_1"):
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} A Y VDD VSS\n.ends\n")
+    lines = [".subckt ring_maj3 en_maj3 out_maj3 VDD VSS"]
+    for stage in range(3):
+        lines += [f"C{stage}a maj3_y_{stage} VSS 6f", f"C{stage}b maj3_y_n_{stage} VSS 6f",
+                  f"C{stage}c maj3_y_{stage} maj3_y_n_{stage} 2.5f"]
+    lines += ["C9 maj3_y_0 maj3_y_n_1 1f", "C10 maj3_stage_0/inner maj3_y_n_0 0f", ".ends"]
+    path = folder / "ring.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_three_stage_ring_with_coupling_worked_out_by_hand(ring, tmp_path):
+    # Each output carries 6 fF to ground, twice its 2 fF of routed coupling to the other rail of its stage and
+    # one 2 fF pin; y_0 and y_n_1 add their 1 fF coupling once, and y_2 the output buffer's 3 fF pin
+    load = {"y_0": 0.013, "y_1": 0.012, "y_2": 0.015, "y_n_0": 0.012, "y_n_1": 0.013, "y_n_2": 0.012}
+    slew = {net: 0.04 + 3 * value for net, value in load.items()}
+    steps = [("y_n_2", "y_0", 0.1), ("y_0", "y_n_1", 0.2), ("y_n_1", "y_2", 0.1), ("y_2", "y_n_0", 0.2),
+             ("y_n_0", "y_1", 0.1), ("y_1", "y_n_2", 0.2)]
+    expected = sum(base + 2 * load[target] + 0.5 * slew[source] for source, target, base in steps)
+    wire = prediction.ring_wires(ring, coupled_ring(tmp_path, ring), tmp_path)
+    found = prediction.ring_period(ring, "en_maj3", LIBERTY, wire)
+    print(f"prediction: {found:.5f} ns with coupling, {expected:.5f} ns worked out by hand")
+    assert wire["maj3_y_0"] == pytest.approx(0.011) and wire["maj3_y_n_2"] == pytest.approx(0.010)
+    assert expected == pytest.approx(1.2895)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_coupling_is_kept_between_nets_and_inner_nodes_are_ground(ring, tmp_path):
+    found = prediction.routed(ring, coupled_ring(tmp_path, ring), tmp_path)
+    assert found[("maj3_y_0", "maj3_y_n_0")] == pytest.approx(0.002)
+    assert found[("maj3_y_0", "maj3_y_n_1")] == pytest.approx(0.001)
+    assert found[("0", "maj3_y_0")] == pytest.approx(0.006)
+    assert all(prediction.GROUND in key or "maj3" in key[0] for key in found)

@@ -95,3 +95,18 @@ def test_settled_just_inside_and_past_a_rail():
     assert not ring_bench.settled(times, [0.0, 0.13, 0.05, 0.0], VDD, 0.0, 3.0)
     with pytest.raises(BenchError, match="no time points"):
         ring_bench.settled(times, [0.0] * 4, VDD, 5.0, 6.0)
+
+
+def test_lumped_ring_keeps_couplings_or_grounds_them_as_the_prediction_counts(tmp_path, monkeypatch):
+    (tmp_path / "cot_inv_1.spice").write_text(".subckt cot_inv_1 A Y VDD VSS\nC0 Y VSS 0.5f\n.ends\n")
+    ring_netlist = tmp_path / "ring.spice"
+    ring_netlist.write_text(".subckt ring a b VDD VSS\nC0 a VSS 3f\nC1 b a 2f\nC2 b VSS 1.5f\n.ends\n")
+    text = "module ring (a, b);\n  cot_inv_1 u0 (.A(a), .Y(b));\n  cot_inv_1 u1 (.A(b), .Y(a));\nendmodule\n"
+    monkeypatch.setattr(ring_bench, "EXTRACTED", tmp_path)
+    coupled = ring_bench.lumped_ring(text, ring_netlist)
+    grounded = ring_bench.lumped_ring(text, ring_netlist, coupled=False)
+    print(coupled, grounded, sep="\n")
+    caps = lambda deck: sorted(line.split(None, 1)[1] for line in deck.splitlines() if line.startswith("c_wire_"))
+    assert caps(coupled) == ["VSS a 0.0025p", "VSS b 0.001p", "a b 0.002p"]
+    assert caps(grounded) == ["VSS a 0.0045p", "VSS b 0.003p"]
+    assert "xu0 a b VDD VSS cot_inv_1" in coupled

@@ -204,14 +204,16 @@ def ring_period(text, enable, liberty, wires):
 
 UNITS = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]*)$", re.I)
+GROUND = "0"
+SUPPLIES = {"0", "VDD", "VSS", "GND"}
 
 
-def net_caps(path):
-    """Capacitance in pF on every net of a netlist's capacitors, each counted on both of its nets"""
+def capacitors(path):
+    """Every capacitor of a netlist as (net, net, value in pF)"""
     path = Path(path)
     if not path.is_file():
         raise PredictionError(f"{path}: no such netlist")
-    found = {}
+    found = []
     for line in path.read_text().splitlines():
         words = line.split()
         if not words or words[0][0] not in "Cc":
@@ -221,21 +223,54 @@ def net_caps(path):
         match = VALUE.match(words[3])
         if not match or match.group(2).lower()[:1] not in UNITS:
             raise PredictionError(f"{path}: unreadable value in {line.strip()!r}")
-        value = float(match.group(1)) * UNITS[match.group(2).lower()[:1]] * 1e12
-        for net in words[1:3]:
-            found[net] = found.get(net, 0.0) + value
+        found.append((words[1], words[2], float(match.group(1)) * UNITS[match.group(2).lower()[:1]] * 1e12))
     return found
 
 
-def ring_wires(text, ring_netlist, cell_netlists):
-    """Routed wire in pF of every net: its capacitance in the extracted ring less that inside the cells on it
+def pair(first, second, known):
+    """A capacitor's two ends as a sorted key, with supplies and nets outside the ring as ground"""
+    ends = [net if net in known and net not in SUPPLIES else GROUND for net in (first, second)]
+    return tuple(sorted(ends))
 
-    The Liberty tables already carry each cell's own wiring, so it is taken out of the ring's.
+
+def routed(text, ring_netlist, cell_netlists):
+    """Routed capacitance in pF between each pair of the ring's nets, and from each to ground
+
+    The extracted ring less what each cell's own extracted netlist puts between the same pins, because
+    the Liberty tables and the cells' netlists already carry it. Supplies and the cells' inner nodes
+    count as ground.
     """
-    ring = net_caps(ring_netlist)
-    inside = {}
-    for name, (cell, pins) in instances(text).items():
-        own = net_caps(Path(cell_netlists) / f"{cell}.spice")
-        for pin, net in pins.items():
-            inside[net] = inside.get(net, 0.0) + own.get(pin, 0.0)
-    return {net: max(0.0, value - inside.get(net, 0.0)) for net, value in ring.items()}
+    connections = instances(text)
+    known = {net for _, pins in connections.values() for net in pins.values()}
+    found = {}
+    for first, second, value in capacitors(ring_netlist):
+        key = pair(first, second, known)
+        if key[0] != key[1]:
+            found[key] = found.get(key, 0.0) + value
+    for name, (cell, pins) in connections.items():
+        for first, second, value in capacitors(Path(cell_netlists) / f"{cell}.spice"):
+            key = pair(pins.get(first, GROUND), pins.get(second, GROUND), known)
+            if key[0] != key[1] and key in found:
+                found[key] -= value
+    return {key: max(0.0, value) for key, value in found.items()}
+
+
+def opposite_pairs(text):
+    """The two outputs of every dual-rail stage, which switch the opposite way at once"""
+    return {frozenset((pins["Y"], pins["Y_N"])) for _, pins in instances(text).values() if "Y" in pins and "Y_N" in pins}
+
+
+def ring_wires(text, ring_netlist, cell_netlists):
+    """Routed wire in pF of every net, as the prediction loads it
+
+    Each coupling counts once on both of its nets, and twice between the two outputs of a stage, which
+    switch the opposite way together.
+    """
+    opposite = opposite_pairs(text)
+    found = {}
+    for (first, second), value in routed(text, ring_netlist, cell_netlists).items():
+        factor = 2.0 if frozenset((first, second)) in opposite else 1.0
+        for net in (first, second):
+            if net != GROUND:
+                found[net] = found.get(net, 0.0) + factor * value
+    return found

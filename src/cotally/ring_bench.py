@@ -14,7 +14,9 @@ PERIODS = ROOT / "benches" / "ring_periods.toml"
 RING_FOLDER = ROOT / "build" / "rings"
 EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = liberty.NAMES
-SECOND = {"ring_maj3": "tt"}
+SECOND = {"ring_maj3": ("tt", "ss"), "ring_xor2": ("tt", "ss")}
+KIT_CORNERS = ("tt", "ss")
+RAMP_CORNERS = ("tt", "ff")
 PREDICTED = ("ring_maj3", "ring_th35", "ring_xor2")
 RAMP = 1.0
 ENABLE = 5.0
@@ -197,12 +199,22 @@ def enable_delays(times, source, target, vdd, start, inverting=False):
     return found["rise"], found["fall"]
 
 
-def lumped_ring(text, ring_netlist):
-    """The ring built from its cells' extracted netlists, with each net's routed wire as one capacitor to ground"""
-    wires = prediction.ring_wires(text, ring_netlist, EXTRACTED)
+def lumped_ring(text, ring_netlist, coupled=True):
+    """The ring built from its cells' extracted netlists with its routed wire lumped
+
+    With coupled, each net's wire to ground is one capacitor and each coupling one capacitor between its
+    two nets. Without it, every coupling goes to ground as the prediction counts it: twice between the two
+    outputs of a stage and once elsewhere.
+    """
+    if coupled:
+        wires = prediction.routed(text, ring_netlist, EXTRACTED)
+    else:
+        wires = {(prediction.GROUND, net): value
+                 for net, value in prediction.ring_wires(text, ring_netlist, EXTRACTED).items()}
     body = rings.schematic(text, EXTRACTED).rstrip("\n").splitlines()
-    caps = [f"c_wire_{index} {net} VSS {value:.6g}p" for index, (net, value) in enumerate(sorted(wires.items()))
-            if value > 0 and net not in ("VDD", "VSS")]
+    ends = lambda net: "VSS" if net == prediction.GROUND else net
+    caps = [f"c_wire_{index} {ends(first)} {ends(second)} {value:.6g}p"
+            for index, ((first, second), value) in enumerate(sorted(wires.items())) if value > 0]
     return "\n".join(body[:-1] + caps + [body[-1]]) + "\n"
 
 
@@ -262,11 +274,17 @@ def main(argv=None):
         print(f"ring bench: signoff did not set {error}", file=sys.stderr)
         return 1
     ring = RINGS[args.ring]
+
+    # Kit rings never reach the die, so the fast and skewed corners serve only the library's own rings
+    if args.ring.startswith("ring_kit_") and corner not in KIT_CORNERS:
+        print(f"ring bench: {args.ring} runs at {' and '.join(KIT_CORNERS)} only, not at {corner}", file=sys.stderr)
+        return 0
     try:
         table = periods()
         expected = float(table[args.ring][corner])
         least = int(table["cycles"])
-        stop = ENABLE + (least + SETTLE + EXTRA) * expected
+        # Expected periods are about 1.2 times the simulated ones, so one more than the least gives a margin of 2
+        stop = ENABLE + (least + 1) * expected
         print(f"ring bench: {args.ring} at {corner}, {stop:.1f} ns for {least} cycles of about {expected} ns", file=sys.stderr)
 
         # Disable and enable the ring while it runs
@@ -305,22 +323,26 @@ def main(argv=None):
             print(f"predicted_period_ns = {predicted:.4f}")
             print(f"prediction_error_pct = {100 * (predicted - period) / period:.2f}")
 
-        # Run the ring again from its cells' own extracted netlists with each net's routed wire lumped to ground
-        if args.ring in SECOND and corner == SECOND[args.ring] and period is not None:
+        # Run the ring again from its cells' own extracted netlists with its routed wire lumped
+        if corner in SECOND.get(args.ring, ()) and period is not None:
             text = (RING_FOLDER / f"{args.ring}.v").read_text()
-            lumped = folder / "lumped.spice"
-            lumped.write_text(lumped_ring(text, netlist))
-            waves = run(ring, args.ring, header, lumped, vdd, stop, ENABLE, folder / "lumped")
-            times = [value * 1e9 for value in waves["time"]]
-            _, second, _ = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, ENABLE)
-            if second is None:
-                raise BenchError("the ring with lumped wire did not run")
-            print(f"lumped_frequency_mhz = {1e3 / second:.3f}")
-            print(f"extracted_to_lumped = {second / period:.4f}")
+            for name, coupled, figure in (("lumped", True, "extracted_to_lumped"),
+                                          ("grounded", False, "extracted_to_grounded")):
+                lumped = folder / f"{name}.spice"
+                lumped.write_text(lumped_ring(text, netlist, coupled))
+                waves = run(ring, args.ring, header, lumped, vdd, stop, ENABLE, folder / name)
+                times = [value * 1e9 for value in waves["time"]]
+                _, second, _ = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, ENABLE)
+                if second is None:
+                    raise BenchError(f"the ring with {name} wire did not run")
+                print(f"{name}_frequency_mhz = {1e3 / second:.3f}")
+                print(f"{figure} = {second / period:.4f}")
 
         # Enable from the ramp, which may start stuck
+        if corner not in RAMP_CORNERS:
+            return 0
         running = int(table["ramp_cycles"])
-        stop = RAMP + (running + EXTRA) * expected
+        stop = RAMP + (running + 1) * expected
         waves = run(ring, args.ring, header, netlist, vdd, stop, 0.0, folder / "from_ramp")
         times = [value * 1e9 for value in waves["time"]]
         started, _, _ = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, RAMP)
