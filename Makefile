@@ -18,6 +18,7 @@ LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells
 LIBS := build/lib/cotally_typ_1p20V_25C.lib build/lib/cotally_slow_1p08V_125C.lib
 
 BLOCK := build/block/results/ihp-sg13g2/cotally_block/base
+CORES := $(shell nproc)
 KIT_LIBS := build/kit/lib/cotally_kit_typ_1p20V_25C.lib build/kit/lib/cotally_kit_slow_1p08V_125C.lib
 KIT_CELLS = $$(cat build/kit/cells.txt)
 
@@ -96,44 +97,49 @@ build/platform/.built: spec/template.toml src/cotally/platform.py lef/*.lef $(VE
 # Test block, placed and routed with the cells as drawn
 block: $(BLOCK)/6_final.gds
 
-build/block/cotally_block.v: src/cotally/rings.py $(VENV)/.installed
+build/block/cotally_block.v: src/cotally/rings.py lef/*.lef $(VENV)/.installed
 	$(PYTHON) -m cotally.rings --out $(@D)
 
-$(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/block/* flow/designs/untouched.mk
+$(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/block/* flow/designs/place_loop.tcl flow/designs/untouched.mk
 	$(STAGE) "place and route" $(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/block/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
-	  NUM_CORES=$(shell nproc)
+	  NUM_CORES=$(CORES)
 
-# Standalone rings, each placed and routed in one row
+# Standalone rings, each placed and routed in its own run folder, two at a time on half the cores each
 RINGS := maj3 th35 xor2
 RING_ROUTED := $(RINGS:%=build/rings/ring_%.routed)
+RING_JOBS := $(if $(filter 1,$(CORES)),1,2)
+RING_CORES := $(shell echo $$(( $(CORES) / 2 > 1 ? $(CORES) / 2 : 1 )))
 
 KIT_RING_ROUTED := $(RINGS:%=build/kit_rings/ring_kit_%.routed)
 
 # Keep the ring netlists, which the ring bench reads after the flow
 .SECONDARY: $(RINGS:%=build/rings/ring_%.v) $(RINGS:%=build/kit_rings/ring_kit_%.v)
 
-rings: $(RING_ROUTED) $(KIT_RING_ROUTED)
+# Run two flows at once. Each flow's own make gets -j1, since the flow scripts' Makefile fails when it inherits -j2.
+rings:
+	$(MAKE) --no-print-directory -j$(RING_JOBS) $(RING_ROUTED) $(KIT_RING_ROUTED)
 
 build/rings/ring_%.v: src/cotally/rings.py lef/*.lef spice/*.spice $(VENV)/.installed
 	$(PYTHON) -m cotally.rings --standalone cot_$*_1 --out $(@D)
 
-build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/ring/* flow/designs/untouched.mk
+build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/ring/* flow/designs/place_loop.tcl flow/designs/untouched.mk
 	@mkdir -p build/rings/ring_$*
-	$(STAGE) "place and route of ring_$*" $(MAKE) --no-print-directory -C build/rings/ring_$* -f $(FLOW_HOME)/Makefile \
+	$(STAGE) "place and route of ring_$*" $(MAKE) --no-print-directory -j1 -C build/rings/ring_$* -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/ring/config.mk COTALLY_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/rings/ring_$* \
-	  RING=$* NUM_CORES=$(shell nproc)
+	  RING=$* NUM_CORES=$(RING_CORES)
 	touch $@
 
-# Kit reference rings, each placed and routed in one row on the kit's own platform
-build/kit_rings/ring_kit_%.v: src/cotally/kit_rings.py src/cotally/equal_load.py src/cotally/kit.py reference/*.v $(VENV)/.installed
+# Kit reference rings, each placed and routed on the kit's own platform
+build/kit_rings/ring_kit_%.v: src/cotally/kit_rings.py src/cotally/rings.py src/cotally/equal_load.py src/cotally/kit.py reference/*.v benches/ring_inputs.toml $(VENV)/.installed
 	$(PYTHON) -m cotally.kit_rings --out $(@D) $*
 
-build/kit_rings/ring_kit_%.routed: build/kit_rings/ring_kit_%.v flow/designs/kit_ring/* flow/designs/ring/order.tcl flow/designs/ring/constraint.sdc flow/designs/untouched.mk
+build/kit_rings/ring_kit_%.routed: build/kit_rings/ring_kit_%.v flow/designs/kit_ring/* flow/designs/place_loop.tcl flow/designs/ring/constraint.sdc flow/designs/untouched.mk
 	@mkdir -p build/kit_rings/ring_kit_$*
-	$(STAGE) "place and route of ring_kit_$*" $(MAKE) --no-print-directory -C build/kit_rings/ring_kit_$* -f $(FLOW_HOME)/Makefile \
+	$(STAGE) "place and route of ring_kit_$*" $(MAKE) --no-print-directory -j1 -C build/kit_rings/ring_kit_$* \
+	  -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/kit_ring/config.mk COTALLY_ROOT=$(CURDIR) \
-	  WORK_HOME=$(CURDIR)/build/kit_rings/ring_kit_$* RING=$* NUM_CORES=$(shell nproc)
+	  WORK_HOME=$(CURDIR)/build/kit_rings/ring_kit_$* RING=$* NUM_CORES=$(RING_CORES)
 	touch $@
 
 # Copy the built views over the committed ones
@@ -182,8 +188,12 @@ restore: build/spice/.built
 	$(PYTHON) -m cotally.restore --spice build/spice cot_th35_1 | tee build/restore.txt
 
 # Speed and area study of the CPL cells against the kit, by hand and not in the build
-study: build/extracted/.built build/kit/.extracted $(HDL21)/.installed
+study: build/extracted/.built build/kit/.extracted build/extracted/sg13g2_nand2_1.spice $(HDL21)/.installed
 	$(STAGE) "speed and area study" $(PYTHON) -m cotally.study | tee build/study.txt
+
+# The NAND2 that closes a kit ring whose stage does not invert
+build/extracted/sg13g2_nand2_1.spice: build/extracted/.built
+	signoff extract signoff/cotally.toml sg13g2_nand2_1
 
 test: $(VENV)/.installed
 	$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests

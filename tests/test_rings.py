@@ -7,12 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from cotally import library, rings
+from cotally import library, rings, spef
 from cotally.rings import RingError
+from cotally.spef import SpefError
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
-BENCH = TESTS / "cases" / "rings_bench.v"
+CASES = TESTS / "cases"
+BENCH = CASES / "rings_bench.v"
 MODELS = ROOT / "verilog" / "cotally.v"
 DRAWN = sorted(path.stem for path in (ROOT / "cells").glob("*.stick"))
 WINDOWS = ["disabled", "maj3_enabled", "xor2_enabled", "xor2_stopped", "xor2_restarted", "th35_enabled"]
@@ -334,34 +336,152 @@ def test_main_refuses_a_bad_th35_count_and_writes_nothing(capsys, tmp_path, stag
     assert not (tmp_path / "block").exists()
 
 
-# Standalone rings
+# Layouts
+
+def drives(found, driver, driven):
+    outputs = {net for pin, net in found[driver][1].items() if pin in rings.OUTPUTS}
+    return bool(outputs & {net for pin, net in found[driven][1].items() if pin not in rings.OUTPUTS})
+
 
 @pytest.mark.parametrize("cell", sorted(rings.RINGS))
-def test_standalone_ring_folds_its_loop(cell):
+def test_standalone_loop_runs_east_then_back_west_above(cell):
     module, text = rings.standalone(cell)
-    order = rings.order(text)
-    print(f"rings: {module} in the order {' '.join(order)}")
-    assert sorted(order) == sorted(instances(text))
-    stages = [name for name in order if "_stage" in name]
-    # Each stage stands at most two places from the stage it drives
-    connections = instances(text)
-    for name in stages:
-        outputs = {net for pin, net in connections[name][1].items() if pin in ("Y", "Y_N")}
-        driven = [other for other in stages if other != name and outputs & set(connections[other][1].values())]
-        for other in driven:
-            assert abs(stages.index(name) - stages.index(other)) <= 2
+    _, _, rows = rings.floorplan(text, ROOT / "lef", rings.template_module.load())
+    [(lower, east, west)] = rows
+    print(f"rings: {module} east on row {lower}: {' '.join(name for [name] in east)}; "
+          f"west on row {lower + 1}: {' '.join(name for [name] in west)}")
+    found = instances(text)
+    loop = [name for group in east + west for name in group]
+    assert loop == rings.loops(text)[rings.short_name(cell)]
+    assert len(east) - len(west) in (0, 1)
+
+    # Every stage drives the next along the loop, across the rail at both ends of the rows
+    for driver, driven in zip(loop, loop[1:] + loop[:1]):
+        assert drives(found, driver, driven), (driver, driven)
+    assert drives(found, east[-1][0], west[0][0])
+    assert drives(found, west[-1][0], east[0][0])
 
 
-def test_standalone_floorplan_is_one_row_on_whole_rows():
+def test_loop_splits_by_width_and_puts_an_odd_group_below():
+    print("rings: splitting loops of three and four groups")
+    assert rings.halves([["a"], ["b"], ["c"]], [1, 1, 1]) == ([["a"], ["b"]], [["c"]])
+    assert rings.halves([["a"], ["b"], ["c"], ["d"]], [1, 1, 1, 1]) == ([["a"], ["b"]], [["c"], ["d"]])
+    assert rings.halves([["a"], ["b"], ["c"]], [4, 1, 1]) == ([["a"]], [["b"], ["c"]])
+    assert rings.halves([["a"], ["b"], ["c"]], [1, 1, 4]) == ([["a"], ["b"]], [["c"]])
+    with pytest.raises(RingError, match="at least two groups"):
+        rings.halves([["a"]], [1])
+
+
+def test_loops_file_lists_each_ring_on_one_line():
+    rows = [(1, [["a"], ["b"]], [["c"]]), (4, [["d", "e"]], [["f"]])]
+    text = rings.loops_text("ring_x", "src/cotally/rings.py", rows)
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    print(f"rings: loops file lines {lines}")
+    assert lines == ["1 {{a} {b}} {{c}}", "4 {{d e}} {{f}}"]
+
+
+@pytest.mark.parametrize("cell", sorted(rings.RINGS))
+def test_standalone_floorplan_has_a_spare_row_either_side_of_the_ring(cell):
     template = rings.template_module.load()
-    _, text = rings.standalone("cot_th35_1")
-    die, core = rings.floorplan(text, ROOT / "lef", template)
-    height = template.row.height
-    assert core[3] - core[1] == pytest.approx(height)
+    module, text = rings.standalone(cell)
+    die, core, [(lower, east, west)] = rings.floorplan(text, ROOT / "lef", template)
+    height, site = template.row.height, template.row.site_width
+    widths = {name: rings.width(found_cell, ROOT / "lef") for name, (found_cell, _) in instances(text).items()}
+    longer = max(sum(widths[name] for [name] in half) for half in (east, west))
+    print(f"rings: {module} core {core[2] - core[0]:.2f} by {core[3] - core[1]:.2f} um "
+          f"for a half-loop of {longer:.2f} um")
+    assert lower == 1
+    assert (core[3] - core[1]) / height == pytest.approx(4)
     assert core[1] / height == pytest.approx(round(core[1] / height))
-    assert (core[2] - core[0]) > sum(rings.cell_widths(text, ROOT / "lef"))
+    assert (core[2] - core[0]) / site == pytest.approx(round((core[2] - core[0]) / site))
+    assert core[2] - core[0] >= longer / rings.LOOP_SHARE
+    assert die[0] < core[0] and die[1] < core[1] and die[2] > core[2] and die[3] > core[3]
     with pytest.raises(RingError, match="no LEF"):
         rings.floorplan(text, ROOT / "nokit_lef", template)
+
+
+def test_block_floorplan_gives_each_ring_its_own_row_pair(block):
+    template = rings.template_module.load()
+    die, core, rows = rings.floorplan(block, ROOT / "lef", template)
+    height = template.row.height
+    found = instances(block)
+    used = sum(rings.width(cell, ROOT / "lef") * height for cell, _ in found.values())
+    area = (core[2] - core[0]) * (core[3] - core[1])
+    print(f"rings: block core {core[2] - core[0]:.2f} by {core[3] - core[1]:.2f} um, {100 * used / area:.0f} % "
+          f"of it cells before the taps")
+    assert [lower for lower, _, _ in rows] == [1, 4, 7]
+    assert (core[3] - core[1]) / height == pytest.approx(10)
+    assert [name for _, east, west in rows for group in east + west for name in group] == [
+        name for names in rings.loops(block).values() for name in names]
+    assert 0.25 < used / area < 0.45
+    for _, east, west in rows:
+        for half in (east, west):
+            length = sum(rings.width(found[name][0], ROOT / "lef") for [name] in half)
+            assert length <= rings.LOOP_SHARE * (core[2] - core[0])
+
+
+def test_main_writes_the_block_floorplan_and_loops(tmp_path):
+    assert rings.main(["--out", str(tmp_path)]) == 0
+    settings = dict(re.findall(r"^export (\w+) = (.*)$", (tmp_path / "cotally_block.mk").read_text(), re.M))
+    print(f"rings: block settings {settings}")
+    assert sorted(settings) == ["CORE_AREA", "DIE_AREA", "RING_LOOPS"]
+    assert Path(settings["RING_LOOPS"]) == (tmp_path / "cotally_block.loops").resolve()
+    lines = [line for line in Path(settings["RING_LOOPS"]).read_text().splitlines() if not line.startswith("#")]
+    assert [line.split()[0] for line in lines] == ["1", "4", "7"]
+
+
+def test_standalone_writes_its_floorplan_and_loops(tmp_path):
+    assert rings.main(["--standalone", "cot_xor2_1", "--out", str(tmp_path)]) == 0
+    settings = dict(re.findall(r"^export (\w+) = (.*)$", (tmp_path / "ring_xor2.mk").read_text(), re.M))
+    assert sorted(settings) == ["CORE_AREA", "DIE_AREA", "RING_LOOPS"]
+    loops = Path(settings["RING_LOOPS"]).read_text()
+    print(f"rings: ring_xor2 loops\n{loops}")
+    assert "1 {{xor2_enable_stage} {xor2_stage_0} {xor2_stage_1} {xor2_stage_2}} " \
+           "{{xor2_stage_3} {xor2_stage_4} {xor2_stage_5} {xor2_stage_6}}" in loops
+
+
+# Stage nets and their wire
+
+def test_stage_nets_are_the_stage_outputs(block):
+    nets = rings.stage_nets(block)
+    print(f"rings: stage nets {', '.join(f'{ring} {len(names)}' for ring, names in nets.items())}")
+    assert nets["maj3"] == [f"maj3_{name}_{stage}" for stage in range(rings.STAGES) for name in ("y", "y_n")]
+    assert nets["xor2"][:2] == ["xor2_enable_y", "xor2_enable_y_n"] and len(nets["xor2"]) == 2 * rings.STAGES + 2
+    assert len(nets["th35"]) == 2 * rings.STAGES
+    every = {net for names in nets.values() for net in names}
+    for ring in RINGS:
+        assert not {f"{ring}_hi", f"{ring}_lo", f"en_{ring}", f"en_{ring}_n", f"out_{ring}"} & every
+
+
+@pytest.mark.parametrize("cell", sorted(rings.RINGS))
+def test_standalone_stage_nets_are_named_as_in_the_block(block, cell):
+    _, text = rings.standalone(cell)
+    ring = rings.short_name(cell)
+    print(f"rings: {ring} stage nets alone and in the block")
+    assert rings.stage_nets(text) == {ring: rings.stage_nets(block)[ring]}
+
+
+@pytest.mark.parametrize("case", ["rings_wire_largest_first.spef", "rings_wire_largest_last.spef"])
+def test_wire_summary_finds_the_largest_in_either_order(case):
+    _, text = rings.standalone("cot_maj3_1", 3)
+    mean, largest, count = spef.wire_summary(CASES / case, rings.stage_nets(text)["maj3"])
+    print(f"rings: {case} stage wire mean {mean * 1e3:.3f} fF, largest {largest * 1e3:.3f} fF, {count} nets")
+    assert (mean, largest, count) == (pytest.approx(16e-3 / 6), pytest.approx(6e-3), 6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rings_wire_garbled.spef", "unreadable line"), ("rings_wire_absent.spef", "no such SPEF"),
+])
+def test_wire_summary_of_a_bad_spef_fails(case, message):
+    _, text = rings.standalone("cot_maj3_1", 3)
+    print(f"rings: summing the stage wire of {case}")
+    with pytest.raises(SpefError, match=message):
+        spef.wire_summary(CASES / case, rings.stage_nets(text)["maj3"])
+
+
+def test_wire_summary_names_a_net_the_spef_lacks():
+    with pytest.raises(SpefError, match="no \\*D_NET of maj3_y_7"):
+        spef.wire_summary(CASES / "rings_wire_largest_last.spef", ["maj3_y_0", "maj3_y_7"])
 
 
 def test_standalone_schematic_wires_each_cell_by_its_ports():
@@ -372,8 +492,3 @@ def test_standalone_schematic_wires_each_cell_by_its_ports():
     assert spice.count(".SUBCKT cot_maj3_1") == 1
     with pytest.raises(RingError, match="leaves C_N of cot_maj3_1 open"):
         rings.schematic(text.replace(", .C_N(maj3_hi)", "", 1), ROOT / "spice")
-
-
-def test_single_row_taps_take_the_whole_pitch():
-    template = rings.template_module.load()
-    assert "-distance 39.04 " in rings.tapcell(template)

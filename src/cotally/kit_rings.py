@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,8 +15,8 @@ ROW = 3.78
 SITE = 0.48
 MARGIN_SITES = 47
 ROWS_BELOW = 6
-UTILISATION = 0.6
 MINIMUM_SPAN = 80.16
+INPUTS = ROOT / "benches" / "ring_inputs.toml"
 
 
 class KitRingError(ValueError):
@@ -27,19 +28,32 @@ class Reference:
     name: str
     netlist: object
     side: dict
+    pin: str = "A"
 
 
-def references():
-    """The faster map of each threshold function and the kit XOR2, each with the side inputs of its cell's ring"""
-    folder = equal_load.REFERENCES
-    return {
-        "maj3": Reference("maj3", lambda: equal_load.read_netlist(folder / "cot_maj3_1_ref_area.v",
-                                                                  "cot_maj3_1_ref_area"), {"B": 1, "C": 0}),
-        "th35": Reference("th35", lambda: equal_load.read_netlist(folder / "cot_th35_1_ref_delay.v",
-                                                                  "cot_th35_1_ref_delay"),
-                          {"B": 1, "C": 1, "D": 0, "E": 0}),
-        "xor2": Reference("xor2", lambda: equal_load.single("sg13g2_xor2_1", "X"), {"B": 1}),
-    }
+def references(path=INPUTS):
+    """The kit reference of each ring with its live input and side state, as the study chose them"""
+    path = Path(path)
+    if not path.is_file():
+        raise KitRingError(f"{path}: no table of ring inputs")
+    try:
+        data = tomllib.loads(path.read_text())
+        found = {}
+        for name, entry in data.items():
+            chosen = entry["kit"]
+            reference = chosen["reference"]
+            if reference.startswith("sg13g2_"):
+                netlist = lambda reference=reference: equal_load.single(reference, "X")
+            else:
+                netlist = lambda reference=reference: equal_load.read_netlist(
+                    equal_load.REFERENCES / f"{reference}.v", reference)
+            found[name] = Reference(name, netlist, {pin: int(level) for pin, level in chosen["sides"].items()},
+                                    chosen["pin"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise KitRingError(f"{path}: missing or unreadable entry ({error})") from None
+    if not found:
+        raise KitRingError(f"{path}: no rings")
+    return found
 
 
 def ring(reference, stages=STAGES):
@@ -57,7 +71,7 @@ def ring(reference, stages=STAGES):
     source = loop
     for stage in range(stages - 1):
         target = f"{tag}_y_{stage}"
-        rename = {netlist.output: target, "A": source}
+        rename = {netlist.output: target, reference.pin: source}
         for pin, level in reference.side.items():
             rename[pin] = hi if level else lo
         for cell, name, pins in netlist.instances:
@@ -93,44 +107,59 @@ def schematic(module, enable, out, instances):
     return "\n".join(lines + [".ENDS", ""])
 
 
-def floorplan(instances):
-    """Die and core of the ring in one row of the kit's site, with room for the kit platform's supply ring"""
-    widths = kit.widths(sorted({cell for cell, _, _ in instances}))
-    used = sum(widths[cell] for cell, _, _ in instances)
-    # Keep room for one pair of the supply grid's TopMetal1 straps
-    span = max(math.ceil(used / UTILISATION / SITE) * SITE, MINIMUM_SPAN)
-    left, bottom = MARGIN_SITES * SITE, ROWS_BELOW * ROW
-    core = (left, bottom, left + span, bottom + ROW)
-    die = (0, 0, 2 * left + span, 2 * bottom + ROW)
-    return die, core
-
-
-def order(instances):
-    """Stages folded along the row, each at most two places from the stage it drives"""
+def loop(instances):
+    """The reference stages in loop order, each a group of its kit cells in netlist order"""
     stages = {}
     for _, name, _ in instances:
         if "_stage_" in name:
-            stages.setdefault(name.split("_stage_")[1].split("_")[0], []).append(name)
-    enable = [name for _, name, _ in instances if name.endswith("_enable_stage")]
-    groups = rings.fold([enable] + [stages[str(index)] for index in range(len(stages))])
-    folded = [name for group in groups for name in group]
-    rest = [name for _, name, _ in instances if name not in folded]
-    buffers = [name for name in rest if name.endswith("_output_buffer")]
-    ties = [name for name in rest if name not in buffers]
-    return ties + folded[:len(enable)] + buffers + folded[len(enable):]
+            stages.setdefault(int(name.split("_stage_")[1].split("_")[0]), []).append(name)
+    return [stages[index] for index in sorted(stages)]
+
+
+def stage_rows(instances):
+    """The reference stages split between the second row, run east, and the row above, run west"""
+    cells = {name: cell for cell, name, _ in instances}
+    widths = kit.widths(sorted(set(cells.values())))
+    groups = loop(instances)
+    return [(1, *rings.halves(groups, [sum(widths[cells[name]] for name in group) for group in groups]))]
+
+
+def floorplan(instances):
+    """Die, core and stage rows of the ring on the kit's site: a spare row, the ring's row pair and a spare row,
+    wide enough for the longer half-loop and with room for the kit platform's supply ring"""
+    cells = {name: cell for cell, name, _ in instances}
+    widths = kit.widths(sorted(set(cells.values())))
+    rows = stage_rows(instances)
+    longest = max(sum(widths[cells[name]] for group in half for name in group) for _, east, west in rows
+                  for half in (east, west))
+    # Keep room for one pair of the supply grid's TopMetal1 straps
+    span = max(math.ceil(longest / rings.LOOP_SHARE / SITE) * SITE, MINIMUM_SPAN)
+    left, bottom = MARGIN_SITES * SITE, ROWS_BELOW * ROW
+    core = (left, bottom, left + span, bottom + 4 * ROW)
+    die = (0, 0, 2 * left + span, 2 * bottom + 4 * ROW)
+    return die, core, rows
+
+
+def stage_nets(instances, enable):
+    """Nets that the ring's stages drive, the inner nets of each map included"""
+    held = {enable} | {net for _, name, pins in instances if "_tie_" in name for net in pins.values()}
+    nets = (net for _, name, pins in instances if "_stage" in name for net in pins.values())
+    return list(dict.fromkeys(net for net in nets if net not in held))
 
 
 def write(name, folder, stages=STAGES):
     module, enable, out, instances = ring(references()[name], stages)
-    die, core = floorplan(instances)
+    die, core, rows = floorplan(instances)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{module}.v").write_text(verilog(module, enable, out, instances))
     (folder / f"{module}.spice").write_text(schematic(module, enable, out, instances))
-    numbers = lambda box: " ".join(f"{value:.2f}" for value in box)
+    loops_path = (folder / f"{module}.loops").resolve()
+    loops_path.write_text(rings.loops_text(module, "src/cotally/kit_rings.py", rows))
     (folder / f"{module}.mk").write_text(f"# {module} floorplan, written by src/cotally/kit_rings.py\n"
-                                        f"export DIE_AREA = {numbers(die)}\nexport CORE_AREA = {numbers(core)}\n"
-                                        f"export RING_ORDER = {' '.join(order(instances))}\n")
+                                        f"export DIE_AREA = {rings.numbers(die)}\n"
+                                        f"export CORE_AREA = {rings.numbers(core)}\n"
+                                        f"export RING_LOOPS = {loops_path}\n")
     return module
 
 

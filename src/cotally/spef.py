@@ -34,3 +34,16 @@ def wire_caps(path):
     if not found:
         raise SpefError(f"{path}: no *D_NET lines")
     return found
+
+
+def wire_summary(path, nets):
+    """Mean, largest and count of the wire capacitance in pF of the named nets of a SPEF file"""
+    nets = list(nets)
+    if not nets:
+        raise SpefError(f"{path}: no nets to sum up")
+    found = wire_caps(path)
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise SpefError(f"{path}: no *D_NET of {', '.join(missing)}")
+    values = [found[net] for net in nets]
+    return sum(values) / len(values), max(values), len(values)

@@ -10,11 +10,16 @@ export SDC_FILE = $(COTALLY_ROOT)/flow/designs/ring/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(COTALLY_ROOT)/flow/platform/keep.tcl
 export PDN_TCL = $(COTALLY_ROOT)/flow/designs/kit_ring/pdn.tcl
 
-# One row, sized by the generator, with the cells set down in loop order
+# Four rows, sized by the generator, with the stages in the middle two
 include $(COTALLY_ROOT)/build/kit_rings/ring_kit_$(RING).mk
-export PLACE_DENSITY = 0.45
-export GLOBAL_PLACEMENT_ARGS = -skip_nesterov_place
-export PRE_DETAIL_PLACE_TCL = $(COTALLY_ROOT)/flow/designs/ring/order.tcl
+
+# Fix the stages before the first global placement as well, since the pins are placed from it
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(COTALLY_ROOT)/flow/designs/place_loop.tcl
+export PRE_GLOBAL_PLACE_TCL = $(COTALLY_ROOT)/flow/designs/place_loop.tcl
+
+# Keep the target density low, since global placement diverged at 0.45 on the kit T_3^5 ring, whose few
+# free cells start out over the fixed stages
+export PLACE_DENSITY = 0.3
 
 # Fill with fill cells alone, since the kit's decap cells break M1.b beside them
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

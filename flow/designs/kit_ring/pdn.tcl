@@ -1,6 +1,6 @@
-# Supply grid of a one-row kit ring
-# The kit platform's own grid adds horizontal TopMetal2 straps, which a single 3.78 um row cannot hold,
-# so this grid keeps the kit's ring, rails and TopMetal1 straps and leaves those straps out.
+# Supply grid of a kit ring
+# The kit platform's own grid adds horizontal TopMetal2 straps from 13.6 um up the core, which a ring's four
+# 3.78 um rows cannot hold, so this grid keeps the kit's ring, rails and TopMetal1 straps and leaves those out.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect

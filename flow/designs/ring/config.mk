@@ -10,11 +10,15 @@ export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE = $(COTALLY_ROOT)/flow/designs/ring/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(PLATFORM_DIR)/keep.tcl
 
-# One row, sized by the generator, with the cells set down in loop order
+# Four rows, sized by the generator, with the stages in the middle two
 include $(COTALLY_ROOT)/build/rings/ring_$(RING).mk
-export PLACE_DENSITY = 0.45
-export GLOBAL_PLACEMENT_ARGS = -skip_nesterov_place
-export PRE_DETAIL_PLACE_TCL = $(COTALLY_ROOT)/flow/designs/ring/order.tcl
+
+# Fix the stages before the first global placement as well, since the pins are placed from it
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(COTALLY_ROOT)/flow/designs/place_loop.tcl
+export PRE_GLOBAL_PLACE_TCL = $(COTALLY_ROOT)/flow/designs/place_loop.tcl
+
+# Keep the target density as low as in the kit rings, where global placement diverged at 0.45
+export PLACE_DENSITY = 0.3
 
 # Leave the netlist alone in every repair step, as in the test block
 include $(COTALLY_ROOT)/flow/designs/untouched.mk
