@@ -110,3 +110,27 @@ def test_lumped_ring_keeps_couplings_or_grounds_them_as_the_prediction_counts(tm
     assert caps(coupled) == ["VSS a 0.0025p", "VSS b 0.001p", "a b 0.002p"]
     assert caps(grounded) == ["VSS a 0.0045p", "VSS b 0.003p"]
     assert "xu0 a b VDD VSS cot_inv_1" in coupled
+
+
+def test_wire_figures_set_the_ring_beside_the_block(tmp_path, monkeypatch):
+    from cotally import rings
+    (tmp_path / "ring_maj3.v").write_text(rings.standalone("cot_maj3_1", 3)[1])
+    monkeypatch.setattr(ring_bench, "RING_FOLDER", tmp_path)
+    monkeypatch.setattr(ring_bench, "routed_spef", lambda name: CASES / "rings_wire_largest_first.spef")
+    found = ring_bench.wire_figures("ring_maj3", CASES / "ring_bench_block.spef")
+    print(f"ring bench: {found}")
+    # Stage nets of 6, 1, 2, 1.5, 2.5 and 3 fF in the ring
+    assert found["wire_nets"] == 6
+    assert found["wire_mean_ff"] == pytest.approx(16 / 6) and found["wire_largest_ff"] == pytest.approx(6.0)
+    # The same nets in the block carry 1 fF each but y_1, which carries 2 fF
+    assert found["block_wire_mean_ff"] == pytest.approx(7 / 6) and found["block_wire_largest_ff"] == pytest.approx(2.0)
+    assert found["wire_mean_over_block_ff"] == pytest.approx(1.5)
+
+
+def test_wire_figures_fail_without_the_block(tmp_path, monkeypatch):
+    from cotally import rings
+    (tmp_path / "ring_maj3.v").write_text(rings.standalone("cot_maj3_1", 3)[1])
+    monkeypatch.setattr(ring_bench, "RING_FOLDER", tmp_path)
+    monkeypatch.setattr(ring_bench, "routed_spef", lambda name: CASES / "rings_wire_largest_first.spef")
+    with pytest.raises(BenchError, match="no such SPEF"):
+        ring_bench.wire_figures("ring_maj3", tmp_path / "none.spef")

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotally import characterise, liberty, prediction, rings, template as template_module
+from cotally import characterise, kit_rings, liberty, prediction, rings, spef, template as template_module
 
 ROOT = template_module.ROOT
 PERIODS = ROOT / "benches" / "ring_periods.toml"
@@ -17,6 +17,8 @@ LIBERTY = liberty.NAMES
 SECOND = {"ring_maj3": ("tt", "ss"), "ring_xor2": ("tt", "ss")}
 KIT_CORNERS = ("tt", "ss")
 RAMP_CORNERS = ("tt", "ff")
+WIRE_CORNER = "tt"
+BLOCK_SPEF = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "cotally_block" / "base" / "6_final.spef"
 PREDICTED = ("ring_maj3", "ring_th35", "ring_xor2")
 RAMP = 1.0
 ENABLE = 5.0
@@ -218,6 +220,31 @@ def lumped_ring(text, ring_netlist, coupled=True):
     return "\n".join(body[:-1] + caps + [body[-1]]) + "\n"
 
 
+def routed_spef(name):
+    """The SPEF that the flow wrote for a ring's own layout"""
+    folder = ROOT / "build" / ("kit_rings" if name.startswith("ring_kit_") else "rings") / name
+    return folder / "results" / "ihp-sg13g2" / name / "base" / "6_final.spef"
+
+
+def wire_figures(name, block_spef=BLOCK_SPEF):
+    """Mean and largest routed wire in fF of the ring's stage nets, and of the same nets in the test block"""
+    try:
+        if name.startswith("ring_kit_"):
+            _, enable, _, instances = kit_rings.ring(kit_rings.references()[name.removeprefix("ring_kit_")])
+            nets, in_block = kit_rings.stage_nets(instances, enable), False
+        else:
+            nets, in_block = rings.stage_nets((RING_FOLDER / f"{name}.v").read_text())[name.removeprefix("ring_")], True
+        mean, largest, count = spef.wire_summary(routed_spef(name), nets)
+        found = {"wire_nets": count, "wire_mean_ff": mean * 1e3, "wire_largest_ff": largest * 1e3}
+        if in_block:
+            block_mean, block_largest, _ = spef.wire_summary(block_spef, nets)
+            found |= {"block_wire_mean_ff": block_mean * 1e3, "block_wire_largest_ff": block_largest * 1e3,
+                      "wire_mean_over_block_ff": (mean - block_mean) * 1e3}
+    except (spef.SpefError, rings.RingError, kit_rings.KitRingError) as error:
+        raise BenchError(str(error)) from None
+    return found
+
+
 def settled(times, output, vdd, start, stop):
     """Whether the output holds within 10% of one rail from start to stop"""
     window = [value for time, value in zip(times, output) if start <= time <= stop]
@@ -280,6 +307,11 @@ def main(argv=None):
         print(f"ring bench: {args.ring} runs at {' and '.join(KIT_CORNERS)} only, not at {corner}", file=sys.stderr)
         return 0
     try:
+        # Print the routed wire once, since it does not change with the corner
+        if corner == WIRE_CORNER and not args.disable:
+            for key, value in wire_figures(args.ring).items():
+                print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+
         table = periods()
         expected = float(table[args.ring][corner])
         least = int(table["cycles"])
