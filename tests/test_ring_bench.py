@@ -134,3 +134,58 @@ def test_wire_figures_fail_without_the_block(tmp_path, monkeypatch):
     monkeypatch.setattr(ring_bench, "routed_spef", lambda name: CASES / "rings_wire_largest_first.spef")
     with pytest.raises(BenchError, match="no such SPEF"):
         ring_bench.wire_figures("ring_maj3", tmp_path / "none.spef")
+
+
+# Rail skew
+
+def ring_text(cell):
+    from cotally import rings
+    return rings.standalone(cell, 7)[1]
+
+
+def test_skew_probe_takes_a_middle_stage_and_the_output_that_rises_with_a():
+    probe = ring_bench.skew_probe(ring_text("cot_maj3_1"), "en_maj3")
+    print(f"ring bench: {probe}")
+    assert (probe.rising, probe.falling, probe.output, probe.pin) == ("maj3_y_n_2", "maj3_y_2", "maj3_y_3", "Y")
+    assert probe.sides == {"B": 1, "B_N": 0, "C": 0, "C_N": 1}
+    xor2 = ring_bench.skew_probe(ring_text("cot_xor2_1"), "en_xor2")
+    assert (xor2.rising, xor2.falling, xor2.pin, xor2.arc) == ("xor2_y_2", "xor2_y_n_2", "Y_N", ("A", "Y_N", "B"))
+
+
+def pair(lag, count=6, period=2.0, ramp=0.1):
+    """A rising rail and a falling rail that lags it, both straight ramps, 10 ps a point"""
+    times = [index * 0.01 for index in range(int(count * period / 0.01))]
+    def level(time, shift, up):
+        phase = (time - shift) % period
+        rising = min(max(phase / ramp, 0.0), 1.0) if phase < period / 2 else 1 - min((phase - period / 2) / ramp, 1.0)
+        return VDD * (rising if up else 1 - rising)
+    return times, [level(time, 0.0, True) for time in times], [level(time, lag, False) for time in times]
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.085, 0.3])
+def test_rail_skew_of_a_known_pair(lag):
+    times, rising, falling = pair(lag)
+    skew, slew = ring_bench.rail_skew(times, rising, falling, VDD, 1.0)
+    print(f"ring bench: skew {skew:.4f} ns for a lag of {lag} ns, slew {slew:.4f} ns")
+    assert skew == pytest.approx(lag, abs=0.002)
+    assert slew == pytest.approx(0.06, abs=0.002)
+
+
+def test_rail_skew_of_a_stuck_pair_fails():
+    times = [index * 0.01 for index in range(500)]
+    with pytest.raises(BenchError, match="never switched"):
+        ring_bench.rail_skew(times, [0.0] * 500, [VDD] * 500, VDD, 1.0)
+
+
+def test_skew_deck_drives_the_falling_rail_late_in_one_copy_only():
+    probe = ring_bench.skew_probe(ring_text("cot_maj3_1"), "en_maj3")
+    ports = "A A_N B B_N C C_N Y Y_N VDD VSS".split()
+    deck = ring_bench.skew_deck(probe, "header.spice", "cell.spice", ports, 1.2, 0.06, 0.085,
+                                {"Y": 0.004, "Y_N": 0.003})
+    print(deck)
+    assert "v_together_an an_together 0 pwl(0 1.2 1n 1.2 1.1n 0)" in deck
+    assert "v_late_an an_late 0 pwl(0 1.2 1.085n 1.2 1.185n 0)" in deck
+    assert "x_late a_late an_late hi lo lo hi y_late yn_late VDD VSS cot_maj3_1" in deck
+    assert "targ v(y_late) val=0.6 rise=1" in deck
+    with pytest.raises(BenchError, match="no net for D"):
+        ring_bench.skew_deck(probe, "h", "c", ports + ["D"], 1.2, 0.06, 0.085, {"Y": 0.004, "Y_N": 0.003})

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotally import characterise, kit_rings, liberty, prediction, rings, spef, template as template_module
+from cotally import characterise, kit, kit_rings, liberty, prediction, rings, spef, template as template_module
 
 ROOT = template_module.ROOT
 PERIODS = ROOT / "benches" / "ring_periods.toml"
@@ -161,9 +161,9 @@ def deck(ring, name, header, netlist, vdd, stop, enabled_at, probes, edges=None)
         "quit", ".endc", ".end", ""])
 
 
-def run(ring, name, header, netlist, vdd, stop, enabled_at, folder, edges=None):
+def run(ring, name, header, netlist, vdd, stop, enabled_at, folder, edges=None, extra=()):
     """Columns of one transient of the ring, by name"""
-    probes = list(ring.enable_stage)
+    probes = list(ring.enable_stage) + list(extra)
     characterise.run_deck(deck(ring, name, header, netlist, vdd, stop, enabled_at, probes, edges), folder,
                           minutes=30)
     return read_columns_named(Path(folder) / "waves.txt")
@@ -218,6 +218,111 @@ def lumped_ring(text, ring_netlist, coupled=True):
     caps = [f"c_wire_{index} {ends(first)} {ends(second)} {value:.6g}p"
             for index, ((first, second), value) in enumerate(sorted(wires.items())) if value > 0]
     return "\n".join(body[:-1] + caps + [body[-1]]) + "\n"
+
+
+# Rail skew
+
+SKEW_STAGE = 3
+
+
+@dataclass(frozen=True)
+class Probe:
+    """The live pair of one ring stage and the output that rises when its true input rises"""
+    stage: str
+    cell: str
+    rising: str
+    falling: str
+    output: str
+    pin: str
+    sides: dict
+    arc: tuple
+
+
+def skew_probe(text, enable, index=SKEW_STAGE):
+    """The live pair of a middle stage of a CPL ring, from its Verilog"""
+    try:
+        found = prediction.steps(text, prediction.held_levels(text, enable))
+        connections = prediction.instances(text)
+    except prediction.PredictionError as error:
+        raise BenchError(str(error)) from None
+    stage = next((name for name in connections if name.endswith(f"_stage_{index}")), None)
+    if stage is None:
+        raise BenchError(f"the ring has no stage {index}")
+    cell, pins = connections[stage]
+    step = next(step for step in found if step.stage == stage and step.source == pins["A"])
+    levels = prediction.held_levels(text, enable)
+    sides = {pin: levels[net] for pin, net in pins.items() if pin not in ("A", "A_N", "Y", "Y_N")}
+    output = next(pin for pin, net in pins.items() if net == step.target and pin in ("Y", "Y_N"))
+    return Probe(stage, cell, pins["A"], pins["A_N"], step.target, output, sides, step.arc)
+
+
+def rail_skew(times, rising, falling, vdd, start):
+    """Mean lag in ns of the falling rail's mid crossing after the rising rail's, and the rising rail's 20-80% slew"""
+    ups = crossings(times, rising, vdd / 2, True, start)
+    downs = crossings(times, falling, vdd / 2, False, start)
+    lags = []
+    for moment in ups:
+        later = [value for value in downs if value >= moment]
+        if later:
+            lags.append(later[0] - moment)
+    lows = crossings(times, rising, 0.2 * vdd, True, start)
+    highs = crossings(times, rising, 0.8 * vdd, True, start)
+    slews = [min(value for value in highs if value > moment) - moment for moment in lows
+             if any(value > moment for value in highs)]
+    if not lags or not slews:
+        raise BenchError("the live pair of the probed stage never switched")
+    return sum(lags) / len(lags), sum(slews) / len(slews)
+
+
+def skew_deck(probe, header, cell_netlist, ports, vdd, slew, skew, loads):
+    """One stage driven with both rails together and again with the falling rail late by the skew
+
+    Straight ramps with the ring's slew, from the operating point with the true input low.
+    """
+    ramp = slew / 0.6
+    start = 1.0
+    lines = [f"* {probe.cell} rail skew", f".include {header}", f".include {cell_netlist}",
+             f"vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"v_hi hi 0 {vdd}", "v_lo lo 0 0"]
+    for copy, delay in (("together", 0.0), ("late", skew)):
+        lines += [f"v_{copy}_a a_{copy} 0 pwl(0 0 {start}n 0 {start + ramp:.6g}n {vdd})",
+                  f"v_{copy}_an an_{copy} 0 pwl(0 {vdd} {start + delay:.6g}n {vdd} {start + delay + ramp:.6g}n 0)"]
+        nets = {"A": f"a_{copy}", "A_N": f"an_{copy}", "Y": f"y_{copy}", "Y_N": f"yn_{copy}", "VDD": "VDD",
+                "VSS": "VSS"}
+        for pin, level in probe.sides.items():
+            nets[pin] = "hi" if level else "lo"
+        missing = [port for port in ports if port not in nets]
+        if missing:
+            raise BenchError(f"{probe.cell}: no net for {', '.join(missing)}")
+        lines.append(f"x_{copy} {' '.join(nets[port] for port in ports)} {probe.cell}")
+        lines += [f"c_{copy}_{pin} {nets[pin]} 0 {loads[pin]:.6g}p" for pin in ("Y", "Y_N")]
+    target = "y" if probe.pin == "Y" else "yn"
+    lines += [".control", "set noaskquit", f"tran 1p {start + 4 * ramp + 2:.4g}n"]
+    for copy in ("together", "late"):
+        lines.append(f"meas tran {copy} trig v(a_{copy}) val={vdd / 2} rise=1 targ v({target}_{copy}) val={vdd / 2} rise=1")
+        lines.append(f'echo "RESULT 0 {copy} $&{copy}"')
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def skew_figures(probe, header, text, ring_netlist, vdd, slew, skew, liberty_path, folder):
+    """Delay of the probed step with the rails together and with the ring's skew, and the table's"""
+    cell_netlist = EXTRACTED / f"{probe.cell}.spice"
+    try:
+        ports = kit.netlist_ports(cell_netlist, probe.cell)
+        wires = prediction.ring_wires(text, ring_netlist, EXTRACTED)
+        library = prediction.read_library(liberty_path)
+        loads = prediction.loads(text, library, wires)
+    except (kit.KitError, prediction.PredictionError) as error:
+        raise BenchError(str(error)) from None
+    pins = prediction.instances(text)[probe.stage][1]
+    stage_loads = {pin: loads[pins[pin]] for pin in ("Y", "Y_N")}
+    found = characterise.run_deck(skew_deck(probe, header, cell_netlist, ports, vdd, slew, skew, stage_loads),
+                                  folder)
+    try:
+        together, late = found[0]["together"], found[0]["late"]
+    except KeyError:
+        raise BenchError(f"{folder}: the skew deck measured no delay") from None
+    table = prediction.interpolate(library[probe.cell][1][probe.arc].delay, slew, stage_loads[probe.pin])
+    return together, late, table
 
 
 def routed_spef(name):
@@ -332,7 +437,11 @@ def main(argv=None):
             return 0
 
         # Hold the enable low through the supply ramp, then enable
-        waves = run(ring, args.ring, header, netlist, vdd, stop, ENABLE, folder / "held")
+        probe = None
+        if args.ring in PREDICTED and corner in LIBERTY:
+            probe = skew_probe((RING_FOLDER / f"{args.ring}.v").read_text(), ring.enable)
+        extra = (probe.rising, probe.falling) if probe else ()
+        waves = run(ring, args.ring, header, netlist, vdd, stop, ENABLE, folder / "held", extra=extra)
         times = [value * 1e9 for value in waves["time"]]
         cycles, period, energy = oscillation(times, waves[f"v({ring.output})"], waves["i(vvdd)"], vdd, ENABLE)
         print(f"cycles = {cycles}")
@@ -355,6 +464,19 @@ def main(argv=None):
             print(f"predicted_period_ns = {predicted:.4f}")
             print(f"prediction_error_pct = {100 * (predicted - period) / period:.2f}")
 
+            # Drive one stage with the ring's late falling rail, which the tables' arcs do not see
+            skew, slew = rail_skew(times, waves[f"v(x1.{probe.rising})"], waves[f"v(x1.{probe.falling})"], vdd,
+                                   ENABLE + SETTLE * period)
+            liberty_path = ROOT / "lib" / f"{LIBERTY[corner]}.lib"
+            together, late, tabled = skew_figures(probe, header, text, netlist, vdd, slew, skew, liberty_path,
+                                                  folder / "skew")
+            print(f"rail_skew_ps = {skew * 1e3:.2f}")
+            print(f"rail_slew_ps = {slew * 1e3:.2f}")
+            print(f"step_table_ps = {tabled * 1e3:.2f}")
+            print(f"step_together_ps = {together * 1e12:.2f}")
+            print(f"step_late_ps = {late * 1e12:.2f}")
+            print(f"late_rail_step_change_pct = {100 * (late - together) / together:.2f}")
+
         # Run the ring again from its cells' own extracted netlists with its routed wire lumped
         if corner in SECOND.get(args.ring, ()) and period is not None:
             text = (RING_FOLDER / f"{args.ring}.v").read_text()
@@ -369,6 +491,8 @@ def main(argv=None):
                     raise BenchError(f"the ring with {name} wire did not run")
                 print(f"{name}_frequency_mhz = {1e3 / second:.3f}")
                 print(f"{figure} = {second / period:.4f}")
+                if not coupled and args.ring in PREDICTED and corner in LIBERTY:
+                    print(f"prediction_to_grounded_pct = {100 * (predicted - second) / second:.2f}")
 
         # Enable from the ramp, which may start stuck
         if corner not in RAMP_CORNERS:
