@@ -442,6 +442,87 @@ built.
      - The ``truth`` and ring rows of ``cot_maj3u_1`` (step 8), with its
        datasheet at step 11. They stand in ``signoff/pending`` until then.
 
+Review after the speed and area study
+-------------------------------------
+
+The plan was revised from measurements of the study and of the routed rings:
+rates compared input by input, rings placed over two rows, coupling counted
+in the prediction, and a pin-access rule for new cells. One fresh reviewer
+read *cotally requirements* and the revised plan, and its findings are set
+out in *Design review of the architecture* (section After the speed and area
+study landed). R17, the pin-access rule, comes with the two-row cells and is
+not recorded here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Every ring ran from A, the slowest input of a CPL cell and the fastest
+       of the NOT T_3^5 delay map (177.8 ps from A, 355.9 ps from E in the
+       study's rings at tt), so CPL's worst arc was set against the kit's
+       best one.
+     - Serious
+     - The study runs each library cell and each kit map from every input
+       in every sensitising side state, at tt and ss. The headline ratio is
+       slowest input against slowest input, beside fastest against fastest,
+       with the faster map in each column. The kit reference rings run
+       through the faster map's slowest input, which ``benches/ring_inputs.toml``
+       carries from the study. The CPL rings stay on A, which the study
+       found slowest for all three cells.
+     - The tables of every input in ``doc/study.md`` and the kit rings of
+       ``signoff/rings.toml``. On the slowest inputs the ratios at tt are
+       0.99 (MAJ3), 1.02 (T_3^5) and 0.94 (XOR2), and the slowest kit arcs
+       are C of both NOT maps and B of ``sg13g2_xor2_1`` with A at 0.
+   * - R15
+     - The folded one-row standalone rings gave the MAJ3 ring's rails 6.3 to
+       15.8 fF of routed wire, while the same ring placed freely in the test
+       block had 1.0 to 5.0 fF, so the simulated ring was about 1.5 times
+       slower than the silicon ring.
+     - Serious
+     - ``flow/designs/place_loop.tcl`` fixes each ring's stages in loop
+       order over two rows that share a rail, before global placement, in
+       the test block and in every standalone ring, kit rings included. The
+       lower row runs out and the upper row back, so every stage stands
+       beside the stage it drives, and each cell is turned so that its
+       outputs face the next stage where its symmetry allows. Each ring sits
+       between spare rows, in the block and alone.
+     - The ``wire`` rows of ``signoff/rings.toml``, which hold the mean wire
+       of each CPL ring's stage nets within 0.5 fF of the same nets in the
+       block (both from the flow's SPEF). In the build of this change the
+       MAJ3 ring's stage nets carry 1.16 fF on average alone and 0.95 fF in
+       the block, against 9.45 and 3.59 fF before.
+   * - R16
+     - The prediction and the lumped second simulation put all routed wire
+       to ground. Grounding the coupling between the two rails of each MAJ3
+       stage made the extracted ring 5.5% faster, and twice that coupling to
+       ground gave its period back within 1%.
+     - Serious
+     - The prediction counts each coupling once on both of its nets, and
+       twice between the two outputs of a stage, which switch the opposite
+       way together. The lumped ring keeps each coupling as a capacitor
+       between its nets, and a second lumped ring with the couplings
+       grounded as the prediction counts them checks the double count at tt
+       and ss. No factor is fitted.
+     - ``test_three_stage_ring_with_coupling_worked_out_by_hand``, the
+       prediction rows of ``signoff/rings.toml`` and the account of the
+       remaining error in the README (section Rings).
+   * - R18
+     - About 15 rings are planned, and the budget had no line that grew with
+       them (each ring took about 57 s of place and route and 56 s of
+       sign-off on 2 cores at commit 1f5866a).
+     - Serious
+     - Kit reference rings run at tt and ss only, and the start from a
+       supply ramp at tt and ff only. Each transient lasts one period more
+       than its least cycle count at the expected period. Rings are placed
+       and routed two at a time, on half the cores each.
+     - The 2-core timing of ``.ci/run`` in the README (section Commands).
+
 Findings from the sign-off runs
 -------------------------------
 

@@ -15,10 +15,10 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make views` | copies the built netlists, LEF, Liberty, Verilog and reference maps over the committed ones, after you change a cell |
 | `make reference` | maps the complement of each threshold function onto the kit's cells with Yosys and ABC, once for area and once for delay, into `build/reference/`, and prints each map's area and latest arrival |
 | `make kit` | extracts the kit cells that the references use with `signoff extract` and characterises them on a 3 x 3 grid at tt and ss into `build/kit/lib/` |
-| `make rings` | places and routes each CPL cell's ring and each kit reference ring alone, in one row |
+| `make rings` | places and routes each CPL cell's ring and each kit reference ring alone, over two rows, two rings at a time |
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss (`--corner tt` for tt) |
-| `make study` | builds and extracts every variant of `benches/study.toml`, runs its rings, latch write and swing and truth rows, and writes `build/study/study.md` (see `doc/study.md`) |
+| `make study` | builds and extracts every variant of `benches/study.toml`, runs its rings, latch write and swing and truth rows, then runs the library cells and kit references from every input, and writes `build/study/study.md`, `build/study/inputs.md` and `build/study/ring_inputs.toml` (see `doc/study.md`) |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, beside their budgets in *cotally architecture* (section Build and CI). The 2-core run was held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2) on commit 614f083, which has every part but the XOR2 disable rows, while the other cores of the machine ran other builds. The 8-core run is of commit 08f0040. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`.
 
@@ -110,13 +110,13 @@ Each CPL cell is compared with the kit's own cells at the same input slew and lo
 
 The delay map of NOT MAJ3 came out slower than the area map, so the area map is the faster MAJ3 reference. Every kit cell of these references is extracted by `signoff extract` and characterised by the project's characteriser on a 3 x 3 grid (15, 50 and 150 ps, 4, 12 and 35 fF) at tt and ss, into `build/kit/lib/`. These tables serve the comparison only and are not a signed-off Liberty.
 
-`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (4.52 fF over 59 nets of `6_final.spef` with the adopted cells). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
+`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (2.55 fF over 59 nets of `6_final.spef`, with the rings placed over two rows). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
 
-The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.5% (rise) and 8.0% (fall) above it. At 12 fF the fall reads 10.2% (tt) and 11.0% (ss) above (make compare on the adopted cells, with 4.52 fF of wire), which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
+The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.8% (rise) and 9.0% (fall) above it. At 12 fF the fall reads 11.6% (tt) and 12.4% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
 
-At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 170 ps for the NOT MAJ3 area map and 156 and 135 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 166 and 148 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures come from `make compare` in the build of commit bef5261, which adopted the cells.
+At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 162 and 161 ps for the NOT MAJ3 area map and 148 and 126 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 146 and 132 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures and the tables below come from `make compare` in the build of commit 138bfc1. A is the slowest input of the CPL cells but not of the maps, so the rates are compared input by input in the study and the rings.
 
-Input slew 50 ps, every inner net of a kit map loaded with 4.52 fF (the mean of 59 routed nets of the test block).
+Input slew 50 ps, every inner net of a kit map loaded with 2.55 fF (the mean of 59 routed nets of the test block).
 
 tt, 4 fF on each output
 
@@ -129,11 +129,11 @@ tt, 4 fF on each output
 | cot_xor2_1 | 29.64 | A | 121.2 | 190.2 | 121.2 | 190.2 | 114.7/190.2 | 18.83 |
 | sg13g2_xor2_1 | 29.03 | A | 102.2 | 103.9 | 99.8 | 103.9 | 78.2/62.8 | 4.06 |
 | cot_maj3_1 | 46.57 | A | 154.9 | 237.8 | 154.9 | 237.8 | 154.9/237.8 | 22.11 |
-| NOT MAJ3, area map | 21.77 | A | 169.8 | 169.8 | 169.8 | 169.8 | 169.0/157.2 | 16.10 |
-| NOT MAJ3, delay map | 30.84 | B | 172.2 | 162.9 | 155.8 | 134.5 | 155.0/134.0 | 14.65 |
+| NOT MAJ3, area map | 21.77 | A | 161.9 | 161.1 | 161.9 | 161.1 | 160.5/147.8 | 14.66 |
+| NOT MAJ3, delay map | 30.84 | B | 166.9 | 154.1 | 147.9 | 126.1 | 146.6/124.7 | 13.21 |
 | cot_th35_1 | 88.91 | A | 322.9 | 496.4 | 322.9 | 496.4 | 322.9/496.4 | 39.41 |
-| NOT T_3^5, area map | 83.46 | B | 512.6 | 490.9 | 511.4 | 489.8 | 247.3/240.8 | 65.23 |
-| NOT T_3^5, delay map | 97.98 | C | 367.6 | 389.0 | 166.2 | 147.7 | 167.1/148.5 | 18.00 |
+| NOT T_3^5, area map | 83.46 | A | 480.7 | 447.7 | 480.7 | 446.3 | 232.3/221.6 | 58.10 |
+| NOT T_3^5, delay map | 97.98 | C | 327.1 | 337.9 | 146.4 | 132.1 | 145.7/131.7 | 15.15 |
 
 tt, 12 fF on each output
 
@@ -146,11 +146,11 @@ tt, 12 fF on each output
 | cot_xor2_1 | 29.64 | A | 160.0 | 229.5 | 160.0 | 229.5 | 153.1/229.5 | 18.99 |
 | sg13g2_xor2_1 | 29.03 | B | 148.3 | 126.1 | 147.2 | 126.1 | 125.1/96.7 | 4.12 |
 | cot_maj3_1 | 46.57 | A | 197.7 | 278.2 | 197.7 | 278.2 | 197.7/278.2 | 22.31 |
-| NOT MAJ3, area map | 21.77 | A | 197.3 | 203.8 | 197.3 | 203.8 | 197.3/184.9 | 16.32 |
-| NOT MAJ3, delay map | 30.84 | C | 194.8 | 196.2 | 178.5 | 167.8 | 178.8/168.6 | 14.83 |
+| NOT MAJ3, area map | 21.77 | A | 189.3 | 195.0 | 189.3 | 195.0 | 188.5/174.8 | 14.88 |
+| NOT MAJ3, delay map | 30.84 | B | 189.4 | 187.3 | 170.5 | 159.3 | 169.9/158.8 | 13.39 |
 | cot_th35_1 | 88.91 | A | 386.4 | 540.6 | 386.4 | 540.6 | 386.4/540.6 | 39.60 |
-| NOT T_3^5, area map | 83.46 | B | 559.4 | 524.5 | 558.3 | 523.4 | 283.9/275.7 | 65.09 |
-| NOT T_3^5, delay map | 97.98 | C | 391.2 | 422.2 | 189.7 | 181.0 | 193.7/183.5 | 18.18 |
+| NOT T_3^5, area map | 83.46 | A | 527.5 | 481.3 | 527.5 | 479.8 | 268.8/256.1 | 57.92 |
+| NOT T_3^5, delay map | 97.98 | C | 349.6 | 371.1 | 169.0 | 165.3 | 171.0/166.2 | 15.33 |
 
 ss, 4 fF on each output
 
@@ -163,11 +163,11 @@ ss, 4 fF on each output
 | cot_xor2_1 | 29.64 | A | 184.5 | 303.3 | 184.5 | 303.3 | 174.4/303.3 | 15.15 |
 | sg13g2_xor2_1 | 29.03 | A | 153.2 | 158.4 | 148.9 | 158.4 | 115.3/93.0 | 3.40 |
 | cot_maj3_1 | 46.57 | A | 242.7 | 383.2 | 242.7 | 383.2 | 242.7/383.2 | 17.81 |
-| NOT MAJ3, area map | 21.77 | A | 260.5 | 266.5 | 260.5 | 266.5 | 259.7/245.9 | 13.07 |
-| NOT MAJ3, delay map | 30.84 | B | 265.3 | 254.8 | 238.8 | 205.0 | 238.5/204.4 | 11.90 |
+| NOT MAJ3, area map | 21.77 | A | 247.5 | 252.5 | 247.5 | 252.5 | 245.7/230.8 | 11.90 |
+| NOT MAJ3, delay map | 30.84 | B | 256.7 | 240.8 | 226.0 | 191.6 | 224.5/189.6 | 10.73 |
 | cot_th35_1 | 88.91 | A | 524.3 | 814.0 | 524.3 | 814.0 | 524.3/814.0 | 31.65 |
-| NOT T_3^5, area map | 83.46 | A | 809.2 | 783.8 | 809.2 | 781.8 | 388.3/379.7 | 52.73 |
-| NOT T_3^5, delay map | 97.98 | C | 587.2 | 618.3 | 256.7 | 224.6 | 260.3/227.9 | 14.62 |
+| NOT T_3^5, area map | 83.46 | A | 765.2 | 713.0 | 765.2 | 710.4 | 363.1/349.1 | 46.96 |
+| NOT T_3^5, delay map | 97.98 | C | 514.7 | 535.5 | 222.5 | 199.1 | 224.8/200.6 | 12.32 |
 
 ss, 12 fF on each output
 
@@ -180,49 +180,87 @@ ss, 12 fF on each output
 | cot_xor2_1 | 29.64 | A | 245.2 | 368.2 | 245.2 | 368.2 | 234.7/368.2 | 15.28 |
 | sg13g2_xor2_1 | 29.03 | B | 225.3 | 194.3 | 223.4 | 194.3 | 188.8/149.1 | 3.45 |
 | cot_maj3_1 | 46.57 | A | 309.9 | 449.5 | 309.9 | 449.5 | 309.8/449.5 | 17.98 |
-| NOT MAJ3, area map | 21.77 | A | 303.1 | 323.3 | 303.1 | 323.3 | 303.2/291.4 | 13.22 |
-| NOT MAJ3, delay map | 30.84 | C | 301.0 | 310.2 | 275.0 | 260.4 | 275.6/261.2 | 12.03 |
+| NOT MAJ3, area map | 21.77 | A | 289.9 | 309.5 | 289.9 | 309.5 | 288.6/275.3 | 12.06 |
+| NOT MAJ3, delay map | 30.84 | C | 292.2 | 296.1 | 261.8 | 247.0 | 260.9/245.8 | 10.87 |
 | cot_th35_1 | 88.91 | A | 625.1 | 886.2 | 625.1 | 886.2 | 625.1/886.2 | 31.85 |
-| NOT T_3^5, area map | 83.46 | A | 883.0 | 839.6 | 883.0 | 837.6 | 446.1/437.3 | 52.63 |
-| NOT T_3^5, delay map | 97.98 | C | 624.7 | 673.7 | 294.2 | 279.9 | 301.9/285.3 | 14.76 |
+| NOT T_3^5, area map | 83.46 | A | 839.0 | 768.8 | 839.0 | 766.1 | 420.6/406.2 | 46.84 |
+| NOT T_3^5, delay map | 97.98 | C | 550.2 | 590.8 | 259.2 | 254.5 | 264.5/257.2 | 12.46 |
 
 ## Rings
 
-Each CPL cell has a ring of seven stages of its own, built as the test block builds it (live input A, the same side inputs and enable) and placed and routed alone in one row by OpenROAD on the cotally platform (`make rings`, into `build/rings/`). Each kit reference has a ring on the kit's own platform (`build/kit_rings/`): six stages of the faster map (the NOT MAJ3 area map and the NOT T_3^5 delay map) or of `sg13g2_xor2_1` with B = 1, closed through a `sg13g2_nand2_1` enable stage, which makes the seventh inverting stage. A single row has no neighbour to share its ties, so the cotally rings take a tap every 39 um of row, and the cells are set down along the row in folded loop order before detailed placement, so that each stage stands at most two places from the next. The kit rings use the kit's supply ring and rails without its horizontal TopMetal2 straps, which a single row cannot hold.
+Each CPL cell has a ring of seven stages of its own, built as the test block builds it (live input A, the same side inputs and enable), and each kit reference a ring of six stages closed through a `sg13g2_nand2_1` enable stage. Every ring runs through its side's slowest input and side state in the study's rings of every input (`doc/study.md`, section Every input), which `make study` writes into `benches/ring_inputs.toml`:
 
-`signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction, and runs `src/cotally/ring_bench.py` on each extracted ring at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C). The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient is as long as 15 cycles at the period that `benches/ring_periods.toml` expects for that ring and corner. The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count. Where the enable stage is another cell (the `cot_maj3_1` stage of the XOR2 ring and the `sg13g2_nand2_1` of every kit ring), its own rise and fall delays, measured in the same transient, are taken out of the period first. A second run of every ring enables it from the supply ramp and reports whether it runs, which every ring did at every corner. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
+| Ring | Live input | Side inputs | Kit reference |
+|---|---|---|---|
+| `cot_maj3_1` | A | B = 1, C = 0 | |
+| NOT MAJ3 | C | A = 0, B = 1 | delay map |
+| `cot_th35_1` | A | B = C = 1, D = E = 0 | |
+| NOT T_3^5 | C | A = 0, B = 1, D = 1, E = 0 | delay map |
+| `cot_xor2_1` | A | B = 1 | |
+| `sg13g2_xor2_1` | B | A = 0 | the kit cell |
 
-These figures come from `signoff run signoff/rings.toml` on commit 91f86a7, with the cells that the speed and area study adopted (one nMOS row, pass devices 0.69 um, output pMOS 0.70 um). The rate ratio is the kit ring's stage delay over the cotally ring's, and the target is at least 1 on MAJ3 and T_3^5.
+`sg13g2_xor2_1` does not invert with A = 0, so the NAND2 is the only inverting stage of its ring. The CPL rings cross their rails where a stage does not invert, and the XOR2 ring closes through a `cot_maj3_1` enable stage.
 
-| Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio | Target |
-|---|---|---|---|---|---|---|---|
-| `cot_maj3_1` | tt | 240.1 | 297.5 | 443.4 | 175.6 | 0.59 | missed |
-| `cot_maj3_1` | ss | 147.5 | 484.4 | 277.8 | 280.2 | 0.58 | missed |
-| `cot_th35_1` | tt | 119.7 | 596.9 | 404.8 | 184.2 | 0.31 | missed |
-| `cot_th35_1` | ss | 73.0 | 978.5 | 249.7 | 298.3 | 0.30 | missed |
-| `cot_xor2_1` | tt | 275.9 | 213.4 | 802.1 | 92.0 | 0.43 | none set |
-| `cot_xor2_1` | ss | 169.7 | 346.7 | 498.9 | 148.1 | 0.43 | none set |
+`make rings` places and routes each ring alone, the CPL rings on the cotally platform (`build/rings/`) and the kit rings on the kit's own platform (`build/kit_rings/`), two rings at a time on half the cores each. `flow/designs/place_loop.tcl` fixes the stages in loop order over two rows that share a rail before global placement: the lower row runs out and the row above runs back, so every stage stands beside the stage it drives and the loop closes across the rail. Each cell is turned so that its outputs face the next stage's inputs where its LEF symmetry allows. The test block places its three rings with the same script, each ring in a row pair between spare rows, so the standalone ring is the ring on silicon. Each ring bench prints the routed wire of its stage nets from its own `6_final.spef` beside the same nets in the block's, and the `wire` rows hold the two means within 0.5 fF, which moves a CPL stage by about 2.5 ps.
+
+| Ring | Stage nets | Mean wire alone (fF) | Largest alone (fF) | Mean wire in the block (fF) | Largest in the block (fF) |
+|---|---|---|---|---|---|
+| `cot_maj3_1` | 14 | 1.16 | 4.39 | 0.95 | 3.21 |
+| `cot_th35_1` | 14 | 2.15 | 6.28 | 2.11 | 4.35 |
+| `cot_xor2_1` | 16 | 0.59 | 1.28 | 0.58 | 1.18 |
+| NOT MAJ3 | 19 | 0.70 | 1.55 | | |
+| NOT T_3^5 | 79 | 1.37 | 6.67 | | |
+| `sg13g2_xor2_1` | 7 | 0.81 | 1.54 | | |
+
+The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. The folded one-row rings that came before carried 9.45 fF a stage net on average in the MAJ3 ring (3.59 fF for the same nets in the block then), and their rails coupled to each other by up to 10 fF.
+
+`signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction (capacitance only, with no wire resistance), and runs `src/cotally/ring_bench.py` on each extracted ring. The CPL rings run at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C), and the kit rings at tt and ss only, because they never reach the die. The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient lasts 11 of the periods that `benches/ring_periods.toml` expects for that ring and corner (about 1.2 times the simulated ones). The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count, after the enable stage's own rise and fall delays, measured in the same transient, are taken out where it is another cell. A second run at tt and ff enables each ring from the supply ramp and reports whether it runs, which every ring did. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
+
+These figures come from `signoff run signoff/rings.toml` on commit 138bfc1. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
+
+| Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio, slowest inputs | Study ratio, fastest inputs | Target |
+|---|---|---|---|---|---|---|---|---|
+| `cot_maj3_1` | tt | 390.4 | 183.0 | 483.9 | 161.5 | 0.88 | 0.90 | missed |
+| `cot_maj3_1` | ss | 237.0 | 301.4 | 302.7 | 258.2 | 0.86 | 0.89 | missed |
+| `cot_th35_1` | tt | 175.2 | 407.8 | 214.6 | 369.8 | 0.91 | 0.58 | missed |
+| `cot_th35_1` | ss | 105.4 | 677.8 | 133.9 | 592.1 | 0.87 | 0.57 | missed |
+| `cot_xor2_1` | tt | 480.7 | 122.3 | 652.7 | 116.4 | 0.95 | 0.85 | none set |
+| `cot_xor2_1` | ss | 293.1 | 200.5 | 410.6 | 185.0 | 0.92 | 0.85 | none set |
 
 | Ring | Stage delay at tt, ss, ff, sf (ps) | Energy a period at tt (fJ) |
 |---|---|---|
-| `cot_maj3_1` | 297.5, 484.4, 196.8, 393.9 | 858 |
-| `cot_th35_1` | 596.9, 978.5, 405.5, 841.1 | 1341 |
-| `cot_xor2_1` | 213.4, 346.7, 138.9, 276.8 | 884 |
-| NOT MAJ3, area map | 175.6, 280.2, 118.4, 219.0 | 300 |
-| NOT T_3^5, delay map | 184.2, 298.3, 123.2, 240.1 | 388 |
-| `sg13g2_xor2_1` | 92.0, 148.1, 60.4, 116.1 | 153 |
+| `cot_maj3_1` | 183.0, 301.4, 123.2, 256.6 | 575 |
+| `cot_th35_1` | 407.8, 677.8, 280.7, 613.9 | 1006 |
+| `cot_xor2_1` | 122.3, 200.5, 82.3, 167.9 | 550 |
+| NOT MAJ3, delay map from C | 161.5, 258.2 | 264 |
+| NOT T_3^5, delay map from C | 369.8, 592.1 | 572 |
+| `sg13g2_xor2_1` from B | 116.4, 185.0 | 184 |
 
-The first drawn cells (pass devices 0.40 um) ran these rings at 428.5 ps (MAJ3), 924.9 ps (T_3^5) and 283.3 ps (XOR2) a stage at tt, so the study's sizes bought 31%, 35% and 25%.
-
-Every latched ring ran at sf and -40 C, where the latch write is hardest. The routed wire dominates the CPL stages: each rail of the one-row rings carries about 9 to 13 fF of wire, and the same `cot_maj3_1` ring built from schematic netlists without wire ran 2.9 times faster at tt. The kit rings' live path is short, because their side inputs are constant and only the cells on the path from A switch.
+Against the one-row rings through A that came before (commit 91f86a7), the two-row placement took the MAJ3 stage from 297.5 to 183.0 ps and T_3^5 from 596.9 to 407.8 ps at tt, and the kit rings through their slowest inputs run at 161.5 ps (NOT MAJ3, against 175.6 ps for the area map from A) and 369.8 ps (NOT T_3^5, against 184.2 ps from A). Every latched ring ran at sf and -40 C, where the latch write is hardest.
 
 The XOR2 ring is also disabled while it runs, at four moments a quarter of a period apart, at tt. Its `cot_maj3_1` enable stage forces the loop to one state, which it held at all four moments when judged 8 periods after the disable, and each time it restarted at its period to within 0.01% (`xor2_disable`).
 
-The bench also predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives, the load being the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. A unit test works one three-stage ring out from straight tables and holds the code to it. The prediction reads 15.0% (tt) and 15.3% (ss) fast for `cot_maj3_1`, 7.2% and 7.5% for `cot_th35_1`, and 16.8% and 17.3% for `cot_xor2_1`, against a limit of 10%, so the MAJ3 and XOR2 rows stand in `signoff/pending`. The ff and sf rows have no prediction until the fast corner is characterised. As a second simulation, the `cot_maj3_1` ring is also built from its cells' own extracted netlists with each net's routed wire lumped to ground, and the extracted ring runs at 0.888 of its frequency at tt, just below the row's 0.9, which also stands in `signoff/pending`. The tables and the lumped ring agree more closely with each other than with the extracted ring, which points at the wire as extracted (the two rails of a pair run side by side and switch the opposite way) rather than at the tables. In the study's rings, where every net carries the same wire to ground, the Liberty prediction of the adopted cells reads 4 to 7% fast at tt (`doc/study.md`).
+### Prediction
+
+The bench predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives. The load is the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. Each coupling capacitance of the routed wire counts once on both of its nets, and twice between the two outputs of a stage, which switch the opposite way together. A unit test works a three-stage ring with stated coupling out by hand and holds the code to it. The ff and sf rows have no prediction until the fast corner is characterised.
+
+As a second simulation, the MAJ3 and XOR2 rings are also built from their cells' own extracted netlists with the routed wire lumped, once with each coupling kept as a capacitor between its two nets and once with every coupling grounded as the prediction counts it. The extracted MAJ3 ring runs at 0.972 (tt) and 0.971 (ss) of the first one's frequency, inside the row's 0.9 to 1.1. The second one is within 0.5% of the first at both corners, so the double count of the rails' coupling holds at ss as well, where the rising rail leads the falling one by more.
+
+| Part of the prediction error | MAJ3 tt | MAJ3 ss | XOR2 tt | XOR2 ss | T_3^5 tt | T_3^5 ss |
+|---|---|---|---|---|---|---|
+| whole error against the extracted ring | -9.65% | -10.18% | -12.30% | -12.69% | -7.47% | -7.99% |
+| extracted ring against the lumped ring, coupling kept | +2.9% | +3.0% | +2.5% | +2.6% | | |
+| coupling grounded as the prediction counts it | -0.2% | -0.5% | -0.1% | -0.3% | | |
+| the tables against the lumped ring with grounded coupling | -6.85% | -7.09% | -9.99% | -10.13% | | |
+| falling rail's lag behind the rising one at a stage's inputs | 92 ps | 156 ps | 76 ps | 130 ps | 187 ps | 314 ps |
+| one stage's rising output with that lag, against both rails together | +8.6% | +11.7% | +6.5% | +11.1% | +10.4% | +11.4% |
+| the tables at that stage's slew and load, against both rails together | -0.1% | -0.2% | -0.6% | -0.6% | -0.9% | -0.7% |
+
+The extracted ring is about 3% slower than its cells' own netlists with the same routed wire. The extraction has no wire resistance, so this part is the cells' inner nodes coupling to the routed wire and to their neighbours, which the lumped ring puts to ground. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 row at ss and both XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -7.5% and -8.0%.
 
 ## Speed and area study
 
-`make study` builds every variant of `benches/study.toml` (pass, latch and output widths, an input-first network with A tied straight into the second column, as in *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (section 3), and layouts with two nMOS rows under a stepped NWell), extracts each one, runs its rings from the first and the last input at tt, ss and sf, its latch write at sf and its swing and truth rows, and adopts the fastest variant that passes all of them and the kit's DRC. It is run by hand and is not part of `make` or CI, because its rings, latch writes and bench runs take far longer than the CI budget allows. It reads back the runs of an earlier invocation whose decks and sources are unchanged. `doc/study.md` gives the method and the tables, and `doc/study_results.json` the figures of the run that it quotes.
+`make study` builds every variant of `benches/study.toml` (pass, latch and output widths, an input-first network with A tied straight into the second column, as in *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (section 3), and layouts with two nMOS rows under a stepped NWell), extracts each one, runs its rings from the first and the last input at tt, ss and sf, its latch write at sf and its swing and truth rows, and adopts the fastest variant that passes all of them and the kit's DRC. It then runs the library's cells and the kit references from every input in every side state that sensitises it, at tt and ss, and names each side's slowest input for the routed rings in `benches/ring_inputs.toml` (`python -m cotally.study --only inputs` runs this part alone). It is run by hand and is not part of `make` or CI, because its rings, latch writes and bench runs take far longer than the CI budget allows. It reads back the runs of an earlier invocation whose decks and sources are unchanged. `doc/study.md` gives the method and the tables, and `doc/study_results.json` and `doc/study_inputs.json` the figures of the runs that it quotes. After a change to a cell, copy `build/study/ring_inputs.toml` over `benches/ring_inputs.toml` so that the rings follow the study.
 
 ## Benches
 
@@ -253,4 +291,4 @@ With the second patch, `logic` found 17 of its 102 input steps wrong at tt and a
 
 The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans and schematics, the ring bench's waveform reading, and the ring prediction against a ring worked out from straight tables, the platform parts, the restoring study, the speed and area study (its configuration, ring and latch-write decks, its readings of signoff's DRC and bench reports, and the adopted cells' study figures against a Liberty prediction and a hand calculation of their energy) and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
-`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references (routed and in the study), the T_3^5 area, the two-row layouts that do not route, the ring prediction of MAJ3 and XOR2, the MAJ3 ring's second simulation, and one point of the equal-load second simulation.
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references (routed and in the study), the T_3^5 area, the two-row layouts that do not route, the ring prediction of MAJ3 at ss and of XOR2, with the measured parts of their error, and one point of the equal-load second simulation.

@@ -9,7 +9,7 @@ The first drawn CPL cells ran at 0.41 (MAJ3) and 0.20 (T_3^5) of the rate of the
 | Figure | How it is measured |
 |---|---|
 | Area | sites of the stick file x 0.48 um x 2.94 um; the kit reference's cells from the kit's LEF |
-| Stage delay | a ring of seven stages of the cell, with the side inputs of its ring in the test block, 4.60 fF of wire on every net between and inside stages (the mean of the routed test block's nets), enabled 5 ns after a 1 ns supply ramp; the period over 14 |
+| Stage delay | a ring of seven stages of the cell, with the side inputs of its ring in the test block, 4.60 fF of wire on every net between and inside stages (the mean of the routed test block's nets when the study was set up; with the rings placed over two rows the block's mean is 2.55 fF), enabled 5 ns after a 1 ns supply ramp; the period over 14 |
 | First and last input | the live input of the ring is the cell's first column (A) or its last (C for MAJ3, E for T_3^5, B for XOR2) |
 | Energy | supply energy of a period over 14, with A live: the energy of one stage transition, its output wire included |
 | sf runs | the rings from both inputs run at least 6 cycles at sf, 1.08 V, -40 C, after a supply ramp with the enable held low |
@@ -195,7 +195,7 @@ Each kind of figure is held to a second calculation at the adopted cells by the 
 
 The T_3^5 energy reads 20% above its tables and stands in `signoff/pending` as a listed miss. The tables take the internal energy of each A arc in its slowest side state, which is not the ring's (B = C = 1, D = E = 0), and that probably accounts for it.
 
-The study's rings load every net with the same wire to ground, so they read faster than the routed rings, whose rails carry 9 to 13 fF each and couple to each other. The adopted `cot_maj3_1` takes 190.3 ps a stage in the study and 297.5 ps in its routed ring at tt. The study ranks the variants, and the routed rings of `signoff/rings.toml` give the figure to quote for silicon.
+The study's rings load every net with the same 4.60 fF of wire to ground. The routed rings, placed over two rows, carry 0.6 to 2.2 fF a stage net on average, so the adopted `cot_maj3_1` takes 190.3 ps a stage in the study and 183.0 ps in its routed ring at tt (297.5 ps when the rings were folded into one row). The study ranks the variants, and the routed rings of `signoff/rings.toml` give the figure to quote for silicon.
 
 ## What is adopted
 
@@ -213,7 +213,7 @@ The two-row layouts are the fastest and smallest variants of MAJ3 (172.2 ps, 29.
 
 The input-first variants are slower from A (MAJ3 246.1 ps, XOR2 183.7 ps), because the driving stage then pushes its current through the pass network into the latch, and they are faster only from the last input. The plan keeps such a variant only if its Liberty still predicts its ring within 10%, and since it lost on rate that was not tried.
 
-The routed rings of `signoff/rings.toml` on the adopted cells give the rate on the test block's own wiring, where each rail of a one-row ring carries 9 to 13 fF: 0.59 (MAJ3), 0.31 (T_3^5) and 0.43 (XOR2) of the kit reference rings at tt, up from 0.41, 0.20 and 0.32 (README, section Rings).
+The routed rings of `signoff/rings.toml`, placed over two rows as in the test block and run through each side's slowest input, give 0.88 (MAJ3), 0.91 (T_3^5) and 0.95 (XOR2) of the kit reference rings' rate at tt (README, section Rings). Folded into one row and run from A, they gave 0.59, 0.31 and 0.43.
 
 ## Restoration after three devices
 
@@ -226,4 +226,4 @@ The routed rings of `signoff/rings.toml` on the adopted cells give the rate on t
 
 ## Still short
 
-No adopted cell reaches the kit reference's rate, and the T_3^5 area stays above the kit reference's. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 (`speed_area:maj3_rate`, `speed_area:th35_rate`), the T_3^5 area (`speed_area:th35_area`), the two-row layouts that do not route (`speed_area:two_rows`), and the routed ring rates (`miss:rings:maj3_rate`, `miss:rings:th35_rate`). Only the two-row MAJ3 comes near the rate (0.93 of the delay map's, 1.11 of the area map's), and only the two-row T_3^5 meets the area.
+No adopted cell reaches the kit reference's rate at both corners, and the T_3^5 area stays above the kit reference's. On the slowest inputs `cot_th35_1` meets it at tt (1.02) and misses at ss (0.99), and `cot_maj3_1` comes within 2%. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 (`speed_area:maj3_rate`, `speed_area:th35_rate`), the T_3^5 area (`speed_area:th35_area`), the two-row layouts that do not route (`speed_area:two_rows`), and the routed ring rates (`miss:rings:maj3_rate`, `miss:rings:th35_rate`). The two-row layouts, measured from A before every input was run, are 10% (MAJ3) and 28% (T_3^5) faster than the adopted ones, and only the two-row T_3^5 meets the area.
