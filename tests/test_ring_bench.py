@@ -189,3 +189,10 @@ def test_skew_deck_drives_the_falling_rail_late_in_one_copy_only():
     assert "targ v(y_late) val=0.6 rise=1" in deck
     with pytest.raises(BenchError, match="no net for D"):
         ring_bench.skew_deck(probe, "h", "c", ports + ["D"], 1.2, 0.06, 0.085, {"Y": 0.004, "Y_N": 0.003})
+
+
+def test_ring_deck_uses_klu_after_the_models():
+    ring = ring_bench.RINGS["ring_maj3"]
+    deck = ring_bench.deck(ring, "ring_maj3", "header.spice", "ring.spice", 1.2, 40.0, 5.0, [])
+    lines = deck.splitlines()
+    assert lines.index(".option klu") == lines.index(".include header.spice") + 1
