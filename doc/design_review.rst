@@ -520,8 +520,145 @@ not recorded here yet.
      - Kit reference rings run at tt and ss only, and the start from a
        supply ramp at tt and ff only. Each transient lasts one period more
        than its least cycle count at the expected period. Rings are placed
-       and routed two at a time, on half the cores each.
+       and routed two at a time, on half the cores each. The ring bench
+       solves its decks with KLU, which ran the kit T_3^5 ring through C
+       in 29 s where the default solver took 246 s, with the same waveform.
      - The 2-core timing of ``.ci/run`` in the README (section Commands).
+
+Review of the pin-access rule
+-----------------------------
+
+Before any cell is drawn under the pin-access rule of *cotally
+architecture* (section Template, as revised after R17), a one-page proposal
+was given, with *cotally requirements* and the plan and nothing else, to a
+reviewer who had no part in it. The proposal stated the rule (a Via1 access
+point for every signal pin on a vertical track kept free of the cell's own
+Metal2, own Metal2 only centred on tracks that no pin uses, Metal3 straps,
+all own Metal2 and Metal3 as OBS), a width floor of signal pins plus own
+Metal2 tracks, and three arrangements for the two-row MAJ3 and T_3^5: own
+Metal2 between pin columns, pins at the cell's ends, and the study's layouts
+widened. The reviewer ran the kit's KLayout DRC deck on small test layouts,
+OpenROAD's pin access and detailed route on synthetic LEF cells with the
+kit's technology LEF, and an exhaustive search over the device orders of one
+steering rail. None of the findings is fixed yet, because the rule and the
+two-row cells are the next work item. Each stands in ``signoff/pending``
+under ``plan:template:pin_access`` until the compiler test or run that
+covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A pin on a 0.16 um gate-band line beside a 0.21 um line 0.18 um away
+       crosses four free tracks, but every Via1 of the technology LEF makes
+       its Metal1 at least 0.21 x 0.29 um, which comes 0.155 or 0.115 um from
+       the wide line (M1.b 0.18). OpenROAD stopped with ``DRT-0073 No access
+       point`` on such a test cell in R0 and MX rows. Cutting the wide line
+       back 0.325 um each side of one free track let a 20-cell block route
+       with no violations.
+     - Serious
+     - An access point is a ``Via1_XY`` or ``Via1_YX`` of the technology LEF
+       centred on a free track at a y that the router uses, whose Metal1
+       clears every other own Metal1 by 0.18 um and whose Metal2 (0.20 x
+       0.72 um) lies on the track. The compiler draws and checks it.
+     - A compiler test that refuses such a via beside the wide line, and
+       OpenROAD pin access on every new cell in R0, MX, MY and R180 with no
+       pin left without an access point.
+   * - P2
+     - The rule has no keep-out at the top and bottom edges. A VSS climb
+       whose Via1 is centred on the rail reaches y = -0.145 on Metal2 and
+       fails M2.b (0.155 um) against a drop of the flipped cell below. The
+       platform's grid puts a 1.84 x 0.29 um Metal2 pad on every rail under
+       a TopMetal1 stripe, which fails M2.b against an own Via2 landing on
+       the Metal3 lines at 0.42 and 2.52 um.
+     - Serious
+     - Keep own Metal2 0.105 um from the top and bottom edges and own Metal3
+       off y = 0 and 2.94, and either land the rail stacks on ``cot_tap``
+       alone, under stripes placed over the tap columns, or keep own Via2
+       off the 0.42 and 2.52 um lines.
+     - ``abutment`` with every new cell flipped against itself and a
+       neighbour with Metal2 at its keep-out, and the kit's DRC on the
+       routed block with a stripe over each new cell.
+   * - P3
+     - Straps on one Metal3 line that end at drops on adjacent tracks are
+       0.19 um apart (M3.b). A search of every device order of one rail
+       (10,321,920 for MAJ3) needs three Metal3 lines a row region for MAJ3
+       and four for T_3^5, so MAJ3 takes all six in-cell lines and T_3^5
+       needs eight, which a cell does not have.
+     - Serious
+     - The compiler counts strap lines a row region and refuses more than
+       six. T_3^5 gets a second strap layer (Metal5 through Via3 and Via4
+       stacks on tracks that already carry own Metal2).
+     - A compiler test on the T_3^5 stick file, with the search kept as a
+       cross-check.
+   * - P4
+     - Pins at the cell's ends reach only one pin a band line at each end
+       (4 of MAJ3's 6 inputs), and the study's layouts widened keep their
+       horizontal Metal2 at 2.60 um, which the rule forbids, so two of the
+       three arrangements cannot be drawn. Choosing on violations and area
+       alone, from one placement, ignores the speed that the two-row cells
+       exist for.
+     - Serious
+     - Compare the rule-abiding two-row layout with the one-row cells on
+       access points a pin and orientation, route violations over several
+       placement seeds, ring stage delay at tt and ss, and area.
+     - The study's table with these columns.
+   * - P5
+     - A lower drop that must end below 1.13 um can land Via2 only on the
+       0.42 and 0.84 um lines, and MAJ3's lower row needs three, so one node
+       cannot share its track with the upper drop. The DRC condition is
+       0.21 um between the two drop ends, which fails only for a lower
+       1.26 um line with an upper 1.68 um line (0.13 um).
+     - Minor
+     - The compiler checks Metal2 spacing along the shared track, not a
+       window.
+     - Compiler tests of both pairings.
+   * - P6
+     - A drop moved off its diffusion column on its own contact stripe was
+       clean at 0.12 and 0.145 um and failed M1.b from 0.15 um. Columns on a
+       0.51 um pitch drift 0.03 um a column against the 0.48 um tracks, so
+       about 40% of the columns of a long run are more than 0.145 um from a
+       track.
+     - Minor
+     - Realign the columns with diffusion breaks (runs of up to nine
+       columns stay within 0.145 um), and take the width floor from compiled
+       stick files.
+     - A compiler test that refuses a longer jog across a contacted
+       neighbour, and the kit's DRC on compiled cells.
+   * - P7
+     - Two access points "wherever the cell has twice as many free tracks as
+       signal pins" applies to a 24-site MAJ3 with 8 own tracks and never to
+       T_3^5, counts tracks that no pin crosses, and shrinks as own Metal2
+       grows.
+     - Minor
+     - Two access points where a pin's Metal1 that can take a via crosses
+       two free tracks, and one otherwise.
+     - Compiler tests with a short pin of one point (accepted) and a long pin
+       of one point (refused).
+   * - P8
+     - A drop with stacked Via1 and Via2 and no extension fails M2.d
+       (0.058 um2), the 0.05 um endcaps are not in the rule, and rules 3 and
+       4 are not enforced, so an off-track strap passes.
+     - Minor
+     - Put the endcaps and least areas in ``spec/template.toml``, enforce
+       rules 3 and 4, and allow own Metal3 on lines 1 to 6 only.
+     - Compiler tests.
+   * - P9
+     - The constants swap from rail to rail in the same columns, so the
+       lower row's VDD descent and the upper row's VSS climb share a column
+       and need two tracks. T_3^5 then needs at least 22 own tracks (16 drop
+       columns, a latch track, 4 crossings and the Y join), not about 20,
+       and MAJ3 needs 10.
+     - Minor
+     - The compiler prints each cell's own tracks, and the width floor comes
+       from that count.
+     - The printed counts against these figures.
 
 Findings from the sign-off runs
 -------------------------------

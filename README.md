@@ -20,20 +20,22 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss (`--corner tt` for tt) |
 | `make study` | builds and extracts every variant of `benches/study.toml`, runs its rings, latch write and swing and truth rows, then runs the library cells and kit references from every input, and writes `build/study/study.md`, `build/study/inputs.md` and `build/study/ring_inputs.toml` (see `doc/study.md`) |
 
-CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, beside their budgets in *cotally architecture* (section Build and CI). The 2-core run was held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2) on commit 614f083, which has every part but the XOR2 disable rows, while the other cores of the machine ran other builds. The 8-core run is of commit 08f0040. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`.
+CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2), beside their budgets in *cotally architecture* (section Build and CI). The run of commit 5c098ff has the rings placed over two rows, the kit rings through their slowest inputs, the account of the prediction and the KLU solver in the ring bench. The run of commit 1f5866a is the one before this work. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`. The ring lines are budgeted for about 15 rings, and the library has 6.
 
-| Stage | Budget on 2 cores | 2 cores | 8 cores |
+| Stage | Budget on 2 cores | 2 cores, commit 1f5866a (as *cotally architecture* gives it) | 2 cores, commit 5c098ff |
 |---|---|---|---|
-| installs (the two virtual environments) | 2 min | 62 s | 66 s |
-| netlists, layouts, LEF, extraction and maps | 3 min | 17 s | 16 s |
-| characterisation at tt and ss: library cells, then kit cells | 15 min | 319 s + 71 s | 86 s + 19 s |
-| place and route: test block, then the six rings | 12 min | 162 s + 458 s | 103 s + 446 s |
-| equal-load comparison | (slack) | 17 s | 7 s |
-| unit tests | 2 min | 24 s | 24 s |
-| `signoff run` of the cells, then of the rings | 16 min | 378 s + 782 s | 170 s + 255 s |
-| whole `make check` | 60 min | 2300 s | 1199 s |
+| installs (the two virtual environments) | 2 min | 39 s | 47 s |
+| netlists, layouts, LEF, extraction and maps | 3 min | 12 s | 16 s |
+| characterisation at tt and ss: library cells, then kit cells | 12 min | 203 s + 38 s | 243 s + 54 s |
+| place and route of the test block | 5 min | 106 s | 131 s |
+| place and route of the rings | 8 min for about 15 (32 s a ring) | 344 s for 6, one at a time | 382 s for 6, two at a time |
+| equal-load comparison | (slack) | | 14 s |
+| unit tests | 2 min | 13 s | 20 s |
+| `signoff run` of the cells | 6 min | 248 s | 373 s |
+| `signoff run` of the rings | 10 min for about 15 (40 s a ring) | 338 s | 324 s |
+| whole `.ci/run` | 60 min | 1358 s | 1611 s |
 
-The two sign-off runs took 19.3 minutes on 2 cores, over their 16-minute budget, which stands in `signoff/pending`. Most of it is the ring bench's transients. Before the rings were added, the 2-core run of commit dabd540 took 1028 s for the whole `make check`, with 274 s and 55 s of characterisation, 131 s of place and route and 465 s of sign-off.
+The ring place-and-route time is the span from the block's end to the last ring's end, read from the files' times, because the two flows at a time log their own stages. The cells' sign-off ran 13 s over its 6 minutes, and the rings' place and route and sign-off stay inside their lines but over a 6-ring share of them (192 s and 240 s), so the ring lines stand in `signoff/pending` as `ci:budget:signoff` and must be made faster before more rings join them. Without the KLU solver, the rings' sign-off of commit 12446fb took 676 s on 2 cores, 429 s and 392 s of which went to the kit T_3^5 ring at tt and ss, and the whole `.ci/run` 2137 s.
 
 The characteriser was made about three times faster before the kit references joined it. Before, every transient was capped at 4 ps a step, so the settle windows (1.5 ns plus 40 ps a fF after each edge, twice that at ss) set the number of time points. Now the solver's own error control places the steps with a tighter tolerance (reltol 1e-5), the cap is 30 ps or 0.5 ns a pF of load, whichever is larger, and the integration is trapezoidal. These profiles come from the characteriser's own `profile` lines, in two runs of `python -m cotally.characterise --jobs 2` on the same extracted netlists, the one before on cores 0 and 1 with the settings of commit 7d8cac8 and the one after on cores 2 and 3 with those of commit db7945a, side by side:
 
@@ -289,6 +291,6 @@ With the second patch, `logic` found 17 of its 102 input steps wrong at tt and a
 
 `signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json` (and `build/signoff/rings/report.json` for the rings, whose bench logs under `spec/` hold every printed figure), with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
 
-The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans and schematics, the ring bench's waveform reading, and the ring prediction against a ring worked out from straight tables, the platform parts, the restoring study, the speed and area study (its configuration, ring and latch-write decks, its readings of signoff's DRC and bench reports, and the adopted cells' study figures against a Liberty prediction and a hand calculation of their energy) and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans, two-row loops, schematics and stage-net wire, the ring bench's waveform reading, rail skew and lumped rings, the ring prediction against a ring worked out from straight tables and one with stated coupling worked out by hand, the platform parts, the restoring study, the speed and area study (its configuration, ring and latch-write decks, the side states and slowest inputs of every input, its readings of signoff's DRC and bench reports, and the adopted cells' study figures against a Liberty prediction and a hand calculation of their energy) and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
-`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets and the Fibonacci fault, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references (routed and in the study), the T_3^5 area, the two-row layouts that do not route, the ring prediction of MAJ3 at ss and of XOR2, with the measured parts of their error, and one point of the equal-load second simulation.
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets, the Fibonacci fault and the pin-access rule for new cells with its review's findings, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references (routed and in the study), the T_3^5 area, the two-row layouts that do not route, the ring prediction of MAJ3 at ss and of XOR2, with the measured parts of their error, and one point of the equal-load second simulation.
