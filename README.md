@@ -258,7 +258,7 @@ As a second simulation, the MAJ3 and XOR2 rings are also built from their cells'
 | one stage's rising output with that lag, against both rails together | +8.6% | +11.7% | +6.5% | +11.1% | +10.4% | +11.4% |
 | the tables at that stage's slew and load, against both rails together | -0.1% | -0.2% | -0.6% | -0.6% | -0.9% | -0.7% |
 
-The extracted ring is about 3% slower than its cells' own netlists with the same routed wire. The extraction has no wire resistance, so this part is the cells' inner nodes coupling to the routed wire and to their neighbours, which the lumped ring puts to ground. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 row at ss and both XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -7.5% and -8.0%.
+The extracted ring is about 3% slower than its cells' own netlists with the same routed wire. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire and to their neighbours, which it puts to ground. It was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 row at ss and both XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -7.5% and -8.0%.
 
 ## Speed and area study
 
