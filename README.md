@@ -214,7 +214,7 @@ Each CPL cell has a ring of seven stages of its own, built as the test block bui
 | NOT T_3^5 | 79 | 1.37 | 6.67 | | |
 | `sg13g2_xor2_1` | 7 | 0.81 | 1.54 | | |
 
-The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. The folded one-row rings that came before carried 9.45 fF a stage net on average in the MAJ3 ring (3.59 fF for the same nets in the block then), and their rails coupled to each other by up to 10 fF.
+The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the clean-clone CI run of commit e94945a, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1076 um in all (1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. The folded one-row rings that came before carried 9.45 fF a stage net on average in the MAJ3 ring (3.59 fF for the same nets in the block then), and their rails coupled to each other by up to 10 fF.
 
 `signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction (capacitance only, with no wire resistance), and runs `src/cotally/ring_bench.py` on each extracted ring. The CPL rings run at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C), and the kit rings at tt and ss only, because they never reach the die. The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient lasts 11 of the periods that `benches/ring_periods.toml` expects for that ring and corner (about 1.2 times the simulated ones). The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count, after the enable stage's own rise and fall delays, measured in the same transient, are taken out where it is another cell. A second run at tt and ff enables each ring from the supply ramp and reports whether it runs, which every ring did. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
 
