@@ -28,7 +28,7 @@ class Reference:
     name: str
     netlist: object
     side: dict
-    pin: str = "A"
+    pin: str
 
 
 def references(path=INPUTS):

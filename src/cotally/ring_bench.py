@@ -242,7 +242,8 @@ class Probe:
 def skew_probe(text, enable, index=SKEW_STAGE):
     """The live pair of a middle stage of a CPL ring, from its Verilog"""
     try:
-        found = prediction.steps(text, prediction.held_levels(text, enable))
+        levels = prediction.held_levels(text, enable)
+        found = prediction.steps(text, levels)
         connections = prediction.instances(text)
     except prediction.PredictionError as error:
         raise BenchError(str(error)) from None
@@ -251,7 +252,6 @@ def skew_probe(text, enable, index=SKEW_STAGE):
         raise BenchError(f"the ring has no stage {index}")
     cell, pins = connections[stage]
     step = next(step for step in found if step.stage == stage and step.source == pins["A"])
-    levels = prediction.held_levels(text, enable)
     sides = {pin: levels[net] for pin, net in pins.items() if pin not in ("A", "A_N", "Y", "Y_N")}
     output = next(pin for pin, net in pins.items() if net == step.target and pin in ("Y", "Y_N"))
     return Probe(stage, cell, pins["A"], pins["A_N"], step.target, output, sides, step.arc)
@@ -304,15 +304,15 @@ def skew_deck(probe, header, cell_netlist, ports, vdd, slew, skew, loads):
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def skew_figures(probe, header, text, ring_netlist, vdd, slew, skew, liberty_path, folder):
-    """Delay of the probed step with the rails together and with the ring's skew, and the table's"""
+def skew_figures(probe, header, text, vdd, slew, skew, library, loads, folder):
+    """Delay of the probed step with the rails together and with the ring's skew, and the table's
+
+    library and loads are the prediction's own, so the stage sees the load that the tables are read at.
+    """
     cell_netlist = EXTRACTED / f"{probe.cell}.spice"
     try:
         ports = kit.netlist_ports(cell_netlist, probe.cell)
-        wires = prediction.ring_wires(text, ring_netlist, EXTRACTED)
-        library = prediction.read_library(liberty_path)
-        loads = prediction.loads(text, library, wires)
-    except (kit.KitError, prediction.PredictionError) as error:
+    except kit.KitError as error:
         raise BenchError(str(error)) from None
     pins = prediction.instances(text)[probe.stage][1]
     stage_loads = {pin: loads[pins[pin]] for pin in ("Y", "Y_N")}
@@ -460,16 +460,17 @@ def main(argv=None):
         # Predict the period from the Liberty file alone, where the corner has one
         if args.ring in PREDICTED and corner in LIBERTY and period is not None:
             text = (RING_FOLDER / f"{args.ring}.v").read_text()
-            wires = prediction.ring_wires(text, netlist, EXTRACTED)
-            predicted = prediction.ring_period(text, ring.enable, ROOT / "lib" / f"{LIBERTY[corner]}.lib", wires)
+            library = prediction.read_library(ROOT / "lib" / f"{LIBERTY[corner]}.lib")
+            loads = prediction.loads(text, library, prediction.ring_wires(text, netlist, EXTRACTED))
+            steps = prediction.steps(text, prediction.held_levels(text, ring.enable))
+            predicted = prediction.period(steps, library, loads)
             print(f"predicted_period_ns = {predicted:.4f}")
             print(f"prediction_error_pct = {100 * (predicted - period) / period:.2f}")
 
             # Drive one stage with the ring's late falling rail, which the tables' arcs do not see
             skew, slew = rail_skew(times, waves[f"v(x1.{probe.rising})"], waves[f"v(x1.{probe.falling})"], vdd,
                                    ENABLE + SETTLE * period)
-            liberty_path = ROOT / "lib" / f"{LIBERTY[corner]}.lib"
-            together, late, tabled = skew_figures(probe, header, text, netlist, vdd, slew, skew, liberty_path,
+            together, late, tabled = skew_figures(probe, header, text, vdd, slew, skew, library, loads,
                                                   folder / "skew")
             print(f"rail_skew_ps = {skew * 1e3:.2f}")
             print(f"rail_slew_ps = {slew * 1e3:.2f}")
@@ -480,7 +481,6 @@ def main(argv=None):
 
         # Run the ring again from its cells' own extracted netlists with its routed wire lumped
         if corner in SECOND.get(args.ring, ()) and period is not None:
-            text = (RING_FOLDER / f"{args.ring}.v").read_text()
             for name, coupled, figure in (("lumped", True, "extracted_to_lumped"),
                                           ("grounded", False, "extracted_to_grounded")):
                 lumped = folder / f"{name}.spice"

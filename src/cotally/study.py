@@ -983,7 +983,6 @@ NAMES = {"cot_maj3_1": "NOT MAJ3", "cot_th35_1": "NOT T_3^5"}
 # Run the 232 rings of every input with the solver's default tolerances. One T_3^5 area-map ring at tt took
 # 57 s and read 1.6% slower than with the variants' reltol of 1e-5, and 143 s and 0.6% slower with 1e-4.
 INPUTS_OPTIONS = "method=trap"
-RING_INPUTS = ROOT / "benches" / "ring_inputs.toml"
 
 
 def side_states(cell, pin):
@@ -1124,12 +1123,13 @@ def run_inputs(study, out, jobs, extracted, cells):
     rings, results = [], {}
     for cell in cells:
         results[cell] = {cell: {}}
-        for live in sweep(cell):
+        lives = sweep(cell)
+        for live in lives:
             body = cpl_ring(cell, Path(extracted) / f"{cell}.spice", live, study.stages, study.wire, enable_netlist)
             rings.append((cell, cell, live, body, study.inputs_bounds[cell]))
         for reference in study.references[cell]:
             results[cell][reference] = {}
-            for live in sweep(cell):
+            for live in lives:
                 inverting = reference_inverts(cell, reference, live)
                 body = kit_ring(reference, extracted, live, study.stages, study.wire, inverting)
                 rings.append((cell, reference, live, body, study.reference_bounds[cell]))
