@@ -14,6 +14,7 @@ NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 TERM = re.compile(r"^(?:v(?P<track>\d+)(?P<across>\^)?|"
                   r"(?P<column>\d+)(?:@(?P<at>\d+))?(?:(?P<metal2>\+)|(?P<rail>!)|(?P<riser>\|))?)$")
 RAILS = ("VSS", "VDD")
+KEYWORDS = ("cell", "sites", "pins", "labels", "n", "p", "n2", "wire", "join", "tie", "step", "shift", "length", "pads")
 
 
 class StickError(ValueError):
@@ -49,6 +50,9 @@ class Stick:
     joins: dict = field(default_factory=dict)
     ties: list = field(default_factory=list)
     step: tuple = None
+    shifts: list = field(default_factory=list)
+    lengths: dict = field(default_factory=dict)
+    narrow: bool = False
     lines: dict = field(default_factory=dict)
 
     def fail(self, line, text):
@@ -120,9 +124,14 @@ def parse(path):
             stick.step = (left, right, number)
         elif keyword == "tie" and len(words) == 3 and words[1] in ("n", "p") and words[2] in RAILS:
             stick.ties.append((words[1], words[2], number))
+        elif keyword == "pads" and words[1:] == ["narrow"]:
+            stick.narrow = True
+        elif keyword == "shift" and len(words) == 3 and words[1].isdigit():
+            stick.shifts.append((int(words[1]), number_of(stick, number, words[2]), number))
+        elif keyword == "length" and len(words) == 3 and words[1].isdigit() and int(words[1]) % 2 == 1:
+            stick.lengths[int(words[1])] = (number_of(stick, number, words[2]), number)
         else:
-            stick.fail(number, f"unknown token {keyword!r}" if keyword not in
-                       ("cell", "sites", "pins", "labels", "n", "p", "n2", "wire", "join", "tie", "step") else f"garbled {keyword} line")
+            stick.fail(number, f"unknown token {keyword!r}" if keyword not in KEYWORDS else f"garbled {keyword} line")
     if not stick.name:
         stick.fail(1, "no cell line")
     if not stick.sites:
@@ -130,6 +139,15 @@ def parse(path):
     for row in stick.rows:
         if row.kind == "n2" and not stick.step:
             stick.fail(row.line, "an n2 row needs a step line")
+
+    # A shift stands in a break of every row, and a longer gate in a gate column
+    columns = len(stick.rows[0].tokens) if stick.rows else 0
+    for column, _, line in stick.shifts:
+        if column >= columns or any(row.tokens[column] != "." for row in stick.rows):
+            stick.fail(line, f"column {column} is no break in every row, so the columns cannot shift there")
+    for column, (_, line) in stick.lengths.items():
+        if column >= columns:
+            stick.fail(line, f"column {column} is past the last column")
 
     # Nets that wires, pins and labels name must exist
     nets = stick.nets()
@@ -190,9 +208,28 @@ class Compiler:
         self.pads = {}
         self.gate_contacts = {}
         self.actives = []
+        self.rule = stick.path.name not in template.pin_access.drawn_before
+        self.drops = []
+        self.landings = []
+        self.spans = {}
+        self.tracks = int(round(self.width / template.tracks.vertical_pitch))
 
     def x(self, column):
-        return self.origin + column * self.half_pitch
+        """Centre of a column: the grid, moved by every shift before it and by the longer gates beside it"""
+        x = self.origin + column * self.half_pitch
+        for start, distance, _ in self.stick.shifts:
+            if column >= start:
+                x += distance
+        for gate, (length, _) in self.stick.lengths.items():
+            extra = length - self.r.poly_width
+            if column == gate:
+                x += extra / 2
+            elif column > gate:
+                x += extra
+        return x
+
+    def gate_length(self, column):
+        return self.stick.lengths.get(column, (self.r.poly_width, 0))[0]
 
     def row_span(self, row):
         if row.kind == "n":
@@ -216,6 +253,9 @@ class Compiler:
 
     def compile(self):
         t, d = self.t, self.drawing
+        for column, (length, line) in self.stick.lengths.items():
+            if length < self.r.poly_width - 1e-9:
+                self.stick.fail(line, f"a gate must be at least {self.r.poly_width} um long")
         width, height = self.width, t.row.height
 
         # Outline, rails, well and implant
@@ -234,8 +274,12 @@ class Compiler:
         self.devices()
         for wire in self.stick.wires:
             self.wire(wire)
+        if self.rule:
+            self.extend_drops()
         self.labels()
         self.bounds()
+        if self.rule:
+            self.check_rule()
         return d
 
     def stepped_well(self):
@@ -340,7 +384,7 @@ class Compiler:
         for other in self.stick.rows:
             if other.kind == row.kind and other.tokens[column] == net and other.width < row.width:
                 return
-        if row.kind == "n2":
+        if row.kind == "n2" and not self.stick.narrow:
             self.upper_contact(row, column, net, bottom, top)
             return
         pitch = r.contact_size + r.contact_space
@@ -352,7 +396,7 @@ class Compiler:
         # Sit the contacts at the rail side of the active, which keeps the middle of the cell free for wires.
         # A column of several contacts takes its Metal1 endcaps along y, so it stands one grid step further in.
         tall = (span + 2 * r.metal1_contact_endcap) * r.contact_size >= r.metal1_area - 1e-9 and count > 1
-        inset = r.contact_in_active + (self.t.rules.grid * 2 if tall else 0)
+        inset = r.contact_in_active + (self.t.rules.grid * 2 if tall or self.stick.narrow else 0)
         if span + inset + r.contact_in_active > top - bottom + 1e-9:
             inset = ((top - bottom) - span) / 2
         first = bottom + inset if row.kind == "n" else top - inset - span
@@ -360,9 +404,20 @@ class Compiler:
         for index in range(count):
             low = first + index * pitch
             d.box("Cont", x - r.contact_size / 2, low, x + r.contact_size / 2, low + r.contact_size)
-        if tall:
+        if tall or self.stick.narrow:
+            # Narrow pads let a drop's Via1 jog off the column by the same amount in every row, and a short one
+            # grows away from its rail
             half = r.contact_size / 2
             low, high = first - r.metal1_contact_endcap, first + span + r.metal1_contact_endcap
+            railed = (net == "VSS") if row.kind == "n" else (net == "VDD")
+            clear = r.metal1_space + self.t.rails.width / 2
+            if not railed and (low < clear - 1e-9 if row.kind == "n" else high > self.t.row.height - clear + 1e-9):
+                # Too near the rail for endcaps along y, so take them along x
+                half = r.contact_size / 2 + r.metal1_contact_endcap
+                low, high = first, first + span
+            least = -(-r.metal1_area / (2 * half) // self.t.rules.grid) * self.t.rules.grid
+            if high - low < least - 1e-9:
+                low, high = (low, low + least) if row.kind == "n" else (high - least, high)
         else:
             half = r.contact_pad_width / 2
             grid = self.t.rules.grid
@@ -373,7 +428,7 @@ class Compiler:
         self.pads[(row.kind, column)] = (net, low, high, self.t.snap((low + high) / 2))
         if net == "VSS" and row.kind == "n":
             d.box("Metal1", x - r.contact_size / 2, 0, x + r.contact_size / 2, high, net)
-        if net == "VDD" and row.kind == "p":
+        if net == "VDD" and row.kind in ("p", "n2"):
             d.box("Metal1", x - r.contact_size / 2, low, x + r.contact_size / 2, self.t.row.height, net)
 
     def upper_contact(self, row, column, net, bottom, top):
@@ -407,9 +462,10 @@ class Compiler:
                 (low_net, (_, low_top)), (high_net, (high_bottom, _)) = sorted(by_net.items(), key=lambda item: item[1][0])
                 if high_bottom - low_top < 2 * r.poly_endcap + r.poly_space - 1e-9:
                     self.stick.fail(entries[0][0].line, f"gates {low_net} and {high_net} of column {column} are too close")
+            half = self.gate_length(column) / 2
             for net, (bottom, top) in by_net.items():
                 self.gate_spans[(column, net)] = [bottom - r.poly_endcap, top + r.poly_endcap]
-                d.box("GatPoly", x - r.poly_width / 2, bottom - r.poly_endcap, x + r.poly_width / 2, top + r.poly_endcap)
+                d.box("GatPoly", x - half, bottom - r.poly_endcap, x + half, top + r.poly_endcap)
 
     def joins(self):
         r, d = self.r, self.drawing
@@ -418,7 +474,9 @@ class Compiler:
                 continue
             upper = self.pads[("p", column)]
             x = self.x(column)
-            if net in self.stick.joins:
+            if net in self.stick.joins and self.rule:
+                self.drop(x, middle, upper[3], net, self.stick.joins[net], "via1")
+            elif net in self.stick.joins:
                 self.via(x, middle, net, along="x")
                 self.via(x, upper[3], net, along="x")
                 self.metal2(x, middle, upper[3], net, landing=False)
@@ -456,6 +514,12 @@ class Compiler:
     def wire(self, wire):
         r, d = self.r, self.drawing
         spans = []
+        if self.rule and wire.layer == "metal2":
+            self.stick.fail(wire.line, "a Metal2 strap breaks the pin-access rule: the cell's Metal2 stands only on "
+                            "vertical tracks, so run the strap on Metal1 or Metal3")
+        if self.rule and wire.layer == "metal3" and not any(abs(wire.y - line) < 1e-6 for line in self.metal3_lines()):
+            self.stick.fail(wire.line, f"Metal3 at {wire.y} is off the horizontal tracks inside the cell "
+                            f"({', '.join(f'{line:g}' for line in self.metal3_lines())})")
         if wire.layer == "poly":
             # An empty gate column under the strap can take the strap's contact
             columns = [int(term["column"]) for term in wire.terms if term["column"] is not None]
@@ -486,6 +550,7 @@ class Compiler:
                     self.stick.fail(wire.line, f"a poly wire cannot reach the diffusion of column {column}")
                 spans.append(self.diffusion_term(wire, column, term))
         left, right = min(s[0] for s in spans), max(s[1] for s in spans)
+        self.spans[wire.line] = (left, right)
         if wire.layer == "metal1":
             # Lengthen a short wire to the least Metal1 area, keeping the landings' height
             pieces = db.Region(db.Box(um(left), um(wire.y - r.metal1_width / 2), um(right), um(wire.y + r.metal1_width / 2)))
@@ -620,6 +685,8 @@ class Compiler:
         x = self.x(column)
         if wire.layer in ("metal2", "metal3") and not term["metal2"]:
             self.stick.fail(wire.line, f"a {wire.layer} wire reaches column {column} only through Metal2 (write {column}+)")
+        if term["metal2"] and self.rule:
+            return self.drop(x, middle, wire.y, net, wire.line, "via2" if wire.layer == "metal3" else "via1")
         if term["metal2"]:
             self.via(x, middle, net, along="x")
             if wire.layer == "metal2":
@@ -638,6 +705,204 @@ class Compiler:
         half = r.contact_size / 2
         d.box("Metal1", x - half, min(low, wire.y - r.metal1_width / 2), x + half, max(high, wire.y + r.metal1_width / 2), net)
         return (x - half, x + half)
+
+    # Pin-access rule
+
+    def metal3_lines(self):
+        pitch, offset = self.t.tracks.horizontal_pitch, self.t.tracks.horizontal_offset
+        count = int(round((self.t.row.height - offset) / pitch))
+        return [self.t.snap(offset + index * pitch) for index in range(1, count)
+                if 0 < offset + index * pitch < self.t.row.height - 1e-9]
+
+    def nearest_track(self, x, net, line):
+        pitch, offset = self.t.tracks.vertical_pitch, self.t.tracks.vertical_offset
+        index = int(round((x - offset) / pitch))
+        jog = abs(self.track_x(index) - x)
+        if jog > self.t.pin_access.jog + 1e-9:
+            self.stick.fail(line, f"the drop of {net} at x {x:.3f} is {jog:.3f} um from track {index}, more than the "
+                            f"{self.t.pin_access.jog} um that its Via1 may jog off the column; shift the columns")
+        return index, self.track_x(index)
+
+    def drop(self, x, pad, target, net, line, top):
+        """Via1 on the pad, Metal2 along the nearest vertical track, and a Via1 or Via2 at the target"""
+        r, d = self.r, self.drawing
+        index, track = self.nearest_track(x, net, line)
+        half, end = r.via1_size / 2, r.via1_size / 2 + r.via1_endcap
+        d.box("Via1", track - half, pad - half, track + half, pad + half)
+        d.box("Metal1", track - half - r.via1_in_metal, pad - end, track + half + r.via1_in_metal, pad + end, net)
+        low, high = min(pad, target) - end, max(pad, target) + end
+        d.box("Metal2", track - r.metal2_width / 2, low, track + r.metal2_width / 2, high, net)
+        self.drops.append([index, net, low, high, line])
+        if top == "via1":
+            long, short = half + r.via1_endcap, half + r.via1_in_metal
+            d.box("Via1", track - half, target - half, track + half, target + half)
+            d.box("Metal1", track - long, target - short, track + long, target + short, net)
+            return (track - long, track + long)
+        half2 = r.via2_size / 2
+        reach = half2 + r.via2_endcap
+        d.box("Via2", track - half2, target - half2, track + half2, target + half2)
+        d.box("Metal3", track - reach, target - half2 - r.via2_in_metal, track + reach, target + half2 + r.via2_in_metal, net)
+        self.landings.append((index, net, target, line))
+        return (track - reach, track + reach)
+
+    def extend_drops(self):
+        """Lengthen each short drop to the least Metal2 area, away from its neighbours on the same track"""
+        r, t = self.r, self.t
+        least = -(-r.metal2_area / r.metal2_width // t.rules.grid) * t.rules.grid
+        floor, ceiling = r.metal2_space / 2, t.row.height - r.metal2_space / 2
+        for drop in self.drops:
+            index, net, low, high, line = drop
+            missing = t.snap(least - (high - low))
+            if missing <= 1e-9:
+                continue
+            below, above = low - floor, ceiling - high
+            for other in self.drops:
+                if other is drop or other[0] != index:
+                    continue
+                gap = 0 if other[1] == net else r.metal2_space
+                if other[3] <= low + 1e-9:
+                    below = min(below, low - other[3] - gap)
+                elif other[2] >= high - 1e-9:
+                    above = min(above, other[2] - high - gap)
+            if below + above < missing - 1e-9:
+                self.stick.fail(line, f"the drop of {net} on track {index} has no room for the least Metal2 area "
+                                f"({r.metal2_area} um2)")
+            up = min(above, missing) if above >= below else max(0.0, missing - below)
+            down = missing - up
+            drop[2], drop[3] = t.snap(low - down), t.snap(high + up)
+            x = self.track_x(index)
+            self.drawing.box("Metal2", x - r.metal2_width / 2, drop[2], x + r.metal2_width / 2, drop[3], net)
+
+    def own_tracks(self):
+        """Vertical tracks that hold the cell's own Metal2, each with the stick lines that put it there"""
+        found = {}
+        for index, _, _, _, line in self.drops:
+            found.setdefault(index, []).append(line)
+        return found
+
+    def check_rule(self):
+        r, t = self.r, self.t
+        metal2 = self.drawing.region("Metal2")
+        pitch = t.tracks.vertical_pitch
+
+        # Own Metal2 only as straight lines centred on a track
+        for polygon in metal2.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_vtrapezoids):
+                box = piece.bbox()
+                middle = (box.left + box.right) / 2000
+                index = (middle - t.tracks.vertical_offset) / pitch
+                if box.width() != um(r.metal2_width) or abs(index - round(index)) > 1e-6:
+                    self.stick.fail(1, f"Metal2 at {box.left / 1000:.3f},{box.bottom / 1000:.3f} is not a "
+                                    f"{r.metal2_width} um line centred on a vertical track")
+
+        # Spacing on Metal2 and Metal3, which neighbouring drops and straps can break
+        for layer, space in (("Metal2", r.metal2_space), ("Metal3", r.metal3_space)):
+            region = self.drawing.region(layer)
+            pairs = region.space_check(um(space))
+            if not pairs.is_empty():
+                box = next(pairs.each()).bbox()
+                self.stick.fail(self.line_at(layer, box), f"{layer} at {box.left / 1000:.3f},{box.bottom / 1000:.3f} "
+                                f"is closer than {space} um to other {layer}")
+        self.check_channel()
+        self.check_access()
+
+    def line_at(self, layer, box):
+        """The stick line of the drop or landing nearest a place, for error messages"""
+        x = (box.left + box.right) / 2000
+        index = int(round((x - self.t.tracks.vertical_offset) / self.t.tracks.vertical_pitch))
+        lines = [line for track, _, _, _, line in self.drops if track == index]
+        return min(lines) if lines else 1
+
+    def check_channel(self):
+        """The Metal1 lines between two nMOS rows must stack into the channel that their pads leave"""
+        r, t = self.r, self.t
+        lower = [high for (kind, _), (_, _, high, _) in self.pads.items() if kind == "n"]
+        upper = [low for (kind, _), (_, low, _, _) in self.pads.items() if kind == "n2"]
+        if not upper or not lower:
+            return
+        bottom, top = max(lower), min(upper)
+        left, right, _ = self.stick.step
+        levels = {}
+        for wire in self.stick.wires:
+            start, end = self.spans[wire.line]
+            if wire.layer == "metal1" and bottom < wire.y < top and start < right and end > left:
+                pin = any(term["track"] is not None or (term["column"] is not None and int(term["column"]) % 2 == 1
+                                                       and not term["riser"]) for term in wire.terms)
+                height = t.channel.pin_row if pin else t.channel.strap
+                levels[wire.y] = (max(height, levels.get(wire.y, (0, 0))[0]), wire.line)
+        for x, y in self.gate_contacts.values():
+            if bottom < y < top and left < x < right and y not in levels:
+                levels[y] = (t.channel.pin_row, self.stick.step[2])
+        need = sum(height for height, _ in levels.values()) + (len(levels) + 1) * r.metal1_space
+        if need > top - bottom + 1e-9:
+            line = max(line for _, line in levels.values())
+            rows = ", ".join(f"{y:g}" for y in sorted(levels))
+            self.stick.fail(line, f"the channel between the nMOS rows is {top - bottom:.3f} um high, but its "
+                            f"{len(levels)} Metal1 lines (at {rows}) need {need:.3f} um")
+
+    def check_access(self):
+        """Every signal pin has a Via1 on a free track, two where its Metal1 crosses two free tracks"""
+        r, t, d = self.r, self.t, self.drawing
+        metal2 = d.region("Metal2")
+        reach = um(r.metal2_width / 2 + r.metal2_space)
+        free = []
+        for index in range(self.tracks):
+            x = um(self.track_x(index))
+            lane = db.Region(db.Box(x - reach + 1, um(-1), x + reach - 1, um(t.row.height + 1)))
+            free.append((lane & metal2).is_empty())
+        landings = {index: (net, line) for index, net, _, line in self.landings}
+        hops = self.own_tracks()
+
+        # Tracks that the stick file names for a pin stay free
+        for wire in self.stick.wires:
+            if wire.net not in self.stick.pins or wire.net in RAILS:
+                continue
+            for term in wire.terms:
+                if term["track"] is None:
+                    continue
+                index = int(term["track"])
+                if index >= self.tracks:
+                    self.stick.fail(wire.line, f"track {index} is past the cell's last track")
+                if index in landings:
+                    net, line = landings[index]
+                    self.stick.fail(line, f"the Via2 landing of {net} stands on track {index}, which pin {wire.net} "
+                                    f"needs (line {wire.line})")
+                if index in hops:
+                    self.stick.fail(min(hops[index]), f"Metal2 of the cell stands on track {index}, which pin "
+                                    f"{wire.net} needs (line {wire.line})")
+
+        pitch = t.pin_access.router_pitch
+        heights = [t.snap(k * pitch) for k in range(1, int(t.row.height / pitch + 1e-9) + 1)]
+        half, long = um(r.via1_size / 2 + r.via1_in_metal), um(r.via1_size / 2 + r.via1_endcap)
+        for net in self.stick.pins:
+            if net in RAILS:
+                continue
+            metal = d.region("Metal1", net)
+            others = d.region("Metal1") - metal
+            crossed, points = 0, 0
+            for index in range(self.tracks):
+                if not free[index]:
+                    continue
+                x = um(self.track_x(index))
+                inside = [um(y) for y in heights if metal.interacting(db.Region(db.Box(x - 1, um(y) - 1, x + 1, um(y) + 1))).count()]
+                if not inside:
+                    continue
+                crossed += 1
+                clear = False
+                for y in inside:
+                    for dx, dy in ((long, half), (half, long)):
+                        keep = db.Region(db.Box(x - dx, y - dy, x + dx, y + dy)).sized(um(r.metal1_space) - 1)
+                        if (keep & others).is_empty():
+                            clear = True
+                points += clear
+            need = 2 if crossed >= 2 else 1
+            if points < need:
+                if crossed == 0:
+                    text = f"pin {net} has no access point: its Metal1 crosses no vertical track free of the cell's Metal2"
+                else:
+                    text = (f"pin {net} has {points} access point(s) for a Via1, but its Metal1 crosses {crossed} free "
+                            f"tracks, so it needs {need}")
+                self.stick.fail(self.stick.lines[net], text)
 
     def tie(self, kind, net, line):
         r, d, t = self.r, self.drawing, self.t
@@ -685,7 +950,7 @@ class Compiler:
                 pieces = list(metal.each())
                 if len(pieces) > 1 and net not in self.stick.joins:
                     self.stick.fail(self.stick.lines[net], f"pin {net} is in {len(pieces)} Metal1 pieces")
-                if not self.accessible(metal):
+                if not self.rule and not self.accessible(metal):
                     blocked.append(net)
             if net in RAILS:
                 rail = um(0 if net == "VSS" else self.t.row.height)
@@ -774,13 +1039,25 @@ def write_gds(stick, drawing, template, path):
     layout.write(str(path))
 
 
-def build(path, template, out):
+def summary(compiler):
+    """The vertical tracks that the cell's own Metal2 takes and the Metal3 lines it uses"""
+    if not compiler.rule:
+        return f"{compiler.stick.name} is drawn before the pin-access rule"
+    own = sorted(compiler.own_tracks())
+    lines = sorted({wire.y for wire in compiler.stick.wires if wire.layer == "metal3"})
+    return (f"{compiler.stick.name} takes {len(own)} of {compiler.tracks} vertical tracks for its own Metal2 "
+            f"({' '.join(map(str, own)) or 'none'}) and {len(lines)} Metal3 lines ({' '.join(f'{y:g}' for y in lines) or 'none'})")
+
+
+def build(path, template, out, report=None):
     stick = parse(path)
     compiler = Compiler(stick, template)
     drawing = compiler.compile()
     drawing.label_points = compiler.label_points
     target = Path(out) / f"{stick.name}.gds"
     write_gds(stick, drawing, template, target)
+    if report is not None:
+        report.append(summary(compiler))
     return target
 
 
@@ -792,7 +1069,9 @@ def main(argv=None):
     template = template_module.load()
     try:
         for path in args.sticks:
-            print(f"stick: wrote {build(path, template, args.out)}")
+            report = []
+            print(f"stick: wrote {build(path, template, args.out, report)}")
+            print(f"stick: {report[0]}")
     except (StickError, template_module.TemplateError) as error:
         print(f"stick: {error}", file=sys.stderr)
         return 1

@@ -24,10 +24,12 @@ KEYS = {
     "rules": ["grid", "active_width", "active_space", "poly_width", "poly_space", "poly_endcap",
               "poly_to_active", "contact_size", "contact_space", "contact_in_active", "contact_in_poly",
               "poly_contact_to_active", "contact_to_gate", "active_extension", "metal1_width", "metal1_space",
-              "metal1_contact_endcap", "metal1_area", "contact_pad_width", "via1_size", "via1_in_metal", "via1_endcap", "metal2_width",
+              "metal1_contact_endcap", "metal1_area", "metal2_area", "metal3_area", "contact_pad_width", "via1_size", "via1_in_metal", "via1_endcap", "metal2_width",
               "metal2_space", "metal2_via1_enclosure", "via2_size", "via2_endcap", "via2_in_metal", "metal3_width",
               "metal3_space", "nwell_to_nactive", "nwell_over_pactive",
               "psd_over_pactive", "psd_to_nactive", "psd_width", "nwell_over_ntie", "nwell_to_ptie", "latchup_tie_distance"],
+    "pin_access": ["router_pitch", "jog", "drawn_before"],
+    "channel": ["pin_row", "strap"],
     "layers": ["Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Metal1_pin", "Metal1_text",
                "Via1", "Metal2", "Via2", "Metal3", "prBoundary"],
 }
@@ -93,6 +95,9 @@ def load(path=TEMPLATE):
             elif section == "layers":
                 if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, int) and v >= 0 for v in value)):
                     raise TemplateError(f"{path}: layers.{key} must be [layer, datatype], not {value!r}")
+            elif (section, key) == ("pin_access", "drawn_before"):
+                if not (isinstance(value, list) and all(isinstance(v, str) and v.endswith(".stick") for v in value)):
+                    raise TemplateError(f"{path}: pin_access.drawn_before must be a list of stick file names")
             elif key.endswith("_layers"):
                 if not (isinstance(value, list) and value and all(isinstance(v, str) for v in value)):
                     raise TemplateError(f"{path}: {section}.{key} must be a list of layer names")
@@ -118,7 +123,8 @@ def check(template):
             problems.append(text)
 
     # Grid and row
-    for section in ("row", "tracks", "rails", "nwell", "psd", "nmos", "pmos", "gate_contact", "edges", "taps"):
+    for section in ("row", "tracks", "rails", "nwell", "psd", "nmos", "pmos", "gate_contact", "edges", "taps", "pin_access",
+                    "channel"):
         for key, value in vars(getattr(t, section)).items():
             if isinstance(value, float) and abs(t.snap(value) - value) > 1e-9:
                 problems.append(f"{section}.{key} = {value} is off the {r.grid} um grid")
@@ -154,6 +160,14 @@ def check(template):
          "rules.contact_pad_width leaves no Metal1 endcap beside a contact")
     need(t.gate_contact.bottom - t.nmos.top >= r.poly_contact_to_active - 1e-9, "gate_contact.bottom is too near the nMOS active")
     need(t.pmos.bottom - t.gate_contact.top >= r.poly_contact_to_active - 1e-9, "gate_contact.top is too near the pMOS active")
+
+    # Pin access and the channel between two nMOS rows
+    access = t.pin_access
+    need(access.router_pitch > 0, "pin_access.router_pitch must be positive")
+    need(access.jog >= 0, "pin_access.jog must not be negative")
+    need(t.channel.pin_row >= r.via1_size + 2 * r.via1_in_metal - 1e-9,
+         "channel.pin_row is lower than the Metal1 of a Via1")
+    need(t.channel.strap >= r.metal1_width - 1e-9, "channel.strap is under the Metal1 width")
 
     # Taps
     need(t.taps.max_pitch / 2 <= r.latchup_tie_distance + 1e-9,

@@ -21,6 +21,16 @@ An active strip runs from a contacted diffusion through its gates to the next on
 
 A gate column that carries the same net in both kinds is one continuous poly line, like an inverter's input. Contacts sit at the rail side of the active, and their Metal1 pads meet the kit's least Metal1 area.
 
+Three lines move the devices off the plain grid:
+
+| Line | Meaning |
+|---|---|
+| `shift C DX` | column C and every column after it move right by DX um; column C must be empty in every row |
+| `length C L` | the gates of column C are L um long, and the columns after it move right by L less 0.13 um, so that the contacts beside the gate keep their distance |
+| `pads narrow` | every contact pad is as narrow as its contacts (0.16 um), with its endcaps along y, and a short pad grows away from its rail; an `n2` column then takes as many contacts as the lower row |
+
+A pad that would come too near a rail for endcaps along y takes them along x instead (0.26 um wide).
+
 The compiler joins a few things by itself:
 
 - an nMOS `VSS` contact to the bottom rail and a pMOS `VDD` contact to the top rail;
@@ -63,9 +73,22 @@ Over the step the compiler raises the NWell bottom and removes the pSD band, exc
 | `n2` active | top at 2.32, at most as wide as the nMOS zone (0.69) |
 | `n2` active to the step | at least 0.31 (NW.d) |
 | pMOS active to the step | at least 0.31 (NW.c) |
-| `n2` contact | one per column, centred on the Metal1 track at 2.10 |
+| `n2` contact | one per column, centred on the Metal1 track at 2.10; with `pads narrow`, as many as the lower row's, at the top of the active |
 
-An `n2` row line reads like any other row line and shares the gate columns, so one poly line crosses both nMOS rows. Put the gate contacts between the rows. An `n2` `VDD` contact joins the top rail by itself. An `n2` `VSS` contact does not, because the lower row's contact in the same column is in the way; route it with a `metal2` wire and a `C!` drop beside the strip.
+An `n2` row line reads like any other row line and shares the gate columns, so one poly line crosses both nMOS rows. Put the gate contacts between the rows. An `n2` `VDD` contact joins the top rail by itself. An `n2` `VSS` contact does not, because the lower row's contact in the same column is in the way. Route it on a Metal1 wire to a `C!` drop beside the strip; the lower row's `VDD` in the same column can climb on its own track with a `C+` term to a wire just under the top rail (`cot_maj3_1` does both).
+
+## Pin access
+
+Every cell drawn from now on is held to the pin-access rule of `spec/template.toml` (`pin_access`). The adopted layouts that were drawn before it are named there (`drawn_before`), and the compiler prints that they are not held to it. Under the rule:
+
+- the cell's own Metal2 is a 0.20 um line centred on a vertical track, so a `C+` term puts its Via1 on the track nearest the column, which must lie within 0.145 um of it (`pin_access.jog`); move the columns with `shift` where it does not;
+- Metal2 straps (`metal2` wires) are refused, and Metal3 straps stand only on the horizontal tracks inside the cell (0.42 to 2.52 um);
+- each drop is lengthened to the least Metal2 area, away from its neighbours on the same track, and Metal2 and Metal3 keep their 0.21 um space;
+- a track that a pin's wire names with `vK` holds no Metal2 of the cell, neither a drop nor a Via2 landing;
+- every signal pin has an access point: a Via1_XY or Via1_YX of the technology LEF centred on a free track at a multiple of 0.21 um, inside the pin's Metal1, whose Metal1 clears every other net's Metal1 by 0.18 um, and two such points where the pin's Metal1 crosses two free tracks;
+- in a cell with two nMOS rows, the Metal1 lines between the rows (a pin row of gate contacts or pin landings 0.21 um high, a strap 0.16 um, with 0.18 um between them and the pads) must fit the channel that the pads leave (`channel`).
+
+The compiler prints how many vertical tracks the cell's own Metal2 takes, and which Metal3 lines it uses. OpenROAD's own pin access is then run on the LEF of every such cell in all four orientations (`make check`).
 
 ## Pins and labels
 
@@ -75,6 +98,6 @@ An `n2` row line reads like any other row line and shares the gate columns, so o
 
 The compiler stops at the first garbled entry and names the file and line, for example
 
-    cells/cot_maj3_1.stick:22: undefined net 'p3_1': no device or tie carries it
+    cells/cot_maj3_1.stick:22: undefined net 'p4_1': no device or tie carries it
 
-It also stops when a row does not fit its zone or the cell's sites, when an `n2` row has no step line or comes too close to the step, when two row lines claim one column, when Metal1 or Metal2 comes closer than 0.09 um to a cell side, and when Metal2 comes closer than 0.105 um to the top or bottom edge.
+It also stops when a row does not fit its zone or the cell's sites, when an `n2` row has no step line or comes too close to the step, when two row lines claim one column, when Metal1 or Metal2 comes closer than 0.09 um to a cell side, when Metal2 comes closer than 0.105 um to the top or bottom edge, and when a cell breaks the pin-access rule, naming the pin or the wire and its line.
