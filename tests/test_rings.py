@@ -1,6 +1,7 @@
 """Ring oscillator block tests"""
 
 import json
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -398,6 +399,49 @@ def test_standalone_floorplan_has_a_spare_row_either_side_of_the_ring(cell):
     assert die[0] < core[0] and die[1] < core[1] and die[2] > core[2] and die[3] > core[3]
     with pytest.raises(RingError, match="no LEF"):
         rings.floorplan(text, ROOT / "nokit_lef", template)
+
+
+def test_cells_pushed_past_a_tap_need_a_longer_row():
+    taps = [(0.0, 1.44), (10.0, 11.44), (28.56, 30.0)]
+    print(f"rings: two 8.64 um cells in 30 um with a tap at 10 um")
+    # Worked by hand: the first cell cannot start before 1.44, overruns the tap at 10, so starts at 11.52;
+    # the second then ends at 28.80, past the end cap at 28.56
+    assert not rings.packs([8.64, 8.64], 30.0, taps, 0.48)
+    assert rings.packs([8.64, 8.64], 30.0, [(0.0, 1.44), (28.56, 30.0)], 0.48)
+    assert rings.packs([8.64, 8.16], 30.0, taps, 0.48)
+
+
+def test_row_taps_stand_a_pitch_apart_inside_the_end_caps():
+    taps = rings.row_taps(40.0, 1.44, 19.2, 9.6)
+    print(f"rings: taps {taps}")
+    assert [pytest.approx(tap) for tap in taps] == [(0.0, 1.44), (38.56, 40.0), (9.6, 11.04), (28.8, 30.24)]
+
+
+@pytest.mark.parametrize("cell", sorted(rings.RINGS))
+def test_standalone_rows_hold_each_half_loop_between_the_taps(cell):
+    template = rings.template_module.load()
+    _, text = rings.standalone(cell)
+    _, core, [(lower, east, west)] = rings.floorplan(text, ROOT / "lef", template)
+    span, site = core[2] - core[0], template.row.site_width
+    found = instances(text)
+    halves = [(row, [rings.width(found[name][0], ROOT / "lef") for [name] in half])
+              for row, half in ((lower, east), (lower + 1, west))]
+    print(f"rings: {cell} rows of {span:.2f} um")
+    assert all(rings.fits_between_taps(widths, span, row, ROOT / "lef", template) for row, widths in halves)
+    # The rows are no longer than the taps or the loop share need
+    shortest = math.ceil(max(sum(widths) for _, widths in halves) / rings.LOOP_SHARE / site) * site
+    assert span == pytest.approx(shortest) or not all(
+        rings.fits_between_taps(widths, span - site, row, ROOT / "lef", template) for row, widths in halves)
+
+
+@pytest.mark.parametrize("stage, fits, short", [(12.0, 58.08, 57.60), (12.96, 73.92, 73.44)])
+def test_even_row_needs_room_for_stages_pushed_past_a_tap(stage, fits, short):
+    template = rings.template_module.load()
+    print(f"rings: four {stage} um stages in an even row of {fits} um, and of {short} um")
+    # Worked by hand: the even row's first tap stands 19.20 um in and the next 38.88 um on, so one stage goes
+    # before the tap at 19.20 and two or three after it; 12.96 um stages leave the fourth past the tap at 58.08
+    assert rings.fits_between_taps([stage] * 4, fits, 2, ROOT / "lef", template)
+    assert not rings.fits_between_taps([stage] * 4, short, 2, ROOT / "lef", template)
 
 
 def test_block_floorplan_gives_each_ring_its_own_row_pair(block):

@@ -274,15 +274,59 @@ def stage_rows(text, lef, lower_rows):
     return rows
 
 
+def packs(widths, span, taps, site):
+    """Whether cells fit a row in order from its left end, each pushed past the taps in its way"""
+    x = 0.0
+    for cell in widths:
+        moved = True
+        while moved:
+            moved = False
+            for start, end in taps:
+                if x < end - 1e-9 and x + cell > start + 1e-9:
+                    x = math.ceil(end / site - 1e-9) * site
+                    moved = True
+        if x + cell > span + 1e-9:
+            return False
+        x += cell
+    return True
+
+
+def row_taps(span, tap, pitch, offset):
+    """End caps and taps of a row, the taps a pitch apart from an offset"""
+    taps = [(0.0, tap), (span - tap, span)]
+    x = offset
+    while x + tap <= span - tap + 1e-9:
+        if x >= tap - 1e-9:
+            taps.append((x, x + tap))
+        x += pitch
+    return taps
+
+
+def fits_between_taps(widths, span, row, lef, template):
+    """Whether a half-loop fits its row between that row's taps"""
+    site = template.row.site_width
+    tap = width(template.taps.cell, lef)
+    # OpenROAD's tapcell puts the taps of an inner row twice its distance apart, the first one its distance in
+    # for an even row and twice its distance in for an odd one, each rounded down to whole sites
+    distance = template.taps.max_pitch / 2 - site
+    pitch = math.floor(2 * distance / site + 1e-9) * site
+    offset = pitch if row % 2 else math.floor(distance / site + 1e-9) * site
+    return packs(widths, span, row_taps(span, tap, pitch, offset), site)
+
+
 def floorplan(text, lef, template):
     """Die, core and stage rows of a design of rings: a spare row, then each ring's row pair followed by a
     spare row, with rows wide enough for the longest half-loop and its taps"""
     site, height = template.row.site_width, template.row.height
     found = instances(text)
     rows = stage_rows(text, lef, [3 * index + 1 for index in range(len(loops(text)))])
-    longest = max(sum(width(found[name][0], lef) for group in half for name in group) for _, east, west in rows
-                  for half in (east, west))
+    halves_widths = [(row, [width(found[name][0], lef) for group in half for name in group])
+                     for lower, east, west in rows for row, half in ((lower, east), (lower + 1, west))]
+    longest = max(sum(widths) for _, widths in halves_widths)
     span = math.ceil(longest / LOOP_SHARE / site) * site
+    # Widen the rows until every half-loop fits between its row's taps, which a wide stage cannot straddle
+    while not all(fits_between_taps(widths, span, row, lef, template) for row, widths in halves_widths):
+        span += site
     # Start the core on a whole row, where the floorplan would snap it anyway
     bottom = ROWS_BELOW * height
     top = bottom + (3 * len(rows) + 1) * height
