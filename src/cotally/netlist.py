@@ -33,10 +33,10 @@ class Builder:
             self.signals[name] = self.module.add(h.Signal(name=name))
         return self.signals[name]
 
-    def device(self, name, kind, width, gate, drain, source):
+    def device(self, name, kind, width, gate, drain, source, length=None):
         bulk = "VSS" if kind == "n" else "VDD"
-        instance = mos(kind, width, self.length)(g=self.signal(gate), d=self.signal(drain),
-                                                 s=self.signal(source), b=self.signal(bulk))
+        instance = mos(kind, width, length or self.length)(g=self.signal(gate), d=self.signal(drain),
+                                                           s=self.signal(source), b=self.signal(bulk))
         self.module.add(instance, name=name)
 
 
@@ -107,8 +107,9 @@ def threshold_cell(cell, length):
 
     # Cross-coupled pMOS latch
     if cell.latch:
-        builder.device("mlp", "p", cell.latch_w, "Q", "P", "VDD")
-        builder.device("mlq", "p", cell.latch_w, "P", "Q", "VDD")
+        latch_l = getattr(cell, "latch_l", length)
+        builder.device("mlp", "p", cell.latch_w, "Q", "P", "VDD", latch_l)
+        builder.device("mlq", "p", cell.latch_w, "P", "Q", "VDD", latch_l)
     return builder.module
 
 

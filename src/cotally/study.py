@@ -186,7 +186,8 @@ def build(variant, folder):
     folder.mkdir(parents=True, exist_ok=True)
     template = template_module.load()
     text = stick_text(variant)
-    stick = folder / f"{variant.cell}.stick"
+    # Keep the file's own name, which tells the compiler whether the layout predates the pin-access rule
+    stick = folder / variant.stick.name
     stick.write_text(text)
     (folder / "library.toml").write_text(library_text(variant))
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
@@ -731,7 +732,7 @@ def measure_benches(job):
 
     # Read an earlier run again where the configuration, stick file and schematic are the same
     sources = folder / "benches.sources"
-    inputs = text + (folder / f"{variant.cell}.stick").read_text() + (folder / f"{variant.cell}.spice").read_text()
+    inputs = text + (folder / variant.stick.name).read_text() + (folder / f"{variant.cell}.spice").read_text()
     if not (report.is_file() and sources.is_file() and sources.read_text() == inputs):
         config.write_text(text)
         sources.unlink(missing_ok=True)
