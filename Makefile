@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all venv spice gds lef extract char lib verilog platform block rings views reference kit compare restore study test signoff check clean
+.PHONY: all venv spice gds lef extract char lib verilog platform block rings dense views reference kit compare restore study test signoff check clean
 .DELETE_ON_ERROR:
 
 LOGIC := $(shell $(PYTHON_BASE) -c "import tomllib; c = tomllib.load(open('cells/library.toml', 'rb')); print(' '.join(n for n in '$(CELLS)'.split() if c[n]['function'] not in ('tap', 'fill')))")
@@ -141,6 +141,37 @@ build/kit_rings/ring_kit_%.routed: build/kit_rings/ring_kit_%.v flow/designs/kit
 	  DESIGN_CONFIG=$(CURDIR)/flow/designs/kit_ring/config.mk COTALLY_ROOT=$(CURDIR) \
 	  WORK_HOME=$(CURDIR)/build/kit_rings/ring_kit_$* RING=$* NUM_CORES=$(RING_CORES)
 	touch $@
+
+# Dense multiplier, placed and routed once for each router seed, by hand and not in the build
+SEEDS := 1 2 3
+DENSE_RUNS := build/dense
+DENSE_CORES := $(CORES)
+ROUTE_LOG := logs/ihp-sg13g2/multiplier/base/5_2_route.log
+
+# Final violation count and wire length of a route log
+ROUTE_FIGURES := '/DRT-0199/ { count = $$NF + 0 } /DRT-0198/ { final = count } \
+  final != "" && wire == "" && /^Total wire length = / { wire = $$5 } END { if (final == "") exit 1; print final, wire }'
+
+build/dense/multiplier.v: src/cotally/multiplier.py $(VENV)/.installed
+	$(PYTHON) -m cotally.multiplier --bits 8 --out $@
+
+# Empty each seed's folder first, since the flow does not remake its steps when SC_LEF points at other cells.
+dense: build/dense/multiplier.v build/platform/.built
+	@for seed in $(SEEDS); do \
+	  rm -rf $(DENSE_RUNS)/seed_$$seed && mkdir -p $(DENSE_RUNS)/seed_$$seed && \
+	  $(STAGE) "place and route of seed $$seed" $(MAKE) --no-print-directory -j1 -C $(DENSE_RUNS)/seed_$$seed \
+	    -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/multiplier/config.mk COTALLY_ROOT=$(CURDIR) \
+	    WORK_HOME=$(abspath $(DENSE_RUNS))/seed_$$seed SEED=$$seed NUM_CORES=$(DENSE_CORES) route || exit 1; \
+	done
+	@total=0; \
+	for seed in $(SEEDS); do \
+	  log=$(DENSE_RUNS)/seed_$$seed/$(ROUTE_LOG); \
+	  figures=$$(awk $(ROUTE_FIGURES) $$log) || { echo "dense: $$log has no final violation count" >&2; exit 1; }; \
+	  set -- $$figures; \
+	  echo "dense: seed $$seed: $$1 violations, $$2 um of wire"; \
+	  total=$$((total + $$1)); \
+	done; \
+	echo "dense: $$total violations over seeds $(SEEDS)"
 
 # Copy the built views over the committed ones
 views: spice gds lef lib verilog reference
