@@ -75,7 +75,7 @@ def test_row_width_that_no_line_has_fails():
 
 def test_unknown_size_fails():
     variant = study.load(CASES / "study.toml").variants[0]
-    variant.sizes = {"latch_l": 0.2}
+    variant.sizes = {"body_w": 0.2}
     with pytest.raises(StudyError, match="not a size"):
         study.library_text(variant)
 

@@ -61,6 +61,21 @@ ntie_top = 2.34
 ntie_psd_margin = 0.08
 ntie_inset = 0.49
 
+# Pin access for cells drawn from now on. A pin's access point is a Via1_XY or Via1_YX of the technology LEF,
+# centred on a vertical track that the cell keeps free of its own Metal2, at a y on the router's grid.
+# The cell's Metal2 stands only on other tracks, and its Metal3 only on the horizontal tracks inside the cell.
+[pin_access]
+router_pitch = 0.21
+jog = 0.145
+drawn_before = ["cot_th35_1.stick", "cot_xor2_1.stick", "cot_maj3_1_one_row.stick", "cot_maj3_1_pass040.stick",
+                "cot_th35_1_pass040.stick", "cot_xor2_1_pass040.stick", "cot_maj3_1_input_first.stick",
+                "cot_xor2_1_input_first.stick", "cot_maj3_1_two_rows.stick", "cot_th35_1_two_rows.stick"]
+
+# Metal1 lines between two nMOS rows, stacked with the Metal1 space between them and the pads
+[channel]
+pin_row = 0.21
+strap = 0.16
+
 # Drawing rules of the kit that the generators use
 [rules]
 grid = 0.005
@@ -81,6 +96,8 @@ metal1_width = 0.16
 metal1_space = 0.18
 metal1_contact_endcap = 0.05
 metal1_area = 0.09
+metal2_area = 0.144
+metal3_area = 0.144
 contact_pad_width = 0.31
 via1_size = 0.19
 via1_in_metal = 0.01
