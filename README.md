@@ -82,13 +82,13 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The char
 | `cot_tie` | constant outputs | | HI, LO | 3 | 4.23 | `sg13g2_tiehi` and `sg13g2_tielo` | 14.52 |
 | `cot_tap` | well and substrate ties | | | 3 | 4.23 | | |
 | `cot_fill_1`, `cot_fill_2`, `cot_fill_4` | fill | | | 1, 2, 4 | 1.41, 2.82, 5.64 | `sg13g2_fill_1`, `_2`, `_4` | 1.81, 3.63, 7.26 |
-| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 33 | 46.57 | Yosys and ABC map of NOT MAJ3 | 21.77 |
+| `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 25 | 35.28 | Yosys and ABC map of NOT MAJ3 | 21.77 |
 | `cot_th35_1` | CPL T_3^5 with pMOS latch, [1,1,1,1,1;3] | A to E and their `_N` | Y, Y_N | 63 | 88.91 | Yosys and ABC map of NOT T_3^5 | 83.42 |
 | `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 21 | 29.64 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
 
 The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2).
 
-Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. The complement gates are contacted on a Metal1 line just above the band (near y 1.22 um), and the true gates on poly straps above that (near y 1.62 um). The steering nodes run on Metal1 tracks reached through Metal2 drops, and on Metal3 straps on the row's Metal3 tracks where Metal1 runs out (all declared as OBS). Each pin sits where a Via1 on a vertical track keeps its Metal2 pad clear of the cell's own Metal2, and the stick compiler refuses a pin that has no such place. The gaps that make room for those vias cost `cot_maj3_1` six sites and `cot_xor2_1` three. Layouts with two nMOS rows under a stepped NWell, which halve the area of MAJ3 and T_3^5, are drawn in `cells/study/` and measured in the study, but they are not adopted, because the router could not reach their pins cleanly (see `doc/study.md`).
+Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. `cot_maj3_1` has two nMOS rows under a stepped NWell: the true rail in the nMOS band and the complement rail in a second nMOS row above it, node for node on shared gates, with the latch and the output inverters beside them in the template's own rows. Its pass devices stand in three strips a row, so that every gate pin's contact sits at a strip end in one pin row between the nMOS rows, beside a vertical track that holds none of the cell's Metal2. The steering nodes run on Metal3 straps on the six horizontal tracks inside the cell, reached through Metal2 drops on tracks that no pin uses, and every pin offers OpenROAD at least one Via1 on a free track in all four orientations. `cot_th35_1` and `cot_xor2_1` keep their one-row layouts, drawn before this pin-access rule: the complement gates are contacted on a Metal1 line just above the band and the true gates on poly straps above that, the steering nodes run on Metal1 tracks reached through Metal2 drops and on Metal3 straps where Metal1 runs out, and gaps between the devices leave their pins a Via1 clear of the cell's Metal2. All own Metal2 and Metal3 is declared as OBS. The rule is described in `doc/stick_format.md` (section Pin access), and the one-row `cot_maj3_1` and the earlier two-row layouts stay in `cells/study/` with their figures in `doc/study.md`.
 
 Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um) in the build of commit bef5261:
 
@@ -112,13 +112,13 @@ Each CPL cell is compared with the kit's own cells at the same input slew and lo
 
 The delay map of NOT MAJ3 came out slower than the area map, so the area map is the faster MAJ3 reference. Every kit cell of these references is extracted by `signoff extract` and characterised by the project's characteriser on a 3 x 3 grid (15, 50 and 150 ps, 4, 12 and 35 fF) at tt and ss, into `build/kit/lib/`. These tables serve the comparison only and are not a signed-off Liberty.
 
-`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (2.55 fF over 59 nets of `6_final.spef`, with the rings placed over two rows). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
+`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (2.52 fF over 59 nets of `6_final.spef`, with the rings placed over two rows). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
 
-The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.8% (rise) and 9.0% (fall) above it. At 12 fF the fall reads 11.6% (tt) and 12.4% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
+The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.8% (rise) and 9.0% (fall) above it. At 12 fF the fall reads 11.6% (tt) and 12.5% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
 
-At equal load and the adopted sizes, `cot_maj3_1` is on a par with the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, `cot_maj3_1` takes 155 ps (rise) and 238 ps (fall) against 162 and 161 ps for the NOT MAJ3 area map and 148 and 126 ps for the delay map, and `cot_th35_1` takes 323 and 496 ps against 146 and 132 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures and the tables below come from `make compare` in the build of commit 138bfc1. A is the slowest input of the CPL cells but not of the maps, so the rates are compared input by input in the study and the rings.
+At equal load and the adopted sizes, `cot_maj3_1` is faster than the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, the two-row `cot_maj3_1` takes 139 ps (rise) and 219 ps (fall) against 162 and 161 ps for the NOT MAJ3 area map and 148 and 126 ps for the delay map (the one-row cell took 155 and 238 ps), and `cot_th35_1` takes 323 and 496 ps against 146 and 132 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures and the tables below come from `make compare` in the build of commit 44187dd. A is the slowest input of the CPL cells but not of the maps, so the rates are compared input by input in the study and the rings.
 
-Input slew 50 ps, every inner net of a kit map loaded with 2.55 fF (the mean of 59 routed nets of the test block).
+Input slew 50 ps, every inner net of a kit map loaded with 2.52 fF (the mean of 59 routed nets of the test block).
 
 tt, 4 fF on each output
 
@@ -130,12 +130,12 @@ tt, 4 fF on each output
 | sg13g2_buf_1 | 7.26 | A | 69.0 | 71.4 | 69.0 | 71.4 | 69.0/71.4 | 5.63 |
 | cot_xor2_1 | 29.64 | A | 121.2 | 190.2 | 121.2 | 190.2 | 114.7/190.2 | 18.83 |
 | sg13g2_xor2_1 | 29.03 | A | 102.2 | 103.9 | 99.8 | 103.9 | 78.2/62.8 | 4.06 |
-| cot_maj3_1 | 46.57 | A | 154.9 | 237.8 | 154.9 | 237.8 | 154.9/237.8 | 22.11 |
-| NOT MAJ3, area map | 21.77 | A | 161.9 | 161.1 | 161.9 | 161.1 | 160.5/147.8 | 14.66 |
-| NOT MAJ3, delay map | 30.84 | B | 166.9 | 154.1 | 147.9 | 126.1 | 146.6/124.7 | 13.21 |
+| cot_maj3_1 | 35.28 | A | 138.8 | 218.8 | 138.8 | 218.8 | 138.8/218.8 | 18.42 |
+| NOT MAJ3, area map | 21.77 | A | 161.7 | 160.9 | 161.7 | 160.9 | 160.4/147.6 | 14.64 |
+| NOT MAJ3, delay map | 30.84 | B | 166.8 | 153.9 | 147.8 | 125.9 | 146.5/124.5 | 13.19 |
 | cot_th35_1 | 88.91 | A | 322.9 | 496.4 | 322.9 | 496.4 | 322.9/496.4 | 39.41 |
-| NOT T_3^5, area map | 83.46 | A | 480.7 | 447.7 | 480.7 | 446.3 | 232.3/221.6 | 58.10 |
-| NOT T_3^5, delay map | 97.98 | C | 327.1 | 337.9 | 146.4 | 132.1 | 145.7/131.7 | 15.15 |
+| NOT T_3^5, area map | 83.46 | A | 480.2 | 447.0 | 480.2 | 445.5 | 232.0/221.2 | 57.98 |
+| NOT T_3^5, delay map | 97.98 | C | 326.4 | 337.0 | 146.1 | 131.8 | 145.3/131.5 | 15.10 |
 
 tt, 12 fF on each output
 
@@ -147,12 +147,12 @@ tt, 12 fF on each output
 | sg13g2_buf_1 | 7.26 | A | 92.0 | 90.7 | 92.0 | 90.7 | 92.0/90.7 | 5.81 |
 | cot_xor2_1 | 29.64 | A | 160.0 | 229.5 | 160.0 | 229.5 | 153.1/229.5 | 18.99 |
 | sg13g2_xor2_1 | 29.03 | B | 148.3 | 126.1 | 147.2 | 126.1 | 125.1/96.7 | 4.12 |
-| cot_maj3_1 | 46.57 | A | 197.7 | 278.2 | 197.7 | 278.2 | 197.7/278.2 | 22.31 |
-| NOT MAJ3, area map | 21.77 | A | 189.3 | 195.0 | 189.3 | 195.0 | 188.5/174.8 | 14.88 |
-| NOT MAJ3, delay map | 30.84 | B | 189.4 | 187.3 | 170.5 | 159.3 | 169.9/158.8 | 13.39 |
+| cot_maj3_1 | 35.28 | A | 180.8 | 258.0 | 180.8 | 258.0 | 180.8/258.0 | 18.59 |
+| NOT MAJ3, area map | 21.77 | A | 189.2 | 194.8 | 189.2 | 194.8 | 188.4/174.6 | 14.86 |
+| NOT MAJ3, delay map | 30.84 | B | 189.3 | 187.2 | 170.4 | 159.2 | 169.8/158.6 | 13.36 |
 | cot_th35_1 | 88.91 | A | 386.4 | 540.6 | 386.4 | 540.6 | 386.4/540.6 | 39.60 |
-| NOT T_3^5, area map | 83.46 | A | 527.5 | 481.3 | 527.5 | 479.8 | 268.8/256.1 | 57.92 |
-| NOT T_3^5, delay map | 97.98 | C | 349.6 | 371.1 | 169.0 | 165.3 | 171.0/166.2 | 15.33 |
+| NOT T_3^5, area map | 83.46 | A | 527.1 | 480.5 | 527.1 | 479.1 | 268.5/255.8 | 57.79 |
+| NOT T_3^5, delay map | 97.98 | C | 349.0 | 370.2 | 168.7 | 165.1 | 170.6/165.9 | 15.28 |
 
 ss, 4 fF on each output
 
@@ -164,12 +164,12 @@ ss, 4 fF on each output
 | sg13g2_buf_1 | 7.26 | A | 99.4 | 102.8 | 99.4 | 102.8 | 99.5/102.8 | 4.66 |
 | cot_xor2_1 | 29.64 | A | 184.5 | 303.3 | 184.5 | 303.3 | 174.4/303.3 | 15.15 |
 | sg13g2_xor2_1 | 29.03 | A | 153.2 | 158.4 | 148.9 | 158.4 | 115.3/93.0 | 3.40 |
-| cot_maj3_1 | 46.57 | A | 242.7 | 383.2 | 242.7 | 383.2 | 242.7/383.2 | 17.81 |
-| NOT MAJ3, area map | 21.77 | A | 247.5 | 252.5 | 247.5 | 252.5 | 245.7/230.8 | 11.90 |
-| NOT MAJ3, delay map | 30.84 | B | 256.7 | 240.8 | 226.0 | 191.6 | 224.5/189.6 | 10.73 |
+| cot_maj3_1 | 35.28 | A | 216.3 | 352.0 | 216.3 | 352.0 | 216.4/352.1 | 14.83 |
+| NOT MAJ3, area map | 21.77 | A | 247.3 | 252.3 | 247.3 | 252.3 | 245.4/230.6 | 11.88 |
+| NOT MAJ3, delay map | 30.84 | B | 256.6 | 240.5 | 225.8 | 191.4 | 224.3/189.4 | 10.71 |
 | cot_th35_1 | 88.91 | A | 524.3 | 814.0 | 524.3 | 814.0 | 524.3/814.0 | 31.65 |
-| NOT T_3^5, area map | 83.46 | A | 765.2 | 713.0 | 765.2 | 710.4 | 363.1/349.1 | 46.96 |
-| NOT T_3^5, delay map | 97.98 | C | 514.7 | 535.5 | 222.5 | 199.1 | 224.8/200.6 | 12.32 |
+| NOT T_3^5, area map | 83.46 | A | 764.4 | 711.8 | 764.4 | 709.2 | 362.6/348.5 | 46.86 |
+| NOT T_3^5, delay map | 97.98 | C | 513.6 | 534.0 | 221.9 | 198.7 | 224.2/200.1 | 12.29 |
 
 ss, 12 fF on each output
 
@@ -181,12 +181,12 @@ ss, 12 fF on each output
 | sg13g2_buf_1 | 7.26 | A | 135.4 | 134.5 | 135.4 | 134.5 | 135.5/134.5 | 4.79 |
 | cot_xor2_1 | 29.64 | A | 245.2 | 368.2 | 245.2 | 368.2 | 234.7/368.2 | 15.28 |
 | sg13g2_xor2_1 | 29.03 | B | 225.3 | 194.3 | 223.4 | 194.3 | 188.8/149.1 | 3.45 |
-| cot_maj3_1 | 46.57 | A | 309.9 | 449.5 | 309.9 | 449.5 | 309.8/449.5 | 17.98 |
-| NOT MAJ3, area map | 21.77 | A | 289.9 | 309.5 | 289.9 | 309.5 | 288.6/275.3 | 12.06 |
-| NOT MAJ3, delay map | 30.84 | C | 292.2 | 296.1 | 261.8 | 247.0 | 260.9/245.8 | 10.87 |
+| cot_maj3_1 | 35.28 | A | 282.3 | 416.6 | 282.3 | 416.6 | 282.3/416.6 | 14.97 |
+| NOT MAJ3, area map | 21.77 | A | 289.7 | 309.2 | 289.7 | 309.2 | 288.4/275.0 | 12.04 |
+| NOT MAJ3, delay map | 30.84 | C | 292.1 | 295.9 | 261.6 | 246.7 | 260.6/245.5 | 10.85 |
 | cot_th35_1 | 88.91 | A | 625.1 | 886.2 | 625.1 | 886.2 | 625.1/886.2 | 31.85 |
-| NOT T_3^5, area map | 83.46 | A | 839.0 | 768.8 | 839.0 | 766.1 | 420.6/406.2 | 46.84 |
-| NOT T_3^5, delay map | 97.98 | C | 550.2 | 590.8 | 259.2 | 254.5 | 264.5/257.2 | 12.46 |
+| NOT T_3^5, area map | 83.46 | A | 838.2 | 767.5 | 838.2 | 764.9 | 420.2/405.6 | 46.75 |
+| NOT T_3^5, delay map | 97.98 | C | 549.1 | 589.3 | 258.5 | 254.0 | 263.8/256.8 | 12.42 |
 
 ## Rings
 
@@ -207,38 +207,40 @@ Each CPL cell has a ring of seven stages of its own, built as the test block bui
 
 | Ring | Stage nets | Mean wire alone (fF) | Largest alone (fF) | Mean wire in the block (fF) | Largest in the block (fF) |
 |---|---|---|---|---|---|
-| `cot_maj3_1` | 14 | 1.16 | 4.39 | 0.95 | 3.21 |
-| `cot_th35_1` | 14 | 2.15 | 6.28 | 2.11 | 4.35 |
-| `cot_xor2_1` | 16 | 0.59 | 1.28 | 0.58 | 1.18 |
+| `cot_maj3_1` | 14 | 0.87 | 2.26 | 0.71 | 1.79 |
+| `cot_th35_1` | 14 | 2.15 | 6.28 | 2.12 | 4.35 |
+| `cot_xor2_1` | 16 | 0.51 | 1.47 | 0.51 | 1.15 |
 | NOT MAJ3 | 19 | 0.70 | 1.55 | | |
 | NOT T_3^5 | 79 | 1.37 | 6.67 | | |
 | `sg13g2_xor2_1` | 7 | 0.81 | 1.54 | | |
 
-The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the clean-clone CI run of commit e94945a, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1076 um in all (1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. The folded one-row rings that came before carried 9.45 fF a stage net on average in the MAJ3 ring (3.59 fF for the same nets in the block then), and their rails coupled to each other by up to 10 fF.
+The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the build of commit 44187dd, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1024 um in all (1076 um with the one-row `cot_maj3_1` in the clean-clone CI run of commit e94945a, and 1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. In the run of commit e94945a the one-row MAJ3 ring carried 1.16 fF a stage net on average, and the folded one-row rings before it 9.45 fF, with rails coupled to each other by up to 10 fF.
+
+A row must hold each half-loop between its taps, because a stage cannot straddle one. OpenROAD's tapcell puts the taps of an inner row 38.88 um apart, the first one 19.20 um in (even rows) or 38.88 um in (odd rows), so `src/cotally/rings.py` widens the rows from the loop share of 0.8 until every half-loop packs between the taps of its own row.
 
 `signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction (capacitance only, with no wire resistance), and runs `src/cotally/ring_bench.py` on each extracted ring. The CPL rings run at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C), and the kit rings at tt and ss only, because they never reach the die. The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient lasts 11 of the periods that `benches/ring_periods.toml` expects for that ring and corner (about 1.2 times the simulated ones). The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count, after the enable stage's own rise and fall delays, measured in the same transient, are taken out where it is another cell. A second run at tt and ff enables each ring from the supply ramp and reports whether it runs, which every ring did. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
 
-These figures come from `signoff run signoff/rings.toml` on commit 138bfc1. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
+These figures come from `signoff run signoff/rings.toml` on commit 44187dd. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
 
 | Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio, slowest inputs | Study ratio, fastest inputs | Target |
 |---|---|---|---|---|---|---|---|---|
-| `cot_maj3_1` | tt | 390.4 | 183.0 | 483.9 | 161.5 | 0.88 | 0.90 | missed |
-| `cot_maj3_1` | ss | 237.0 | 301.4 | 302.7 | 258.2 | 0.86 | 0.89 | missed |
+| `cot_maj3_1` | tt | 431.9 | 165.4 | 483.9 | 161.5 | 0.98 | 0.96 | missed |
+| `cot_maj3_1` | ss | 261.5 | 273.1 | 302.7 | 258.2 | 0.95 | 0.95 | missed |
 | `cot_th35_1` | tt | 175.2 | 407.8 | 214.6 | 369.8 | 0.91 | 0.58 | missed |
 | `cot_th35_1` | ss | 105.4 | 677.8 | 133.9 | 592.1 | 0.87 | 0.57 | missed |
-| `cot_xor2_1` | tt | 480.7 | 122.3 | 652.7 | 116.4 | 0.95 | 0.85 | none set |
-| `cot_xor2_1` | ss | 293.1 | 200.5 | 410.6 | 185.0 | 0.92 | 0.85 | none set |
+| `cot_xor2_1` | tt | 489.7 | 119.8 | 652.7 | 116.4 | 0.97 | 0.85 | none set |
+| `cot_xor2_1` | ss | 298.5 | 196.4 | 410.6 | 185.0 | 0.94 | 0.85 | none set |
 
 | Ring | Stage delay at tt, ss, ff, sf (ps) | Energy a period at tt (fJ) |
 |---|---|---|
-| `cot_maj3_1` | 183.0, 301.4, 123.2, 256.6 | 575 |
+| `cot_maj3_1` | 165.4, 273.1, 111.5, 235.8 | 523 |
 | `cot_th35_1` | 407.8, 677.8, 280.7, 613.9 | 1006 |
-| `cot_xor2_1` | 122.3, 200.5, 82.3, 167.9 | 550 |
+| `cot_xor2_1` | 119.8, 196.4, 80.9, 164.7 | 538 |
 | NOT MAJ3, delay map from C | 161.5, 258.2 | 264 |
 | NOT T_3^5, delay map from C | 369.8, 592.1 | 572 |
 | `sg13g2_xor2_1` from B | 116.4, 185.0 | 184 |
 
-Against the one-row rings through A that came before (commit 91f86a7), the two-row placement took the MAJ3 stage from 297.5 to 183.0 ps and T_3^5 from 596.9 to 407.8 ps at tt, and the kit rings through their slowest inputs run at 161.5 ps (NOT MAJ3, against 175.6 ps for the area map from A) and 369.8 ps (NOT T_3^5, against 184.2 ps from A). Every latched ring ran at sf and -40 C, where the latch write is hardest.
+Against the one-row rings through A that came before (commit 91f86a7), the two-row placement took the MAJ3 stage from 297.5 to 183.0 ps and T_3^5 from 596.9 to 407.8 ps at tt, and the two-row `cot_maj3_1` then took the MAJ3 stage to 165.4 ps, and the kit rings through their slowest inputs run at 161.5 ps (NOT MAJ3, against 175.6 ps for the area map from A) and 369.8 ps (NOT T_3^5, against 184.2 ps from A). Every latched ring ran at sf and -40 C, where the latch write is hardest.
 
 The XOR2 ring is also disabled while it runs, at four moments a quarter of a period apart, at tt. Its `cot_maj3_1` enable stage forces the loop to one state, which it held at all four moments when judged 8 periods after the disable, and each time it restarted at its period to within 0.01% (`xor2_disable`).
 
@@ -246,19 +248,19 @@ The XOR2 ring is also disabled while it runs, at four moments a quarter of a per
 
 The bench predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives. The load is the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. Each coupling capacitance of the routed wire counts once on both of its nets, and twice between the two outputs of a stage, which switch the opposite way together. A unit test works a three-stage ring with stated coupling out by hand and holds the code to it. The ff and sf rows have no prediction until the fast corner is characterised.
 
-As a second simulation, the MAJ3 and XOR2 rings are also built from their cells' own extracted netlists with the routed wire lumped, once with each coupling kept as a capacitor between its two nets and once with every coupling grounded as the prediction counts it. The extracted MAJ3 ring runs at 0.972 (tt) and 0.971 (ss) of the first one's frequency, inside the row's 0.9 to 1.1. The second one is within 0.5% of the first at both corners, so the double count of the rails' coupling holds at ss as well, where the rising rail leads the falling one by more.
+As a second simulation, the MAJ3 and XOR2 rings are also built from their cells' own extracted netlists with the routed wire lumped, once with each coupling kept as a capacitor between its two nets and once with every coupling grounded as the prediction counts it. The extracted MAJ3 ring runs at 0.948 (tt) and 0.947 (ss) of the first one's frequency, inside the row's 0.9 to 1.1. The second one is within 0.9% of the first at both corners, so the double count of the rails' coupling holds at ss as well, where the rising rail leads the falling one by more.
 
 | Part of the prediction error | MAJ3 tt | MAJ3 ss | XOR2 tt | XOR2 ss | T_3^5 tt | T_3^5 ss |
 |---|---|---|---|---|---|---|
-| whole error against the extracted ring | -9.65% | -10.18% | -12.30% | -12.69% | -7.47% | -7.99% |
-| extracted ring against the lumped ring, coupling kept | +2.9% | +3.0% | +2.5% | +2.6% | | |
-| coupling grounded as the prediction counts it | -0.2% | -0.5% | -0.1% | -0.3% | | |
-| the tables against the lumped ring with grounded coupling | -6.85% | -7.09% | -9.99% | -10.13% | | |
-| falling rail's lag behind the rising one at a stage's inputs | 92 ps | 156 ps | 76 ps | 130 ps | 187 ps | 314 ps |
-| one stage's rising output with that lag, against both rails together | +8.6% | +11.7% | +6.5% | +11.1% | +10.4% | +11.4% |
-| the tables at that stage's slew and load, against both rails together | -0.1% | -0.2% | -0.6% | -0.6% | -0.9% | -0.7% |
+| whole error against the extracted ring | -14.24% | -14.92% | -13.80% | -14.13% | -7.47% | -7.99% |
+| extracted ring against the lumped ring, coupling kept | +5.5% | +5.6% | +3.4% | +3.6% | | |
+| coupling grounded as the prediction counts it | -0.5% | -0.9% | -0.1% | -0.1% | | |
+| the tables against the lumped ring with grounded coupling | -9.07% | -9.34% | -10.81% | -10.94% | | |
+| falling rail's lag behind the rising one at a stage's inputs | 90 ps | 152 ps | 75 ps | 129 ps | 187 ps | 314 ps |
+| one stage's rising output with that lag, against both rails together | +10.4% | +13.7% | +6.1% | +10.6% | +10.4% | +11.4% |
+| the tables at that stage's slew and load, against both rails together | -0.7% | -0.8% | -0.6% | -0.6% | -0.9% | -0.7% |
 
-The extracted ring is about 3% slower than its cells' own netlists with the same routed wire. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire and to their neighbours, which it puts to ground. It was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 row at ss and both XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -7.5% and -8.0%.
+The extracted ring is 3.4% (XOR2) to 5.6% (MAJ3 at ss) slower than its cells' own netlists with the same routed wire, against 2.9% for the one-row MAJ3 ring. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire above them and to their neighbours, which it puts to ground. The two-row cell gives the router its Metal3 and Metal4 over a denser cell, which may be why this part grew, but it was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 and XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -7.5% and -8.0%.
 
 ## Speed and area study
 

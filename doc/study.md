@@ -32,12 +32,14 @@ The variants are these. Every width is in um, and a variant not named for a size
 | output pMOS 0.70, output pMOS 0.75, output 0.55 and 0.75 | the output inverters, skewed toward the rising output that starts the next stage |
 | input first | the first column's four transistors removed and its nodes taken from the A pair itself, as in *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (section 3); A and A_N then drive the pass network |
 | two rows | the true rail in the nMOS band and the complement rail in an upper nMOS row under a stepped NWell, node for node on shared gates (design review N1 to N7) |
+| two rows, pin access | the two-row MAJ3 redrawn under the pin-access rule: three strips a row with every gate pin at a strip end beside a free track, own Metal2 only on tracks that no pin uses, and the steering nodes on the six in-cell Metal3 lines (design review P1 to P9) |
+| two rows, pin access, latch L 0.20 and 0.30 | the same with both latch pMOS 0.20 or 0.30 um long at W 0.30, which weakens the latch against the output inverter's fight; the latch region is one site wider |
 
 The output pMOS of the one-row cells and the latch can be varied by the row widths of the stick file alone. The input-first and two-row layouts were drawn as their own stick files in `cells/study/`.
 
 ## Results
 
-These tables come from `make study` (`python -m cotally.study --jobs 8`) on commit 5b1355d, with the adopted cells, and `doc/study_results.json` holds the same run's figures. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
+These tables come from `make study` (`python -m cotally.study --jobs 8`) on commit 5b1355d, with the adopted cells, and `doc/study_results.json` holds the same run's figures. The `cot_maj3_1` table was run again, with the pin-access variants, by `python -m cotally.study --only variants --jobs 4 cot_maj3_1` on the sources of commit 0a5f5a9; every variant that it shares with the first run gave the same figures. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
 
 Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and inside stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable stage, whose delays and supply are taken out.
 
@@ -52,12 +54,15 @@ Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and i
 | latch 0.40 | 46.57 | 205.5 | 158.8 | 336.6 | 257.6 | 35.13 | 28.21 | yes | 18.23 | pass | clean |
 | output pMOS 0.75 | 46.57 | 187.9 | 140.5 |  |  | 38.57 |  | not run | 24.38 | pass | fails Gat.d |
 | output 0.55 and 0.75 | 46.57 | 188.5 | 141.4 |  |  | 37.35 |  | not run | 24.38 | pass | fails Gat.d |
-| output pMOS 0.70 (adopted) | 46.57 | 190.3 | 143.7 | 312.4 | 233.2 | 37.52 | 30.42 | yes | 24.38 | pass | clean |
+| output pMOS 0.70 | 46.57 | 190.3 | 143.7 | 312.4 | 233.2 | 37.52 | 30.42 | yes | 24.38 | pass | clean |
 | input first | 38.10 | 246.1 | 156.3 | 419.0 | 253.0 | 24.35 | 19.61 | yes | 39.39 | pass | clean |
 | two rows (held back, see below) | 29.64 | 178.5 | 145.8 | 292.7 | 236.4 | 31.25 | 25.26 | yes | 24.62 | pass | clean |
 | two rows, output pMOS 0.75 (held back, see below) | 29.64 | 170.2 | 134.8 |  |  | 34.16 |  | not run | 24.62 | pass | fails Gat.d |
 | two rows, output pMOS 0.75, latch 0.22 (held back, see below) | 29.64 | 170.3 | 132.4 |  |  | 36.89 |  | not run | 33.73 | pass | fails Cnt.c, Gat.d |
 | two rows, output pMOS 0.70 (held back, see below) | 29.64 | 172.2 | 137.8 | 283.0 | 223.7 | 33.14 | 26.90 | yes | 24.62 | pass | clean |
+| two rows, pin access (adopted) | 35.28 | 171.9 | 134.2 | 282.4 | 217.8 | 33.62 | 27.29 | yes | 24.62 | pass | clean |
+| two rows, pin access, latch L 0.20 | 36.69 | 182.0 | 139.8 | 299.2 | 227.5 | 41.03 | 32.84 | yes | 27.33 | pass | clean |
+| two rows, pin access, latch L 0.30 | 36.69 | 198.2 | 163.0 | 326.2 | 266.0 | 51.63 | 41.40 | yes | 29.05 | pass | clean |
 | cot_maj3_1_ref_area | 21.77 | 191.5 | 160.6 | 308.8 | 259.1 | 23.67 | 18.98 |  |  |  |  |
 | cot_maj3_1_ref_delay | 30.84 | 160.5 | 177.2 | 259.1 | 285.5 | 20.28 | 16.31 |  |  |  |  |
 
@@ -102,25 +107,25 @@ The variant tables run each ring from two inputs, and the first rings compared t
 
 The slowest input of a cell or map is the one with the largest sum of its tt and ss stage delays, and the fastest the least. The rate ratio is the kit reference's stage delay over the cell's, so the cell is faster above 1. In each column the kit reference is whichever map is faster in that column, and the table names it. `python -m cotally.study --only inputs` runs this part alone, and writes `benches/ring_inputs.toml`, which gives the routed rings of `signoff/rings.toml` the cell's and the faster reference's slowest input and side state.
 
-These tables come from `python -m cotally.study --only inputs --jobs 6` on the adopted cells of commit 1f5866a, and `doc/study_inputs.json` holds the same run's figures.
+These tables come from `python -m cotally.study --only inputs --jobs 6` on the adopted cells of commit 1f5866a, and `doc/study_inputs.json` holds the same run's figures. The `cot_maj3_1` tables come from the same command with `cot_maj3_1` alone on the two-row cell of commit 44187dd, and its kit references gave the same figures as before.
 
 #### `cot_maj3_1`
 
 | Input and side state | cot_maj3_1 tt (ps) | cot_maj3_1 ss (ps) | NOT MAJ3, area map tt (ps) | NOT MAJ3, area map ss (ps) | NOT MAJ3, delay map tt (ps) | NOT MAJ3, delay map ss (ps) |
 |---|---|---|---|---|---|---|
-| A (B=0 C=1) | 190.9 | 311.6 | 131.0 | 208.2 | 157.8 | 252.0 |
-| A (B=1 C=0) | 191.8 | 313.2 | 194.4 | 310.5 | 163.9 | 261.0 |
-| B (A=0 C=1) | 174.0 | 281.5 | 134.3 | 214.2 | 186.0 | 298.6 |
-| B (A=1 C=0) | 171.3 | 277.3 | 188.9 | 301.2 | 181.6 | 290.4 |
-| C (A=0 B=1) | 145.2 | 233.8 | 176.2 | 281.0 | 190.4 | 306.1 |
-| C (A=1 B=0) | 145.4 | 234.1 | 163.8 | 260.8 | 180.0 | 287.7 |
+| A (B=0 C=1) | 172.4 | 281.7 | 131.0 | 208.2 | 157.8 | 252.0 |
+| A (B=1 C=0) | 173.4 | 283.3 | 194.4 | 310.5 | 163.9 | 261.0 |
+| B (A=0 C=1) | 159.5 | 257.9 | 134.3 | 214.2 | 186.0 | 298.6 |
+| B (A=1 C=0) | 159.1 | 257.3 | 188.9 | 301.2 | 181.6 | 290.4 |
+| C (A=0 B=1) | 136.4 | 219.5 | 176.2 | 281.0 | 190.4 | 306.1 |
+| C (A=1 B=0) | 136.0 | 218.9 | 163.8 | 260.8 | 180.0 | 287.7 |
 
 | Corner | Column | Cell input | Cell (ps) | Kit reference | Reference input | Reference (ps) | Rate ratio |
 |---|---|---|---|---|---|---|---|
-| tt | slowest | A (B=1 C=0) | 191.8 | NOT MAJ3, delay map | C (A=0 B=1) | 190.4 | 0.99 |
-| tt | fastest | C (A=0 B=1) | 145.2 | NOT MAJ3, area map | A (B=0 C=1) | 131.0 | 0.90 |
-| ss | slowest | A (B=1 C=0) | 313.2 | NOT MAJ3, delay map | C (A=0 B=1) | 306.1 | 0.98 |
-| ss | fastest | C (A=0 B=1) | 233.8 | NOT MAJ3, area map | A (B=0 C=1) | 208.2 | 0.89 |
+| tt | slowest | A (B=1 C=0) | 173.4 | NOT MAJ3, delay map | C (A=0 B=1) | 190.4 | 1.10 |
+| tt | fastest | C (A=1 B=0) | 136.0 | NOT MAJ3, area map | A (B=0 C=1) | 131.0 | 0.96 |
+| ss | slowest | A (B=1 C=0) | 283.3 | NOT MAJ3, delay map | C (A=0 B=1) | 306.1 | 1.08 |
+| ss | fastest | C (A=1 B=0) | 218.9 | NOT MAJ3, area map | A (B=0 C=1) | 208.2 | 0.95 |
 
 #### `cot_th35_1`
 
@@ -189,19 +194,19 @@ Each kind of figure is held to a second calculation at the adopted cells by the 
 
 | Figure | Second calculation | MAJ3 | T_3^5 | XOR2 |
 |---|---|---|---|---|
-| stage delay from A at tt (ps) | the Liberty prediction of the same ring, following each stage's rising output, within 15% | 181.3 against 190.3 | 380.6 against 397.1 | 134.8 against 145.0 |
-| energy a transition at tt (fJ) | both outputs' internal energy from the tables plus the rising net's charge, within 15% | 32.3 against 37.5 | 49.6 against 61.7 (listed miss) | 28.8 against 33.3 |
-| latch write margin at sf | the slowest write time read from the waveforms at the margin (at most 10 ns) and one step past it (over 10 ns or never) | 9.79 ns, never | 9.81 ns, never | 9.89 ns, never |
+| stage delay from A at tt (ps) | the Liberty prediction of the same ring, following each stage's rising output, within 15% | 161.1 against 171.9 | 380.6 against 397.1 | 134.8 against 145.0 |
+| energy a transition at tt (fJ) | both outputs' internal energy from the tables plus the rising net's charge, within 15% | 27.9 against 33.6 (listed miss) | 49.6 against 61.7 (listed miss) | 28.8 against 33.3 |
+| latch write margin at sf | the slowest write time read from the waveforms at the margin (at most 10 ns) and one step past it (over 10 ns or never) | 9.94 ns, never | 9.81 ns, never | 9.89 ns, never |
 
-The T_3^5 energy reads 20% above its tables and stands in `signoff/pending` as a listed miss. The tables take the internal energy of each A arc in its slowest side state, which is not the ring's (B = C = 1, D = E = 0), and that probably accounts for it.
+The T_3^5 energy reads 20% above its tables, and the two-row MAJ3's 20% as well (the one-row MAJ3 read 37.5 against 32.3 fJ, inside the 15%), so both stand in `signoff/pending` as listed misses. The tables take the internal energy of each A arc in its slowest side state, which is not the ring's (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5); that may account for it, but it was not measured apart.
 
-The study's rings load every net with the same 4.60 fF of wire to ground. The routed rings, placed over two rows, carry 0.6 to 2.2 fF a stage net on average, so the adopted `cot_maj3_1` takes 190.3 ps a stage in the study and 183.0 ps in its routed ring at tt (297.5 ps when the rings were folded into one row). The study ranks the variants, and the routed rings of `signoff/rings.toml` give the figure to quote for silicon.
+The study's rings load every net with the same 4.60 fF of wire to ground. The routed rings, placed over two rows, carry 0.6 to 2.2 fF a stage net on average, so the adopted `cot_maj3_1` takes 171.9 ps a stage in the study and 165.4 ps in its routed ring at tt (the one-row cell 190.3 and 183.0 ps, and 297.5 ps when the rings were folded into one row). The study ranks the variants, and the routed rings of `signoff/rings.toml` give the figure to quote for silicon.
 
 ## What is adopted
 
 | Cell | Adopted variant | Area (um2) | tt stage from the first input (ps) | Faster kit reference on its slowest input at tt (ps) | Rate ratio at tt, slowest inputs | Rate ratio at tt, fastest inputs |
 |---|---|---|---|---|---|---|
-| `cot_maj3_1` | output pMOS 0.70, one row | 46.57 | 190.3 | 190.4 (NOT MAJ3, delay map, from C) | 0.99 | 0.90 |
+| `cot_maj3_1` | two rows, pin access | 35.28 | 171.9 | 190.4 (NOT MAJ3, delay map, from C) | 1.10 | 0.96 |
 | `cot_th35_1` | output pMOS 0.70, one row | 88.91 | 397.1 | 405.0 (NOT T_3^5, delay map, from C) | 1.02 | 0.58 |
 | `cot_xor2_1` | output pMOS 0.70 | 29.64 | 145.0 | 136.8 (`sg13g2_xor2_1`, from B) | 0.94 | 0.85 |
 
@@ -209,11 +214,11 @@ The ratios come from the tables of every input above, where the first input is t
 
 Every adopted cell has pass devices 0.69 um wide, a 0.30 um latch and output inverters of 0.40 um nMOS and 0.70 um pMOS. Widening the pass devices from 0.40 um to the whole band gave most of the gain (MAJ3 303.2 to 197.6 ps, T_3^5 617.8 to 402.5 ps, XOR2 205.1 to 151.9 ps), and skewing the output inverters toward the rising output gave a few percent more. The narrower latch was as fast, but a 0.22 um latch cannot hold a contact (Cnt.c), and 0.75 um output pMOS bring the gate poly too close to the active (Gat.d), so neither is drawable with this template.
 
-The two-row layouts are the fastest and smallest variants of MAJ3 (172.2 ps, 29.64 um2) and T_3^5 (284.1 ps, 49.39 um2, under the NOT T_3^5 area map's 83.4 um2). They pass DRC, LVS, abutment and the LEF check, but OpenROAD's detailed route of the test block left 365 Metal2 spacing violations and shorts at their pins, and the MAJ3 ring 105, because their Metal2 stubs and drops leave the router no clear vertical track out of a pin. They are held back until a layout keeps such a track free at every pin (design review D5).
+The first two-row layouts were the fastest and smallest variants of MAJ3 (172.2 ps, 29.64 um2) and T_3^5 (284.1 ps, 49.39 um2, under the NOT T_3^5 area map's 83.4 um2). They pass DRC, LVS, abutment and the LEF check, but OpenROAD's detailed route of the test block left 365 Metal2 spacing violations and shorts at their pins, and the MAJ3 ring 105, because their Metal2 stubs and drops leave the router no clear vertical track out of a pin, so they stay held back (design review D5). The MAJ3 redrawn under the pin-access rule is four sites wider (35.28 um2) and as fast (171.9 ps), and it routes: the test block, the six rings and a dense 8 x 8 multiplier of the library's cells (`make dense`, three router seeds) all finished detailed routing with 0 violations. It is adopted. Its latch variants are slower, because a longer latch gate loads P and Q more than the weaker fight gains, and they take more energy.
 
 The input-first variants are slower from A (MAJ3 246.1 ps, XOR2 183.7 ps), because the driving stage then pushes its current through the pass network into the latch, and they are faster only from the last input. The plan keeps such a variant only if its Liberty still predicts its ring within 10%, and since it lost on rate that was not tried.
 
-The routed rings of `signoff/rings.toml`, placed over two rows as in the test block and run through each side's slowest input, give 0.88 (MAJ3), 0.91 (T_3^5) and 0.95 (XOR2) of the kit reference rings' rate at tt (README, section Rings). Folded into one row and run from A, they gave 0.59, 0.31 and 0.43.
+The routed rings of `signoff/rings.toml`, placed over two rows as in the test block and run through each side's slowest input, give 0.98 (MAJ3), 0.91 (T_3^5) and 0.97 (XOR2) of the kit reference rings' rate at tt (README, section Rings), against 0.88, 0.91 and 0.95 with the one-row MAJ3. Folded into one row and run from A, they gave 0.59, 0.31 and 0.43. The study's rings put 4.60 fF on every net, where the routed rings carry 0.5 to 2.2 fF a stage net, and the MAJ3 cell gains less from the lighter wire than the kit's NOT MAJ3, so the two-row MAJ3 meets the kit's rate in the study (1.10 at tt) but not in its routed ring.
 
 ## Restoration after three devices
 
