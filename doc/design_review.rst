@@ -14,7 +14,8 @@ Hdl21 netlister, the stick compiler, the LEF writer, the characteriser with
 its Liberty and Verilog writers, the swing and truth benches, the latch and
 link-cut faults, the OpenROAD platform, a routed test block, the kit
 references with their equal-load tables, the rings and the speed and area
-study, with the cells ``cot_inv_1``,
+study, the pin-access rule with OpenROAD's pin access on the cells under it,
+and a dense multiplier routed by hand, with the cells ``cot_inv_1``,
 ``cot_buf_1``, ``cot_tie``, ``cot_tap``, the fill cells, ``cot_maj3_1``,
 ``cot_th35_1`` and ``cot_xor2_1``. Where a cover belongs to a part that is not built yet, the table
 gives the step of *cotally architecture* (section Delivery order) that adds
@@ -450,8 +451,8 @@ rates compared input by input, rings placed over two rows, coupling counted
 in the prediction, and a pin-access rule for new cells. One fresh reviewer
 read *cotally requirements* and the revised plan, and its findings are set
 out in *Design review of the architecture* (section After the speed and area
-study landed). R17, the pin-access rule, comes with the two-row cells and is
-not recorded here yet.
+study landed). R17 is recorded with the rule it led to, in the section after
+this one.
 
 .. list-table::
    :header-rows: 1
@@ -540,10 +541,39 @@ Metal2 between pin columns, pins at the cell's ends, and the study's layouts
 widened. The reviewer ran the kit's KLayout DRC deck on small test layouts,
 OpenROAD's pin access and detailed route on synthetic LEF cells with the
 kit's technology LEF, and an exhaustive search over the device orders of one
-steering rail. None of the findings is fixed yet, because the rule and the
-two-row cells are the next work item. Each stands in ``signoff/pending``
-under ``plan:template:pin_access`` until the compiler test or run that
-covers it exists.
+steering rail. The rule is now in ``spec/template.toml`` (``pin_access`` and
+``channel``) and the stick compiler holds every cell drawn from now on to it;
+``cot_maj3_1`` was redrawn under it in two nMOS rows and adopted. The compiler
+tests named below are in ``tests/test_stick.py``, and OpenROAD's own pin
+access runs in ``tests/test_pin_access.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - As first revised, the rule asked two free access tracks a pin and no
+       Metal3 in a cell. The two-row MAJ3 needs 16 of its 21 tracks for its
+       8 pins, and its steering straps need eight horizontal lines where two
+       Metal1 lines fit between the rows, so with Metal3 gone they had no
+       layer. The adopted one-row cells keep only 8 of 33 (MAJ3), 10 of 63
+       (T_3^5) and 8 of 21 (XOR2) tracks free.
+     - Serious
+     - Each pin gets at least one free access track (two where its Metal1
+       crosses two), own Metal2 and Via2 landings stay off the tracks that
+       pins need, Metal3 straps stand on the in-cell lines, all own Metal2 and
+       Metal3 is OBS, and the rule applies to cells drawn from now on. The
+       one-row ``cot_th35_1`` and ``cot_xor2_1`` are listed in
+       ``pin_access.drawn_before`` and stay until they are replaced.
+     - The compiler's rule and its tests (below), and 0 detailed-route
+       violations in the test block, the six rings and the dense multiplier.
+
+The findings of the reviewer follow.
 
 .. list-table::
    :header-rows: 1
@@ -567,9 +597,11 @@ covers it exists.
        centred on a free track at a y that the router uses, whose Metal1
        clears every other own Metal1 by 0.18 um and whose Metal2 (0.20 x
        0.72 um) lies on the track. The compiler draws and checks it.
-     - A compiler test that refuses such a via beside the wide line, and
-       OpenROAD pin access on every new cell in R0, MX, MY and R180 with no
-       pin left without an access point.
+     - ``test_pin_via_beside_other_net_is_refused``, and
+       ``python -m cotally.pin_access`` on every cell under the rule
+       (``cot_inv_1``, ``cot_buf_1``, ``cot_tie``, ``cot_maj3_1``) in R0, MX,
+       MY and R180, which reached every pin
+       (``test_cells_under_the_rule_are_reached``).
    * - P2
      - The rule has no keep-out at the top and bottom edges. A VSS climb
        whose Via1 is centred on the rail reaches y = -0.145 on Metal2 and
@@ -582,9 +614,11 @@ covers it exists.
        off y = 0 and 2.94, and either land the rail stacks on ``cot_tap``
        alone, under stripes placed over the tap columns, or keep own Via2
        off the 0.42 and 2.52 um lines.
-     - ``abutment`` with every new cell flipped against itself and a
-       neighbour with Metal2 at its keep-out, and the kit's DRC on the
-       routed block with a stripe over each new cell.
+     - ``abutment`` on every pair and flip of the library's cells, and the
+       kit's DRC on the routed block (``routed``). The platform's grid joins
+       the rails only to a ring outside the rows, so no stack lands on a
+       cell, and the compiler keeps own Metal3 on the lines from 0.42 to
+       2.52 um (``test_metal3_off_cell_lines_is_refused``).
    * - P3
      - Straps on one Metal3 line that end at drops on adjacent tracks are
        0.19 um apart (M3.b). A search of every device order of one rail
@@ -607,8 +641,17 @@ covers it exists.
      - Serious
      - Compare the rule-abiding two-row layout with the one-row cells on
        access points a pin and orientation, route violations over several
-       placement seeds, ring stage delay at tt and ss, and area.
-     - The study's table with these columns.
+       placement seeds, ring stage delay at tt and ss, and area. The layout
+       drawn puts every gate pin at a strip end, three strips a row, which
+       neither of the two refused arrangements does.
+     - Every pin of the two-row ``cot_maj3_1`` is reached in all four
+       orientations (``python -m cotally.pin_access``). ``make dense`` routes
+       an 8 x 8 multiplier of the library's cells at 55% utilisation with 0
+       violations on three router seeds with either MAJ3 (13435 to 13471 um of
+       wire against 13807 to 13834 um, on a core 17% smaller); the flow's
+       seed reaches only the detailed router, so the placement is one. The
+       study gives 171.9 ps at tt and 282.4 ps at ss against 190.3 and
+       312.4 ps, in 35.28 against 46.57 um2 (``doc/study.md``).
    * - P5
      - A lower drop that must end below 1.13 um can land Via2 only on the
        0.42 and 0.84 um lines, and MAJ3's lower row needs three, so one node
@@ -616,9 +659,10 @@ covers it exists.
        0.21 um between the two drop ends, which fails only for a lower
        1.26 um line with an upper 1.68 um line (0.13 um).
      - Minor
-     - The compiler checks Metal2 spacing along the shared track, not a
-       window.
-     - Compiler tests of both pairings.
+     - The compiler checks Metal2 and Metal3 spacing after every drop is
+       lengthened to its least area, away from its neighbours on the track.
+     - ``test_drops_to_neighbouring_lines_are_refused`` (1.26 with 1.68) and
+       ``test_drops_to_distant_lines_share_a_track`` (1.26 with 2.10).
    * - P6
      - A drop moved off its diffusion column on its own contact stripe was
        clean at 0.12 and 0.145 um and failed M1.b from 0.15 um. Columns on a
@@ -626,11 +670,13 @@ covers it exists.
        about 40% of the columns of a long run are more than 0.145 um from a
        track.
      - Minor
-     - Realign the columns with diffusion breaks (runs of up to nine
-       columns stay within 0.145 um), and take the width floor from compiled
-       stick files.
-     - A compiler test that refuses a longer jog across a contacted
-       neighbour, and the kit's DRC on compiled cells.
+     - ``shift`` lines realign the columns at diffusion breaks, the compiler
+       refuses a drop more than 0.145 um (``pin_access.jog``) from its
+       track, and ``pads narrow`` draws every pad as narrow as its contacts,
+       so that a jog clears the neighbours' pads in every row.
+     - ``test_drop_beyond_jog_is_refused`` (0.150 um) and
+       ``test_drop_within_jog_lands_on_track`` (0.120 and 0.145 um), and the
+       kit's DRC on ``cot_maj3_1``, whose drops jog up to 0.135 um.
    * - P7
      - Two access points "wherever the cell has twice as many free tracks as
        signal pins" applies to a 24-site MAJ3 with 8 own tracks and never to
@@ -639,16 +685,21 @@ covers it exists.
      - Minor
      - Two access points where a pin's Metal1 that can take a via crosses
        two free tracks, and one otherwise.
-     - Compiler tests with a short pin of one point (accepted) and a long pin
-       of one point (refused).
+     - ``test_short_pin_takes_one_access_point`` and
+       ``test_long_pin_with_one_access_point_is_refused``.
    * - P8
      - A drop with stacked Via1 and Via2 and no extension fails M2.d
        (0.058 um2), the 0.05 um endcaps are not in the rule, and rules 3 and
        4 are not enforced, so an off-track strap passes.
      - Minor
-     - Put the endcaps and least areas in ``spec/template.toml``, enforce
-       rules 3 and 4, and allow own Metal3 on lines 1 to 6 only.
-     - Compiler tests.
+     - The least Metal2 and Metal3 areas are in ``spec/template.toml``, the
+       compiler lengthens every drop to them, draws Via1 and Via2 with their
+       endcaps along the track, refuses own Metal2 that is not a 0.20 um line
+       on a track and Metal2 straps, and allows own Metal3 on lines 1 to 6
+       only.
+     - ``test_metal2_strap_is_refused``,
+       ``test_metal3_off_cell_lines_is_refused`` and the area assertion of
+       ``test_drops_to_distant_lines_share_a_track``.
    * - P9
      - The constants swap from rail to rail in the same columns, so the
        lower row's VDD descent and the upper row's VSS climb share a column
@@ -657,8 +708,79 @@ covers it exists.
        and MAJ3 needs 10.
      - Minor
      - The compiler prints each cell's own tracks, and the width floor comes
-       from that count.
-     - The printed counts against these figures.
+       from that count. In ``cot_maj3_1`` a crossing column's lower VDD
+       climbs on its own track and the upper VSS descends on Metal1 beside
+       the strip, so a crossing costs one track.
+     - ``test_maj3_takes_eleven_tracks``: the two-row ``cot_maj3_1`` takes 11
+       of its 25 tracks (the reviewer's 10 and one for a crossing's climb),
+       and its 8 pins have 14 free tracks.
+
+Review after the rings moved to two rows
+----------------------------------------
+
+The plan was revised from the landed rings, schematic rings of MAJ3 over
+output-inverter sizes and a dense multiplier of the library's cells, and one
+fresh reviewer read *cotally requirements* and the revised plan and computed
+from the project's numbers (*Design review of the architecture*, section
+After the rings moved to two rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Two strap lines, the gate-contact and pin row and their spaces need
+       1.25 um between the nMOS rows, where two contacts a lower diffusion
+       leave 1.02 um. With one contact it fits with 0.03 um to spare, and a
+       second gate-contact row leaves room for one strap line only.
+     - Serious
+     - The channel's lines go into ``spec/template.toml`` (``channel``), and
+       the compiler refuses Metal1 lines that overfill the channel their
+       pads leave. ``cot_maj3_1`` keeps only its pin row there and puts its
+       straps on Metal3.
+     - ``test_channel_fits_one_pin_row_and_two_straps``,
+       ``test_channel_refuses_two_pin_rows`` and
+       ``test_channel_refuses_two_contact_lower_pads``.
+   * - R20
+     - A new row cell must stand in the routed block before the test
+       structures that use it exist.
+     - Minor
+     - Every step places its new row cells in the test block and adds their
+       rings in the same landing.
+     - ``routed`` on each landing; the redrawn ``cot_maj3_1`` stands in the
+       block as its ring and as the XOR2 ring's enable stage.
+   * - R21
+     - The XOR2 tables read 10% fast against its lumped ring, the lag of its
+       falling rail is 0.46 to 0.65 of a stage, and the named levers cannot
+       bring its prediction within 10%.
+     - Serious
+     - The plan states the lag and keeps the XOR2 rows, and MAJ3's, as
+       listed misses with this cause.
+     - The prediction rows of ``signoff/rings.toml`` and their rows in
+       ``signoff/pending``; with the two-row ``cot_maj3_1`` the MAJ3 rows
+       miss at tt as well (-14.2% and -14.9%).
+   * - R22
+     - The ring budget lines were short for 15 rings, and the cells'
+       sign-off grows with six more cells.
+     - Minor
+     - 9 and 11 minutes for the ring lines and 8 for the cells' sign-off,
+       from the slack.
+     - The 2-core timing of ``.ci/run`` in the README (section Commands).
+   * - R23
+     - XOR3 has no threshold vector, so one steering network pair cannot give
+       the full adder's sum.
+     - Minor
+     - ``cot_fa_1`` is one cell with two networks on shared input wiring,
+       the sum a parity network or the threshold form [1,1,1,2;3] over A, B,
+       CI and the carry's complement, compared in the study.
+     - The truth rows of both outputs over all 8 patterns, when ``cot_fa_1``
+       is built (step 9); until then ``plan:cell:cot_fa_1`` stands in
+       ``signoff/pending``.
 
 Findings from the sign-off runs
 -------------------------------
@@ -739,11 +861,12 @@ Findings from the sign-off runs
        vertical tracks no clear way out.
      - Serious
      - The two-row cells stay study variants, held back in
-       ``benches/study.toml``, and the library keeps the one-row layouts.
-       A two-row layout must keep a whole vertical track free of the cell's
-       own Metal2 at each pin before it is adopted.
-     - ``routed`` on the test block with the adopted cells. The held-back
-       cells stand in ``signoff/pending``.
+       ``benches/study.toml``. A two-row layout must keep a whole vertical
+       track free of the cell's own Metal2 at each pin before it is adopted,
+       which the pin-access rule (P1 to P9) now makes the compiler hold.
+     - ``routed`` on the test block with the adopted cells, among them the
+       two-row ``cot_maj3_1`` redrawn under the rule, which routes with 0
+       violations in the block, its ring and the dense multiplier.
    * - D6
      - Study variants with 0.75 um output pMOS broke Gat.d (gate poly 0.07 um
        from the wider active), and those with a 0.22 um latch broke Cnt.c
@@ -761,3 +884,15 @@ Findings from the sign-off runs
      - A write run that stops, or leaves a level unmeasured, counts as a
        failed write, never as a pass, so the margin it gives is a lower bound.
      - ``test_a_run_that_failed_is_run_again`` and the study's write runs.
+   * - D8
+     - Four 12.96 um stages of the first rule-abiding ``cot_maj3_1`` did not
+       fit the 64.8 um rows that the loop share of 0.8 gave the MAJ3 ring,
+       and ``place_loop.tcl`` stopped. An inner row's taps stand 38.88 um
+       apart, and a stage cannot straddle one.
+     - Minor
+     - ``src/cotally/rings.py`` widens the rows until every half-loop packs
+       between the taps of its own row, the first tap 19.20 um in on an even
+       row and 38.88 um in on an odd one.
+     - ``test_even_row_needs_room_for_stages_pushed_past_a_tap`` and
+       ``test_standalone_rows_hold_each_half_loop_between_the_taps``, and
+       the rings' place and route.
