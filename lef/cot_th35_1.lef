@@ -6,7 +6,7 @@ MACRO cot_th35_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cot_th35_1 0 0 ;
-  SIZE 30.240 BY 2.940 ;
+  SIZE 19.680 BY 2.940 ;
   SYMMETRY X Y ;
   SITE cotally7t ;
   PIN A
@@ -14,8 +14,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.110 2.785 1.320 ;
-        RECT 1.985 1.135 2.495 1.295 ;
+        RECT 0.615 1.115 0.825 1.405 ;
+        RECT 0.825 1.180 1.465 1.340 ;
     END
   END A
   PIN A_N
@@ -23,8 +23,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.110 0.455 1.320 ;
-        RECT 0.455 1.135 1.735 1.295 ;
+        RECT 2.055 1.115 2.265 1.405 ;
+        RECT 1.715 1.180 2.055 1.340 ;
     END
   END A_N
   PIN B
@@ -32,9 +32,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.255 1.110 8.545 1.320 ;
-        RECT 8.075 1.135 8.255 1.295 ;
-        RECT 8.545 1.135 8.555 1.295 ;
+        RECT 4.935 1.115 5.145 1.405 ;
+        RECT 4.265 1.180 4.935 1.340 ;
     END
   END B
   PIN B_N
@@ -42,8 +41,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.975 1.110 3.265 1.320 ;
-        RECT 3.265 1.135 7.855 1.295 ;
+        RECT 2.535 1.115 2.745 1.405 ;
+        RECT 2.745 1.180 4.015 1.340 ;
     END
   END B_N
   PIN C
@@ -51,9 +50,9 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.935 1.110 16.225 1.320 ;
-        RECT 15.750 1.135 15.935 1.295 ;
-        RECT 16.225 1.135 16.230 1.295 ;
+        RECT 7.335 1.115 7.545 1.405 ;
+        RECT 6.045 1.180 7.335 1.340 ;
+        RECT 7.545 1.180 9.570 1.340 ;
     END
   END C
   PIN C_N
@@ -61,8 +60,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.735 1.110 9.025 1.320 ;
-        RECT 9.025 1.135 15.505 1.295 ;
+        RECT 10.215 1.115 10.425 1.405 ;
+        RECT 9.820 1.180 10.215 1.340 ;
     END
   END C_N
   PIN D
@@ -70,8 +69,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.135 1.110 22.465 1.320 ;
-        RECT 21.875 1.135 22.135 1.295 ;
+        RECT 11.175 1.115 11.385 1.405 ;
+        RECT 10.840 1.180 11.175 1.340 ;
     END
   END D
   PIN D_N
@@ -79,8 +78,9 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.415 1.110 16.705 1.320 ;
-        RECT 16.705 1.135 21.625 1.295 ;
+        RECT 12.615 1.115 12.825 1.405 ;
+        RECT 11.860 1.180 12.615 1.340 ;
+        RECT 12.825 1.180 13.650 1.340 ;
     END
   END D_N
   PIN E
@@ -88,8 +88,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 26.495 1.110 26.785 1.320 ;
-        RECT 25.955 1.135 26.495 1.295 ;
+        RECT 14.055 1.115 14.265 1.405 ;
+        RECT 14.265 1.180 14.880 1.340 ;
     END
   END E
   PIN E_N
@@ -97,8 +97,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.655 1.110 22.945 1.320 ;
-        RECT 22.945 1.135 25.705 1.295 ;
+        RECT 15.975 1.115 16.185 1.405 ;
+        RECT 15.130 1.180 15.975 1.340 ;
     END
   END E_N
   PIN Y
@@ -106,13 +106,7 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 27.205 0.370 27.515 0.665 ;
-        RECT 27.280 0.665 27.440 0.870 ;
-        RECT 27.935 0.845 28.225 1.055 ;
-        RECT 27.280 0.870 27.935 1.030 ;
-        RECT 27.280 2.010 27.440 2.205 ;
-        RECT 27.215 2.205 27.505 2.415 ;
-        RECT 27.280 2.415 27.440 2.610 ;
+        RECT 16.465 0.330 16.625 2.610 ;
     END
   END Y
   PIN Y_N
@@ -120,9 +114,8 @@ MACRO cot_th35_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 29.755 0.370 30.065 0.665 ;
-        RECT 29.830 0.665 29.990 2.610 ;
-        RECT 29.990 1.175 30.105 1.465 ;
+        RECT 19.015 0.330 19.175 2.610 ;
+        RECT 19.175 1.155 19.585 1.365 ;
     END
   END Y_N
   PIN VDD
@@ -131,16 +124,18 @@ MACRO cot_th35_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 27.715 2.275 28.025 2.570 ;
-        RECT 29.245 2.275 29.555 2.570 ;
-        RECT 27.790 2.570 27.950 2.790 ;
-        RECT 29.320 2.570 29.480 2.790 ;
-        RECT 1.205 2.630 1.495 2.790 ;
-        RECT 3.755 2.630 4.045 2.790 ;
-        RECT 7.835 2.630 8.125 2.790 ;
-        RECT 9.365 2.630 9.655 2.790 ;
-        RECT 15.485 2.630 15.775 2.790 ;
-        RECT 0.000 2.790 30.240 3.090 ;
+        RECT 2.020 1.690 2.180 2.790 ;
+        RECT 2.530 1.690 2.690 2.790 ;
+        RECT 10.125 1.690 10.285 2.790 ;
+        RECT 16.975 2.055 17.135 2.790 ;
+        RECT 18.505 2.055 18.665 2.790 ;
+        RECT 1.055 2.585 1.345 2.790 ;
+        RECT 4.415 2.585 4.705 2.610 ;
+        RECT 5.855 2.585 6.145 2.610 ;
+        RECT 1.000 2.610 1.055 2.790 ;
+        RECT 4.415 2.610 4.730 2.790 ;
+        RECT 5.840 2.610 6.145 2.790 ;
+        RECT 0.000 2.790 19.680 3.090 ;
     END
   END VDD
   PIN VSS
@@ -149,277 +144,197 @@ MACRO cot_th35_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.150 30.240 0.150 ;
-        RECT 0.250 0.150 0.410 0.930 ;
-        RECT 2.290 0.150 2.450 0.930 ;
-        RECT 5.860 0.150 6.020 0.930 ;
-        RECT 12.490 0.150 12.650 0.930 ;
-        RECT 27.790 0.150 27.950 0.370 ;
-        RECT 29.320 0.150 29.480 0.370 ;
-        RECT 27.715 0.370 28.025 0.665 ;
-        RECT 29.245 0.370 29.555 0.665 ;
+        RECT 0.000 -0.150 19.680 0.150 ;
+        RECT 0.250 0.150 0.410 1.910 ;
+        RECT 2.020 0.150 2.180 0.930 ;
+        RECT 2.530 0.150 2.690 0.930 ;
+        RECT 5.330 0.150 5.490 1.910 ;
+        RECT 10.125 0.150 10.285 0.930 ;
+        RECT 16.975 0.150 17.135 0.895 ;
+        RECT 18.505 0.150 18.665 0.895 ;
+        RECT 1.000 1.690 1.160 2.290 ;
+        RECT 4.570 1.690 4.730 1.910 ;
+        RECT 5.840 1.690 6.000 2.290 ;
+        RECT 0.250 1.910 1.000 2.070 ;
+        RECT 4.570 1.910 5.840 2.070 ;
+        RECT 4.570 2.070 4.730 2.290 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.760 0.330 0.920 0.525 ;
-      RECT 1.270 0.330 1.430 0.525 ;
-      RECT 1.780 0.330 1.940 0.525 ;
-      RECT 3.820 0.330 3.980 0.525 ;
-      RECT 4.330 0.330 4.490 0.525 ;
-      RECT 4.840 0.330 5.000 0.525 ;
-      RECT 5.350 0.330 5.510 0.525 ;
-      RECT 6.370 0.330 6.530 0.525 ;
-      RECT 6.880 0.330 7.040 0.525 ;
-      RECT 7.390 0.330 7.550 0.525 ;
-      RECT 7.900 0.330 8.060 0.525 ;
-      RECT 9.430 0.330 9.590 0.525 ;
-      RECT 9.940 0.330 10.100 0.525 ;
-      RECT 10.450 0.330 10.610 0.525 ;
-      RECT 10.960 0.330 11.120 0.525 ;
-      RECT 11.470 0.330 11.630 0.525 ;
-      RECT 11.980 0.330 12.140 0.525 ;
-      RECT 13.000 0.330 13.160 0.525 ;
-      RECT 13.510 0.330 13.670 0.525 ;
-      RECT 14.020 0.330 14.180 0.525 ;
-      RECT 14.530 0.330 14.690 0.525 ;
-      RECT 15.040 0.330 15.200 0.525 ;
-      RECT 15.550 0.330 15.710 0.525 ;
-      RECT 17.080 0.330 17.240 0.525 ;
-      RECT 17.590 0.330 17.750 0.525 ;
-      RECT 18.100 0.330 18.260 0.525 ;
-      RECT 18.610 0.330 18.770 0.525 ;
-      RECT 19.120 0.330 19.280 0.525 ;
-      RECT 19.630 0.330 19.790 0.525 ;
-      RECT 20.140 0.330 20.300 0.525 ;
-      RECT 20.650 0.330 20.810 0.525 ;
-      RECT 21.160 0.330 21.320 0.525 ;
-      RECT 21.670 0.330 21.830 0.525 ;
-      RECT 23.200 0.330 23.360 0.525 ;
-      RECT 23.710 0.330 23.870 0.525 ;
-      RECT 24.220 0.330 24.380 0.525 ;
-      RECT 24.730 0.330 24.890 0.525 ;
-      RECT 25.240 0.330 25.400 0.525 ;
-      RECT 25.750 0.330 25.910 0.525 ;
-      RECT 0.695 0.525 0.985 0.735 ;
-      RECT 1.205 0.525 1.495 0.735 ;
-      RECT 1.715 0.525 2.005 0.735 ;
-      RECT 3.755 0.525 4.045 0.735 ;
-      RECT 4.265 0.525 4.555 0.735 ;
-      RECT 4.775 0.525 5.065 0.735 ;
-      RECT 5.285 0.525 5.575 0.735 ;
-      RECT 6.305 0.525 6.595 0.735 ;
-      RECT 6.815 0.525 7.105 0.735 ;
-      RECT 7.325 0.525 7.615 0.735 ;
-      RECT 7.835 0.525 8.125 0.735 ;
-      RECT 9.365 0.525 9.655 0.735 ;
-      RECT 9.875 0.525 10.165 0.735 ;
-      RECT 10.385 0.525 10.675 0.735 ;
-      RECT 10.895 0.525 11.185 0.735 ;
-      RECT 11.405 0.525 11.695 0.735 ;
-      RECT 11.915 0.525 12.205 0.735 ;
-      RECT 12.935 0.525 13.225 0.735 ;
-      RECT 13.445 0.525 13.735 0.735 ;
-      RECT 13.955 0.525 14.245 0.735 ;
-      RECT 14.465 0.525 14.755 0.735 ;
-      RECT 14.975 0.525 15.265 0.735 ;
-      RECT 15.485 0.525 15.775 0.735 ;
-      RECT 17.015 0.525 17.305 0.735 ;
-      RECT 17.525 0.525 17.815 0.735 ;
-      RECT 18.035 0.525 18.325 0.735 ;
-      RECT 18.545 0.525 18.835 0.735 ;
-      RECT 19.055 0.525 19.345 0.735 ;
-      RECT 19.565 0.525 19.855 0.735 ;
-      RECT 20.075 0.525 20.365 0.735 ;
-      RECT 20.585 0.525 20.875 0.735 ;
-      RECT 21.095 0.525 21.385 0.735 ;
-      RECT 21.605 0.525 21.895 0.735 ;
-      RECT 23.135 0.525 23.425 0.735 ;
-      RECT 23.645 0.525 23.935 0.735 ;
-      RECT 24.155 0.525 24.445 0.735 ;
-      RECT 24.665 0.525 24.955 0.735 ;
-      RECT 25.175 0.525 25.465 0.735 ;
-      RECT 25.685 0.525 25.975 0.735 ;
-      RECT 0.760 0.735 0.920 0.930 ;
-      RECT 1.270 0.735 1.430 0.930 ;
-      RECT 1.780 0.735 1.940 0.930 ;
-      RECT 3.820 0.735 3.980 0.930 ;
-      RECT 4.330 0.735 4.490 0.930 ;
-      RECT 4.840 0.735 5.000 0.930 ;
-      RECT 5.350 0.735 5.510 0.930 ;
-      RECT 6.370 0.735 6.530 0.930 ;
-      RECT 6.880 0.735 7.040 0.930 ;
-      RECT 7.390 0.735 7.550 0.930 ;
-      RECT 7.900 0.735 8.060 0.930 ;
-      RECT 9.430 0.735 9.590 0.930 ;
-      RECT 9.940 0.735 10.100 0.930 ;
-      RECT 10.450 0.735 10.610 0.930 ;
-      RECT 10.960 0.735 11.120 0.930 ;
-      RECT 11.470 0.735 11.630 0.930 ;
-      RECT 11.980 0.735 12.140 0.930 ;
-      RECT 13.000 0.735 13.160 0.930 ;
-      RECT 13.510 0.735 13.670 0.930 ;
-      RECT 14.020 0.735 14.180 0.930 ;
-      RECT 14.530 0.735 14.690 0.930 ;
-      RECT 15.040 0.735 15.200 0.930 ;
-      RECT 15.550 0.735 15.710 0.930 ;
-      RECT 17.080 0.735 17.240 0.930 ;
-      RECT 17.590 0.735 17.750 0.930 ;
-      RECT 18.100 0.735 18.260 0.930 ;
-      RECT 18.610 0.735 18.770 0.930 ;
-      RECT 19.120 0.735 19.280 0.930 ;
-      RECT 19.630 0.735 19.790 0.930 ;
-      RECT 20.140 0.735 20.300 0.930 ;
-      RECT 20.650 0.735 20.810 0.930 ;
-      RECT 21.160 0.735 21.320 0.930 ;
-      RECT 21.670 0.735 21.830 0.930 ;
-      RECT 23.200 0.735 23.360 0.930 ;
-      RECT 23.710 0.735 23.870 0.930 ;
-      RECT 24.220 0.735 24.380 0.930 ;
-      RECT 24.730 0.735 24.890 0.930 ;
-      RECT 25.240 0.735 25.400 0.930 ;
-      RECT 25.750 0.735 25.910 0.930 ;
-      RECT 28.745 1.215 29.035 1.425 ;
-      RECT 27.485 1.240 28.745 1.400 ;
-      RECT 0.695 1.475 0.985 1.500 ;
-      RECT 4.775 1.475 5.065 1.685 ;
-      RECT 5.285 1.475 5.575 1.500 ;
-      RECT 11.405 1.475 11.695 1.685 ;
-      RECT 11.915 1.475 12.205 1.500 ;
-      RECT 19.055 1.475 19.345 1.685 ;
-      RECT 20.075 1.475 20.365 1.500 ;
-      RECT 24.665 1.475 24.955 1.685 ;
-      RECT 0.695 1.500 4.775 1.660 ;
-      RECT 5.285 1.500 11.405 1.660 ;
-      RECT 11.915 1.500 19.055 1.660 ;
-      RECT 20.075 1.500 24.665 1.660 ;
-      RECT 28.300 1.620 28.460 2.275 ;
-      RECT 28.460 1.620 29.275 1.780 ;
-      RECT 0.695 1.660 0.985 1.685 ;
-      RECT 5.285 1.660 5.575 1.685 ;
-      RECT 11.915 1.660 12.205 1.685 ;
-      RECT 20.075 1.660 20.365 1.685 ;
-      RECT 1.715 1.865 2.005 1.890 ;
-      RECT 6.815 1.865 7.105 2.075 ;
-      RECT 7.325 1.865 7.615 1.890 ;
-      RECT 14.465 1.865 14.755 2.075 ;
-      RECT 14.975 1.865 15.265 1.890 ;
-      RECT 21.605 1.865 21.895 2.075 ;
-      RECT 1.715 1.890 6.815 2.050 ;
-      RECT 7.325 1.890 14.465 2.050 ;
-      RECT 14.975 1.890 21.605 2.050 ;
-      RECT 1.715 2.050 2.005 2.075 ;
-      RECT 7.325 2.050 7.615 2.075 ;
-      RECT 14.975 2.050 15.265 2.075 ;
-      RECT 4.265 2.255 4.555 2.280 ;
-      RECT 10.385 2.255 10.675 2.465 ;
-      RECT 10.895 2.255 11.185 2.280 ;
-      RECT 18.035 2.255 18.325 2.465 ;
-      RECT 18.545 2.255 18.835 2.280 ;
-      RECT 24.155 2.255 24.445 2.465 ;
-      RECT 28.225 2.275 28.535 2.570 ;
-      RECT 28.735 2.275 29.045 2.570 ;
-      RECT 4.265 2.280 10.385 2.440 ;
-      RECT 10.895 2.280 18.035 2.440 ;
-      RECT 18.545 2.280 24.155 2.440 ;
-      RECT 4.265 2.440 4.555 2.465 ;
-      RECT 10.895 2.440 11.185 2.465 ;
-      RECT 18.545 2.440 18.835 2.465 ;
+      RECT 1.000 0.330 1.160 0.930 ;
+      RECT 1.510 0.330 1.670 0.930 ;
+      RECT 3.040 0.330 3.200 0.485 ;
+      RECT 3.550 0.330 3.710 0.930 ;
+      RECT 4.060 0.330 4.220 0.930 ;
+      RECT 4.570 0.330 4.730 0.930 ;
+      RECT 5.840 0.330 6.000 0.930 ;
+      RECT 6.350 0.330 6.510 0.930 ;
+      RECT 6.860 0.330 7.020 0.485 ;
+      RECT 7.370 0.330 7.530 0.930 ;
+      RECT 7.880 0.330 8.040 0.930 ;
+      RECT 8.390 0.330 8.550 0.485 ;
+      RECT 9.105 0.330 9.265 0.930 ;
+      RECT 9.615 0.330 9.775 0.930 ;
+      RECT 10.635 0.330 10.795 0.930 ;
+      RECT 11.145 0.330 11.305 0.550 ;
+      RECT 11.655 0.330 11.815 0.930 ;
+      RECT 12.165 0.330 12.325 0.485 ;
+      RECT 12.675 0.330 12.835 0.550 ;
+      RECT 13.185 0.330 13.345 0.930 ;
+      RECT 13.695 0.330 13.855 0.930 ;
+      RECT 14.415 0.330 14.575 0.930 ;
+      RECT 14.925 0.330 15.085 0.930 ;
+      RECT 15.435 0.330 15.595 0.930 ;
+      RECT 1.160 0.485 1.305 0.775 ;
+      RECT 1.670 0.485 1.785 0.775 ;
+      RECT 3.015 0.485 3.225 0.775 ;
+      RECT 3.495 0.485 3.550 0.775 ;
+      RECT 3.975 0.485 4.060 0.775 ;
+      RECT 4.455 0.485 4.570 0.775 ;
+      RECT 6.000 0.485 6.105 0.775 ;
+      RECT 6.510 0.485 6.585 0.775 ;
+      RECT 6.855 0.485 7.065 0.550 ;
+      RECT 7.815 0.485 7.880 0.775 ;
+      RECT 8.295 0.485 8.550 0.550 ;
+      RECT 9.775 0.485 9.945 0.775 ;
+      RECT 10.795 0.485 10.905 0.775 ;
+      RECT 11.815 0.485 11.865 0.775 ;
+      RECT 12.135 0.485 12.345 0.775 ;
+      RECT 13.095 0.485 13.185 0.775 ;
+      RECT 13.575 0.485 13.695 0.775 ;
+      RECT 14.575 0.485 14.745 0.775 ;
+      RECT 15.085 0.485 15.225 0.775 ;
+      RECT 15.595 0.485 15.705 0.775 ;
+      RECT 6.855 0.550 7.370 0.710 ;
+      RECT 8.295 0.550 9.105 0.710 ;
+      RECT 11.145 0.550 11.655 0.710 ;
+      RECT 12.675 0.550 13.095 0.710 ;
+      RECT 6.855 0.710 7.065 0.775 ;
+      RECT 8.295 0.710 8.550 0.775 ;
+      RECT 11.145 0.710 11.305 0.930 ;
+      RECT 12.675 0.710 12.835 0.930 ;
+      RECT 3.040 0.775 3.200 0.930 ;
+      RECT 6.860 0.775 7.020 0.930 ;
+      RECT 8.390 0.775 8.550 0.930 ;
+      RECT 12.165 0.775 12.325 0.930 ;
+      RECT 17.855 1.215 18.145 1.425 ;
+      RECT 16.925 1.240 17.855 1.400 ;
+      RECT 17.375 1.595 17.665 1.805 ;
+      RECT 17.665 1.620 18.460 1.780 ;
+      RECT 1.510 1.690 1.670 2.290 ;
+      RECT 3.040 1.690 3.200 1.845 ;
+      RECT 3.550 1.690 3.710 2.290 ;
+      RECT 4.060 1.690 4.220 2.290 ;
+      RECT 6.350 1.690 6.510 2.290 ;
+      RECT 6.860 1.690 7.020 1.845 ;
+      RECT 7.370 1.690 7.530 2.290 ;
+      RECT 7.880 1.690 8.040 2.290 ;
+      RECT 8.390 1.690 8.550 1.845 ;
+      RECT 9.105 1.690 9.265 2.290 ;
+      RECT 9.615 1.690 9.775 2.290 ;
+      RECT 10.635 1.690 10.795 2.290 ;
+      RECT 11.145 1.690 11.305 1.910 ;
+      RECT 11.655 1.690 11.815 2.290 ;
+      RECT 12.165 1.690 12.325 1.845 ;
+      RECT 12.675 1.690 12.835 1.910 ;
+      RECT 13.185 1.690 13.345 2.290 ;
+      RECT 13.695 1.690 13.855 2.290 ;
+      RECT 14.415 1.690 14.575 2.290 ;
+      RECT 14.925 1.690 15.085 2.290 ;
+      RECT 15.435 1.690 15.595 2.290 ;
+      RECT 1.670 1.845 1.785 2.135 ;
+      RECT 3.015 1.845 3.225 2.135 ;
+      RECT 3.495 1.845 3.550 2.135 ;
+      RECT 3.975 1.845 4.060 2.135 ;
+      RECT 6.510 1.845 6.585 2.135 ;
+      RECT 6.855 1.845 7.065 1.910 ;
+      RECT 7.815 1.845 7.880 2.135 ;
+      RECT 8.295 1.845 8.550 1.910 ;
+      RECT 9.775 1.845 9.945 2.135 ;
+      RECT 10.795 1.845 10.905 2.135 ;
+      RECT 11.815 1.845 11.865 2.135 ;
+      RECT 12.135 1.845 12.345 2.135 ;
+      RECT 13.095 1.845 13.185 2.135 ;
+      RECT 13.575 1.845 13.695 2.135 ;
+      RECT 14.575 1.845 14.745 2.135 ;
+      RECT 15.085 1.845 15.225 2.135 ;
+      RECT 15.595 1.845 15.705 2.135 ;
+      RECT 6.855 1.910 7.370 2.070 ;
+      RECT 8.295 1.910 9.105 2.070 ;
+      RECT 11.145 1.910 11.655 2.070 ;
+      RECT 12.675 1.910 13.095 2.070 ;
+      RECT 6.855 2.070 7.065 2.135 ;
+      RECT 8.295 2.070 8.550 2.135 ;
+      RECT 11.145 2.070 11.305 2.290 ;
+      RECT 12.675 2.070 12.835 2.290 ;
+      RECT 3.040 2.135 3.200 2.290 ;
+      RECT 6.860 2.135 7.020 2.290 ;
+      RECT 8.390 2.135 8.550 2.290 ;
+      RECT 12.165 2.135 12.325 2.290 ;
+      RECT 17.435 2.220 17.695 2.570 ;
+      RECT 17.945 2.220 18.205 2.570 ;
+      RECT 17.415 2.250 17.435 2.540 ;
+      RECT 17.895 2.250 17.945 2.540 ;
     LAYER Metal2 ;
-      RECT 27.260 0.375 27.460 2.455 ;
-      RECT 0.740 0.485 0.940 1.480 ;
-      RECT 1.250 0.485 1.450 2.635 ;
-      RECT 1.760 0.485 1.960 1.870 ;
-      RECT 3.800 0.485 4.000 2.635 ;
-      RECT 4.310 0.485 4.510 2.260 ;
-      RECT 4.820 0.485 5.020 1.480 ;
-      RECT 5.330 0.485 5.530 1.480 ;
-      RECT 6.350 0.485 6.550 1.160 ;
-      RECT 6.860 0.485 7.060 1.870 ;
-      RECT 7.370 0.485 7.570 1.870 ;
-      RECT 7.880 0.485 8.080 2.635 ;
-      RECT 9.410 0.485 9.610 2.635 ;
-      RECT 9.920 0.485 10.120 1.580 ;
-      RECT 10.430 0.485 10.630 2.260 ;
-      RECT 10.940 0.485 11.140 2.260 ;
-      RECT 11.450 0.485 11.650 1.480 ;
-      RECT 11.960 0.485 12.160 1.480 ;
-      RECT 12.980 0.485 13.180 2.000 ;
-      RECT 13.490 0.485 13.690 1.160 ;
-      RECT 14.000 0.485 14.200 1.160 ;
-      RECT 14.510 0.485 14.710 1.870 ;
-      RECT 15.020 0.485 15.220 1.870 ;
-      RECT 15.530 0.485 15.730 2.635 ;
-      RECT 17.060 0.485 17.260 1.580 ;
-      RECT 17.570 0.485 17.770 1.580 ;
-      RECT 18.080 0.485 18.280 2.260 ;
-      RECT 18.590 0.485 18.790 2.260 ;
-      RECT 19.100 0.485 19.300 1.480 ;
-      RECT 19.610 0.485 19.810 2.000 ;
-      RECT 20.120 0.485 20.320 1.480 ;
-      RECT 20.630 0.485 20.830 1.160 ;
-      RECT 21.140 0.485 21.340 1.160 ;
-      RECT 21.650 0.485 21.850 1.870 ;
-      RECT 23.180 0.485 23.380 1.580 ;
-      RECT 23.690 0.485 23.890 1.580 ;
-      RECT 24.200 0.485 24.400 2.260 ;
-      RECT 24.710 0.485 24.910 1.480 ;
-      RECT 25.220 0.485 25.420 2.000 ;
-      RECT 25.730 0.485 25.930 1.160 ;
-      RECT 6.305 1.160 6.595 1.360 ;
-      RECT 13.445 1.160 13.735 1.360 ;
-      RECT 13.955 1.160 14.245 1.360 ;
-      RECT 20.585 1.160 20.875 1.360 ;
-      RECT 21.095 1.160 21.385 1.360 ;
-      RECT 25.685 1.160 25.975 1.360 ;
-      RECT 28.745 1.220 29.035 1.420 ;
-      RECT 28.790 1.420 28.990 2.000 ;
-      RECT 0.695 1.480 0.985 1.680 ;
-      RECT 4.775 1.480 5.065 1.680 ;
-      RECT 5.285 1.480 5.575 1.680 ;
-      RECT 11.405 1.480 11.695 1.680 ;
-      RECT 11.915 1.480 12.205 1.680 ;
-      RECT 19.055 1.480 19.345 1.680 ;
-      RECT 20.075 1.480 20.365 1.680 ;
-      RECT 24.665 1.480 24.955 1.680 ;
-      RECT 9.875 1.580 10.165 1.780 ;
-      RECT 17.015 1.580 17.305 1.780 ;
-      RECT 17.525 1.580 17.815 1.780 ;
-      RECT 23.135 1.580 23.425 1.780 ;
-      RECT 23.645 1.580 23.935 1.780 ;
-      RECT 28.235 1.580 28.525 1.780 ;
-      RECT 28.280 1.780 28.480 2.565 ;
-      RECT 1.715 1.870 2.005 2.070 ;
-      RECT 6.815 1.870 7.105 2.070 ;
-      RECT 7.325 1.870 7.615 2.070 ;
-      RECT 14.465 1.870 14.755 2.070 ;
-      RECT 14.975 1.870 15.265 2.070 ;
-      RECT 21.605 1.870 21.895 2.070 ;
-      RECT 12.935 2.000 13.225 2.200 ;
-      RECT 19.565 2.000 19.855 2.200 ;
-      RECT 25.175 2.000 25.465 2.200 ;
-      RECT 28.745 2.000 29.035 2.200 ;
-      RECT 28.790 2.200 28.990 2.565 ;
-      RECT 4.265 2.260 4.555 2.460 ;
-      RECT 10.385 2.260 10.675 2.460 ;
-      RECT 10.895 2.260 11.185 2.460 ;
-      RECT 18.035 2.260 18.325 2.460 ;
-      RECT 18.545 2.260 18.835 2.460 ;
-      RECT 24.155 2.260 24.445 2.460 ;
-      RECT 1.205 2.635 1.495 2.835 ;
-      RECT 3.755 2.635 4.045 2.835 ;
-      RECT 7.835 2.635 8.125 2.835 ;
-      RECT 9.365 2.635 9.655 2.835 ;
-      RECT 15.485 2.635 15.775 2.835 ;
+      RECT 3.020 0.275 3.220 0.995 ;
+      RECT 8.300 0.275 8.500 0.995 ;
+      RECT 9.740 0.275 9.940 0.995 ;
+      RECT 13.580 0.275 13.780 0.995 ;
+      RECT 15.020 0.275 15.220 0.995 ;
+      RECT 17.420 0.275 17.620 2.540 ;
+      RECT 1.100 0.485 1.300 2.835 ;
+      RECT 1.580 0.485 1.780 1.205 ;
+      RECT 3.500 0.485 3.700 1.205 ;
+      RECT 3.980 0.485 4.180 1.405 ;
+      RECT 4.460 0.485 4.660 2.835 ;
+      RECT 5.900 0.485 6.100 2.835 ;
+      RECT 6.380 0.485 6.580 1.205 ;
+      RECT 6.860 0.485 7.060 1.405 ;
+      RECT 7.820 0.485 8.020 1.405 ;
+      RECT 10.700 0.485 10.900 1.205 ;
+      RECT 11.660 0.485 11.860 1.205 ;
+      RECT 12.140 0.485 12.340 1.405 ;
+      RECT 13.100 0.485 13.300 1.405 ;
+      RECT 14.540 0.485 14.740 1.205 ;
+      RECT 15.500 0.485 15.700 1.405 ;
+      RECT 17.900 1.175 18.100 2.540 ;
+      RECT 3.020 1.535 3.220 2.255 ;
+      RECT 8.300 1.535 8.500 2.255 ;
+      RECT 9.740 1.535 9.940 2.255 ;
+      RECT 13.580 1.535 13.780 2.255 ;
+      RECT 15.020 1.535 15.220 2.255 ;
+      RECT 1.580 1.845 1.780 2.565 ;
+      RECT 3.500 1.845 3.700 2.565 ;
+      RECT 3.980 1.845 4.180 2.665 ;
+      RECT 6.380 1.845 6.580 2.565 ;
+      RECT 6.860 1.845 7.060 2.665 ;
+      RECT 7.820 1.845 8.020 2.665 ;
+      RECT 10.700 1.845 10.900 2.565 ;
+      RECT 11.660 1.845 11.860 2.565 ;
+      RECT 12.140 1.845 12.340 2.665 ;
+      RECT 13.100 1.845 13.300 2.665 ;
+      RECT 14.540 1.845 14.740 2.565 ;
+      RECT 15.500 1.845 15.700 2.665 ;
     LAYER Metal3 ;
-      RECT 6.305 1.160 13.735 1.360 ;
-      RECT 13.955 1.160 20.875 1.360 ;
-      RECT 21.095 1.160 25.975 1.360 ;
-      RECT 9.875 1.580 17.305 1.780 ;
-      RECT 17.525 1.580 23.425 1.780 ;
-      RECT 23.645 1.580 28.525 1.780 ;
-      RECT 12.935 2.000 19.855 2.200 ;
-      RECT 25.175 2.000 29.035 2.200 ;
+      RECT 2.975 0.320 8.545 0.520 ;
+      RECT 9.695 0.320 13.825 0.520 ;
+      RECT 14.975 0.320 17.665 0.520 ;
+      RECT 1.535 0.740 3.745 0.940 ;
+      RECT 6.335 0.740 10.945 0.940 ;
+      RECT 11.615 0.740 14.785 0.940 ;
+      RECT 3.935 1.160 7.105 1.360 ;
+      RECT 7.775 1.160 12.385 1.360 ;
+      RECT 13.055 1.160 15.745 1.360 ;
+      RECT 2.975 1.580 8.545 1.780 ;
+      RECT 9.695 1.580 13.825 1.780 ;
+      RECT 14.975 1.580 18.145 1.780 ;
+      RECT 1.535 2.000 3.745 2.200 ;
+      RECT 6.335 2.000 10.945 2.200 ;
+      RECT 11.615 2.000 14.785 2.200 ;
+      RECT 3.935 2.420 7.105 2.620 ;
+      RECT 7.775 2.420 12.385 2.620 ;
+      RECT 13.055 2.420 15.745 2.620 ;
   END
 END cot_th35_1
 
