@@ -97,7 +97,7 @@ build/platform/.built: spec/template.toml src/cotally/platform.py lef/*.lef $(VE
 # Test block, placed and routed with the cells as drawn
 block: $(BLOCK)/6_final.gds
 
-build/block/cotally_block.v: src/cotally/rings.py lef/*.lef $(VENV)/.installed
+build/block/cotally_block.v: src/cotally/rings.py lef/*.lef benches/ring_inputs.toml $(VENV)/.installed
 	$(PYTHON) -m cotally.rings --out $(@D)
 
 $(BLOCK)/6_final.gds: build/block/cotally_block.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/block/* flow/designs/place_loop.tcl flow/designs/untouched.mk
@@ -120,7 +120,7 @@ KIT_RING_ROUTED := $(RINGS:%=build/kit_rings/ring_kit_%.routed)
 rings:
 	$(MAKE) --no-print-directory -j$(RING_JOBS) $(RING_ROUTED) $(KIT_RING_ROUTED)
 
-build/rings/ring_%.v: src/cotally/rings.py lef/*.lef spice/*.spice $(VENV)/.installed
+build/rings/ring_%.v: src/cotally/rings.py lef/*.lef spice/*.spice benches/ring_inputs.toml $(VENV)/.installed
 	$(PYTHON) -m cotally.rings --standalone cot_$*_1 --out $(@D)
 
 build/rings/ring_%.routed: build/rings/ring_%.v build/platform/.built $(GDS) lib/cotally_typ_1p20V_25C.lib flow/platform/* flow/designs/ring/* flow/designs/place_loop.tcl flow/designs/untouched.mk

@@ -219,8 +219,8 @@ def test_th35_stages_cross_the_rails(block):
         cell, pins = found[f"th35_stage_{stage}"]
         assert cell == "cot_th35_1"
         assert (pins["A"], pins["A_N"]) == (f"th35_y_n_{last}", f"th35_y_{last}")
-        assert (pins["C"], pins["C_N"]) == ("th35_hi", "th35_lo")
-        assert (pins["D"], pins["D_N"], pins["E"], pins["E_N"]) == ("th35_lo", "th35_hi", "th35_lo", "th35_hi")
+        assert (pins["C"], pins["C_N"]) == ("th35_lo", "th35_hi")
+        assert (pins["D"], pins["D_N"], pins["E"], pins["E_N"]) == ("th35_hi", "th35_lo", "th35_lo", "th35_hi")
         side = ("en_th35", "en_th35_n") if stage == 0 else ("th35_hi", "th35_lo")
         assert (pins["B"], pins["B_N"]) == side, stage
         assert (pins["Y"], pins["Y_N"]) == (f"th35_y_{stage}", f"th35_y_n_{stage}")
@@ -457,11 +457,16 @@ def test_block_floorplan_gives_each_ring_its_own_row_pair(block):
     assert (core[3] - core[1]) / height == pytest.approx(10)
     assert [name for _, east, west in rows for group in east + west for name in group] == [
         name for names in rings.loops(block).values() for name in names]
-    assert 0.25 < used / area < 0.45
-    for _, east, west in rows:
-        for half in (east, west):
-            length = sum(rings.width(found[name][0], ROOT / "lef") for [name] in half)
-            assert length <= rings.LOOP_SHARE * (core[2] - core[0])
+    assert used / area < 0.45
+    span, site = core[2] - core[0], template.row.site_width
+    halves = [(row, [rings.width(found[name][0], ROOT / "lef") for [name] in half])
+              for lower, east, west in rows for row, half in ((lower, east), (lower + 1, west))]
+    for _, widths in halves:
+        assert sum(widths) <= rings.LOOP_SHARE * span
+    # The rows are the shortest that hold every half-loop between its taps, which two 19.68 um T_3^5 stages
+    # cannot share, so the cells fill less of the core than the loop share alone would give
+    assert all(rings.fits_between_taps(widths, span, row, ROOT / "lef", template) for row, widths in halves)
+    assert not all(rings.fits_between_taps(widths, span - site, row, ROOT / "lef", template) for row, widths in halves)
 
 
 def test_main_writes_the_block_floorplan_and_loops(tmp_path):
@@ -536,3 +541,28 @@ def test_standalone_schematic_wires_each_cell_by_its_ports():
     assert spice.count(".SUBCKT cot_maj3_1") == 1
     with pytest.raises(RingError, match="leaves C_N of cot_maj3_1 open"):
         rings.schematic(text.replace(", .C_N(maj3_hi)", "", 1), ROOT / "spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[maj3]\ncell = {pin = \"C\", sides = {A = 1, B = 1}}\n", "needs A live and B = 1"),
+    ("[maj3]\ncell = {pin = \"A\", sides = {B = 0, C = 1}}\n", "needs A live and B = 1"),
+    ("[maj3]\nkit = {reference = \"x\"}\n", "no readable cell entry for maj3"),
+    ("[maj3\n", "no readable cell entry"),
+])
+def test_bad_ring_inputs_fail(tmp_path, text, message):
+    path = tmp_path / "ring_inputs.toml"
+    path.write_text(text)
+    with pytest.raises(RingError, match=message):
+        rings.side_state("maj3", path)
+
+
+def test_missing_ring_inputs_fail(tmp_path):
+    with pytest.raises(RingError, match="no table of ring inputs"):
+        rings.side_state("th35", tmp_path / "absent.toml")
+
+
+def test_ring_sides_follow_the_study():
+    print(f"rings: th35 sides {rings.side_state('th35')}, maj3 sides {rings.side_state('maj3')}")
+    assert rings.side_state("th35") == {"B": 1, "C": 0, "D": 1, "E": 0}
+    assert rings.side_state("maj3") == {"B": 1, "C": 0}
+

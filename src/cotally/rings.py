@@ -5,6 +5,7 @@ import math
 import re
 import sys
 import textwrap
+import tomllib
 from pathlib import Path
 
 from cotally import liberty, template as template_module
@@ -87,8 +88,28 @@ def crossed_ring(netlist, cell, ring, stages, sides):
     output(netlist, ring, f"{ring}_y_{stages - 1}")
 
 
+INPUTS = ROOT / "benches" / "ring_inputs.toml"
+
+
+def side_state(ring, path=INPUTS):
+    """The side inputs of a CPL ring, from the study's slowest side state of its live input A"""
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"{path}: no table of ring inputs")
+    try:
+        chosen = tomllib.loads(path.read_text())[ring]["cell"]
+        sides = {pin: int(level) for pin, level in chosen["sides"].items()}
+        live = chosen["pin"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise RingError(f"{path}: no readable cell entry for {ring} ({error})") from None
+    # The enable drives B of the first stage, so the ring needs A live and B high
+    if live != "A" or sides.get("B") != 1:
+        raise RingError(f"{path}: the {ring} ring needs A live and B = 1 for its enable, not {live} with {sides}")
+    return sides
+
+
 def maj3_ring(netlist, stages):
-    crossed_ring(netlist, "cot_maj3_1", "maj3", stages, {"B": 1, "C": 0})
+    crossed_ring(netlist, "cot_maj3_1", "maj3", stages, side_state("maj3"))
 
 
 def xor2_ring(netlist, stages):
@@ -105,7 +126,7 @@ def xor2_ring(netlist, stages):
 
 
 def th35_ring(netlist, stages):
-    crossed_ring(netlist, "cot_th35_1", "th35", stages, {"B": 1, "C": 1, "D": 0, "E": 0})
+    crossed_ring(netlist, "cot_th35_1", "th35", stages, side_state("th35"))
 
 
 RINGS = {"cot_maj3_1": maj3_ring, "cot_xor2_1": xor2_ring, "cot_th35_1": th35_ring}

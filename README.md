@@ -18,6 +18,8 @@ You need the tools of the machine: KLayout, Magic, Netgen, ngspice and the sign-
 | `make rings` | places and routes each CPL cell's ring and each kit reference ring alone, over two rows, two rings at a time |
 | `make compare` | writes the equal-load tables of every cell beside its kit reference into `build/compare/equal_load.md` |
 | `make restore` | compares the full chain of `cot_th35_1` with a variant restored after three devices, at ss (`--corner tt` for tt) |
+| `make dense` | places and routes a dense 8 x 8 dual-rail multiplier of the library's cells once for each router seed in `SEEDS` (1 2 3) and prints each seed's detailed-route violations and wire; run by hand |
+| `python -m cotally.pin_access CELL ...` | places each cell in R0, MX, MY and R180 with a net on every signal pin, runs OpenROAD's pin access, and names any pin and orientation without an access point |
 | `make study` | builds and extracts every variant of `benches/study.toml`, runs its rings, latch write and swing and truth rows, then runs the library cells and kit references from every input, and writes `build/study/study.md`, `build/study/inputs.md` and `build/study/ring_inputs.toml` (see `doc/study.md`) |
 
 CI runs `bash .ci/run`, which calls `make check` and prints `signoff/pending`. Each stage logs its wall time. The table gives the stages of two clean-clone runs of `.ci/run` with an empty HOME, held to two cores with `taskset -c 0,1` (so `nproc` and every worker count read 2), beside their budgets in *cotally architecture* (section Build and CI). The run of commit 5c098ff has the rings placed over two rows, the kit rings through their slowest inputs, the account of the prediction and the KLU solver in the ring bench. The run of commit 1f5866a is the one before this work. Both ended with `SIGNOFF PASS` for the cells and `SIGNOFF OPEN` for the rings, whose open rows stand in `signoff/pending`. The ring lines are budgeted for about 15 rings, and the library has 6.
@@ -83,12 +85,12 @@ Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The char
 | `cot_tap` | well and substrate ties | | | 3 | 4.23 | | |
 | `cot_fill_1`, `cot_fill_2`, `cot_fill_4` | fill | | | 1, 2, 4 | 1.41, 2.82, 5.64 | `sg13g2_fill_1`, `_2`, `_4` | 1.81, 3.63, 7.26 |
 | `cot_maj3_1` | CPL T_2^3 with pMOS latch, [1,1,1;2] | A, B, C and their `_N` | Y, Y_N | 25 | 35.28 | Yosys and ABC map of NOT MAJ3 | 21.77 |
-| `cot_th35_1` | CPL T_3^5 with pMOS latch, [1,1,1,1,1;3] | A to E and their `_N` | Y, Y_N | 63 | 88.91 | Yosys and ABC map of NOT T_3^5 | 83.42 |
+| `cot_th35_1` | CPL T_3^5 with pMOS latch, [1,1,1,1,1;3] | A to E and their `_N` | Y, Y_N | 41 | 57.86 | Yosys and ABC map of NOT T_3^5 | 83.42 |
 | `cot_xor2_1` | CPL XOR2 on Y and XNOR2 on Y_N, pMOS latch | A, B and their `_N` | Y, Y_N | 21 | 29.64 | `sg13g2_xor2_1` and `sg13g2_xnor2_1` | 29.03 |
 
 The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotally.toml` on this commit. The kit areas are the SIZE lines of the kit's `sg13g2_stdcell.lef`, summed where two cells make the reference, and the threshold references are the areas that `make reference` printed on this commit (Yosys 0.69 and ABC mapping NOT f onto the kit's typical Liberty). NOT MAJ3 maps to `sg13g2_a21o_1` and `sg13g2_o21ai_1` (21.77 um2) and NOT T_3^5 to seven cells (83.42 um2).
 
-Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. `cot_maj3_1` has two nMOS rows under a stepped NWell: the true rail in the nMOS band and the complement rail in a second nMOS row above it, node for node on shared gates, with the latch and the output inverters beside them in the template's own rows. Its pass devices stand in three strips a row, so that every gate pin's contact sits at a strip end in one pin row between the nMOS rows, beside a vertical track that holds none of the cell's Metal2. The steering nodes run on Metal3 straps on the six horizontal tracks inside the cell, reached through Metal2 drops on tracks that no pin uses, and every pin offers OpenROAD at least one Via1 on a free track in all four orientations. `cot_th35_1` and `cot_xor2_1` keep their one-row layouts, drawn before this pin-access rule: the complement gates are contacted on a Metal1 line just above the band and the true gates on poly straps above that, the steering nodes run on Metal1 tracks reached through Metal2 drops and on Metal3 straps where Metal1 runs out, and gaps between the devices leave their pins a Via1 clear of the cell's Metal2. All own Metal2 and Metal3 is declared as OBS. The rule is described in `doc/stick_format.md` (section Pin access), and the one-row `cot_maj3_1` and the earlier two-row layouts stay in `cells/study/` with their figures in `doc/study.md`.
+Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. `cot_maj3_1` and `cot_th35_1` have two nMOS rows under a stepped NWell: the true rail in the nMOS band and the complement rail in a second nMOS row above it, node for node on shared gates, with the latch and the output inverters beside them in the template's own rows. Every gate pin's contact sits at a strip end in one pin row between the nMOS rows, beside a vertical track that holds none of the cell's Metal2. The steering nodes run on Metal3 straps on the six horizontal tracks inside the cell, three a row, reached through Metal2 drops on tracks that no pin uses. Three lines a row hold no order of the T_3^5 straps, because two straps on one line cannot end on neighbouring tracks, so `cot_th35_1` splits its strips at four columns that repeat the node before them on Metal1 and take no drop, and those columns' tracks carry the pins of C, D and D_N. Every pin of both cells offers OpenROAD at least one Via1 on a free track in all four orientations. `cot_xor2_1` keeps its one-row layout, drawn before this pin-access rule: the complement gates are contacted on a Metal1 line just above the band and the true gates on poly straps above that, the steering nodes run on Metal1 tracks reached through Metal2 drops and on a Metal3 strap, and gaps between the devices leave its pins a Via1 clear of the cell's Metal2. All own Metal2 and Metal3 is declared as OBS. The rule is described in `doc/stick_format.md` (section Pin access), and the one-row `cot_maj3_1` and `cot_th35_1` and the earlier two-row layouts stay in `cells/study/` with their figures in `doc/study.md`.
 
 Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um) in the build of commit bef5261:
 
@@ -112,13 +114,13 @@ Each CPL cell is compared with the kit's own cells at the same input slew and lo
 
 The delay map of NOT MAJ3 came out slower than the area map, so the area map is the faster MAJ3 reference. Every kit cell of these references is extracted by `signoff extract` and characterised by the project's characteriser on a 3 x 3 grid (15, 50 and 150 ps, 4, 12 and 35 fF) at tt and ss, into `build/kit/lib/`. These tables serve the comparison only and are not a signed-off Liberty.
 
-`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (2.52 fF over 59 nets of `6_final.spef`, with the rings placed over two rows). The same command simulates each side once from A on its extracted netlists, with the side inputs of its ring (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, B = 1 for XOR2). That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
+`make compare` then times every side in OpenSTA from its own tables, the cotally cell from the library's Liberty and the kit reference from the kit tables. A mapped reference is never placed on its own, so every inner net carries its pins and the mean wire of the routed test block's nets (2.60 fF over 59 nets of `6_final.spef`, with the rings placed over two rows). The same command simulates each side once from A on its extracted netlists, with these side inputs: B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5, and B = 1 for XOR2. That transient gives the column "A simulated" and the energy, which is the supply energy of one output transition, averaged over rise and fall, less the CV2 of the loads it charges. Every output of a cotally cell carries the load, because a dual-rail consumer loads both rails.
 
-The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.8% (rise) and 9.0% (fall) above it. At 12 fF the fall reads 11.6% (tt) and 12.5% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
+The tables take each arc in its slowest side state, and OpenSTA takes the longest path from each input whether or not the side inputs sensitise it. A table delay can therefore read above the simulated one. The T_3^5 area map reads twice its simulated delay from A, because its path through the two `sg13g2_xor2_1` cells is not sensitised with B = C = 1 and D = E = 0. The NOT MAJ3 area map's delay from A is held against its transient by the unit tests at tt and 4 fF, where the tables read 0.8% (rise) and 9.0% (fall) above it. At 12 fF the fall reads 11.5% (tt) and 12.4% (ss) above, which stands in `signoff/pending` as a miss, because the tables take the B1 arc of `sg13g2_o21ai_1` with one of A1 and A2 off while both are on in this path.
 
-At equal load and the adopted sizes, `cot_maj3_1` is faster than the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind. From A at tt and 4 fF, the two-row `cot_maj3_1` takes 139 ps (rise) and 219 ps (fall) against 162 and 161 ps for the NOT MAJ3 area map and 148 and 126 ps for the delay map (the one-row cell took 155 and 238 ps), and `cot_th35_1` takes 323 and 496 ps against 146 and 132 ps for the NOT T_3^5 delay map. Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures and the tables below come from `make compare` in the build of commit 44187dd. A is the slowest input of the CPL cells but not of the maps, so the rates are compared input by input in the study and the rings.
+At equal load and the adopted sizes, `cot_maj3_1` is faster than the NOT MAJ3 maps on its rising output and slower on its falling one, and `cot_th35_1` stays well behind the delay map from A, which is that map's fastest input. From A at tt and 4 fF, the two-row `cot_maj3_1` takes 139 ps (rise) and 219 ps (fall) against 162 and 161 ps for the NOT MAJ3 area map and 148 and 126 ps for the delay map (the one-row cell took 155 and 238 ps), and the two-row `cot_th35_1` takes 251 and 378 ps against 147 and 132 ps for the NOT T_3^5 delay map (the one-row cell took 323 and 496 ps). Before the study, the first drawn cells took 251 and 353 ps (MAJ3) and 552 and 718 ps (T_3^5). These figures and the tables below come from `make compare` in the build of commit e54e4ac. A is the slowest input of the CPL cells but not of the maps, so the rates are compared input by input in the study and the rings.
 
-Input slew 50 ps, every inner net of a kit map loaded with 2.52 fF (the mean of 59 routed nets of the test block).
+Input slew 50 ps, every inner net of a kit map loaded with 2.60 fF (the mean of 59 routed nets of the test block).
 
 tt, 4 fF on each output
 
@@ -131,11 +133,11 @@ tt, 4 fF on each output
 | cot_xor2_1 | 29.64 | A | 121.2 | 190.2 | 121.2 | 190.2 | 114.7/190.2 | 18.83 |
 | sg13g2_xor2_1 | 29.03 | A | 102.2 | 103.9 | 99.8 | 103.9 | 78.2/62.8 | 4.06 |
 | cot_maj3_1 | 35.28 | A | 138.8 | 218.8 | 138.8 | 218.8 | 138.8/218.8 | 18.42 |
-| NOT MAJ3, area map | 21.77 | A | 161.7 | 160.9 | 161.7 | 160.9 | 160.4/147.6 | 14.64 |
-| NOT MAJ3, delay map | 30.84 | B | 166.8 | 153.9 | 147.8 | 125.9 | 146.5/124.5 | 13.19 |
-| cot_th35_1 | 88.91 | A | 322.9 | 496.4 | 322.9 | 496.4 | 322.9/496.4 | 39.41 |
-| NOT T_3^5, area map | 83.46 | A | 480.2 | 447.0 | 480.2 | 445.5 | 232.0/221.2 | 57.98 |
-| NOT T_3^5, delay map | 97.98 | C | 326.4 | 337.0 | 146.1 | 131.8 | 145.3/131.5 | 15.10 |
+| NOT MAJ3, area map | 21.77 | A | 162.0 | 161.2 | 162.0 | 161.2 | 160.7/148.0 | 14.69 |
+| NOT MAJ3, delay map | 30.84 | B | 167.0 | 154.3 | 148.1 | 126.3 | 146.8/124.9 | 13.25 |
+| cot_th35_1 | 57.86 | A | 251.3 | 377.7 | 251.3 | 377.7 | 245.6/373.5 | 26.87 |
+| NOT T_3^5, area map | 83.46 | A | 481.3 | 448.7 | 481.3 | 447.2 | 232.6/222.0 | 58.26 |
+| NOT T_3^5, delay map | 97.98 | C | 327.9 | 339.0 | 146.9 | 132.4 | 146.2/132.1 | 15.21 |
 
 tt, 12 fF on each output
 
@@ -148,11 +150,11 @@ tt, 12 fF on each output
 | cot_xor2_1 | 29.64 | A | 160.0 | 229.5 | 160.0 | 229.5 | 153.1/229.5 | 18.99 |
 | sg13g2_xor2_1 | 29.03 | B | 148.3 | 126.1 | 147.2 | 126.1 | 125.1/96.7 | 4.12 |
 | cot_maj3_1 | 35.28 | A | 180.8 | 258.0 | 180.8 | 258.0 | 180.8/258.0 | 18.59 |
-| NOT MAJ3, area map | 21.77 | A | 189.2 | 194.8 | 189.2 | 194.8 | 188.4/174.6 | 14.86 |
-| NOT MAJ3, delay map | 30.84 | B | 189.3 | 187.2 | 170.4 | 159.2 | 169.8/158.6 | 13.36 |
-| cot_th35_1 | 88.91 | A | 386.4 | 540.6 | 386.4 | 540.6 | 386.4/540.6 | 39.60 |
-| NOT T_3^5, area map | 83.46 | A | 527.1 | 480.5 | 527.1 | 479.1 | 268.5/255.8 | 57.79 |
-| NOT T_3^5, delay map | 97.98 | C | 349.0 | 370.2 | 168.7 | 165.1 | 170.6/165.9 | 15.28 |
+| NOT MAJ3, area map | 21.77 | A | 189.5 | 195.2 | 189.5 | 195.2 | 188.7/175.0 | 14.91 |
+| NOT MAJ3, delay map | 30.84 | B | 189.5 | 187.5 | 170.7 | 159.5 | 170.1/159.0 | 13.42 |
+| cot_th35_1 | 57.86 | A | 306.1 | 418.0 | 306.1 | 418.0 | 299.9/413.6 | 27.02 |
+| NOT T_3^5, area map | 83.46 | A | 528.1 | 482.2 | 528.1 | 480.8 | 269.2/256.5 | 58.08 |
+| NOT T_3^5, delay map | 97.98 | C | 350.5 | 372.2 | 169.5 | 165.7 | 171.5/166.6 | 15.40 |
 
 ss, 4 fF on each output
 
@@ -165,11 +167,11 @@ ss, 4 fF on each output
 | cot_xor2_1 | 29.64 | A | 184.5 | 303.3 | 184.5 | 303.3 | 174.4/303.3 | 15.15 |
 | sg13g2_xor2_1 | 29.03 | A | 153.2 | 158.4 | 148.9 | 158.4 | 115.3/93.0 | 3.40 |
 | cot_maj3_1 | 35.28 | A | 216.3 | 352.0 | 216.3 | 352.0 | 216.4/352.1 | 14.83 |
-| NOT MAJ3, area map | 21.77 | A | 247.3 | 252.3 | 247.3 | 252.3 | 245.4/230.6 | 11.88 |
-| NOT MAJ3, delay map | 30.84 | B | 256.6 | 240.5 | 225.8 | 191.4 | 224.3/189.4 | 10.71 |
-| cot_th35_1 | 88.91 | A | 524.3 | 814.0 | 524.3 | 814.0 | 524.3/814.0 | 31.65 |
-| NOT T_3^5, area map | 83.46 | A | 764.4 | 711.8 | 764.4 | 709.2 | 362.6/348.5 | 46.86 |
-| NOT T_3^5, delay map | 97.98 | C | 513.6 | 534.0 | 221.9 | 198.7 | 224.2/200.1 | 12.29 |
+| NOT MAJ3, area map | 21.77 | A | 247.8 | 252.9 | 247.8 | 252.9 | 246.0/231.2 | 11.92 |
+| NOT MAJ3, delay map | 30.84 | B | 256.9 | 241.1 | 226.3 | 191.9 | 224.8/190.0 | 10.76 |
+| cot_th35_1 | 57.86 | A | 405.8 | 617.7 | 405.8 | 617.7 | 396.2/611.3 | 21.64 |
+| NOT T_3^5, area map | 83.46 | A | 766.2 | 714.6 | 766.2 | 712.0 | 363.6/349.8 | 47.09 |
+| NOT T_3^5, delay map | 97.98 | C | 516.0 | 537.3 | 223.2 | 199.7 | 225.6/201.2 | 12.37 |
 
 ss, 12 fF on each output
 
@@ -182,21 +184,21 @@ ss, 12 fF on each output
 | cot_xor2_1 | 29.64 | A | 245.2 | 368.2 | 245.2 | 368.2 | 234.7/368.2 | 15.28 |
 | sg13g2_xor2_1 | 29.03 | B | 225.3 | 194.3 | 223.4 | 194.3 | 188.8/149.1 | 3.45 |
 | cot_maj3_1 | 35.28 | A | 282.3 | 416.6 | 282.3 | 416.6 | 282.3/416.6 | 14.97 |
-| NOT MAJ3, area map | 21.77 | A | 289.7 | 309.2 | 289.7 | 309.2 | 288.4/275.0 | 12.04 |
-| NOT MAJ3, delay map | 30.84 | C | 292.1 | 295.9 | 261.6 | 246.7 | 260.6/245.5 | 10.85 |
-| cot_th35_1 | 88.91 | A | 625.1 | 886.2 | 625.1 | 886.2 | 625.1/886.2 | 31.85 |
-| NOT T_3^5, area map | 83.46 | A | 838.2 | 767.5 | 838.2 | 764.9 | 420.2/405.6 | 46.75 |
-| NOT T_3^5, delay map | 97.98 | C | 549.1 | 589.3 | 258.5 | 254.0 | 263.8/256.8 | 12.42 |
+| NOT MAJ3, area map | 21.77 | A | 290.2 | 309.8 | 290.2 | 309.8 | 289.0/275.6 | 12.08 |
+| NOT MAJ3, delay map | 30.84 | C | 292.4 | 296.4 | 262.1 | 247.3 | 261.2/246.2 | 10.90 |
+| cot_th35_1 | 57.86 | A | 492.5 | 683.9 | 492.5 | 683.9 | 482.2/677.2 | 21.80 |
+| NOT T_3^5, area map | 83.46 | A | 839.9 | 770.3 | 839.9 | 767.7 | 421.2/406.9 | 46.96 |
+| NOT T_3^5, delay map | 97.98 | C | 551.5 | 592.6 | 259.9 | 255.0 | 265.3/257.9 | 12.51 |
 
 ## Rings
 
-Each CPL cell has a ring of seven stages of its own, built as the test block builds it (live input A, the same side inputs and enable), and each kit reference a ring of six stages closed through a `sg13g2_nand2_1` enable stage. Every ring runs through its side's slowest input and side state in the study's rings of every input (`doc/study.md`, section Every input), which `make study` writes into `benches/ring_inputs.toml`:
+Each CPL cell has a ring of seven stages of its own, built as the test block builds it (live input A, the same side inputs and enable), and each kit reference a ring of six stages closed through a `sg13g2_nand2_1` enable stage. Every ring runs through its side's slowest input and side state in the study's rings of every input (`doc/study.md`, section Every input), which `make study` writes into `benches/ring_inputs.toml`, and `src/cotally/rings.py` and `src/cotally/kit_rings.py` read that file:
 
 | Ring | Live input | Side inputs | Kit reference |
 |---|---|---|---|
 | `cot_maj3_1` | A | B = 1, C = 0 | |
 | NOT MAJ3 | C | A = 0, B = 1 | delay map |
-| `cot_th35_1` | A | B = C = 1, D = E = 0 | |
+| `cot_th35_1` | A | B = D = 1, C = E = 0 | |
 | NOT T_3^5 | C | A = 0, B = 1, D = 1, E = 0 | delay map |
 | `cot_xor2_1` | A | B = 1 | |
 | `sg13g2_xor2_1` | B | A = 0 | the kit cell |
@@ -207,40 +209,40 @@ Each CPL cell has a ring of seven stages of its own, built as the test block bui
 
 | Ring | Stage nets | Mean wire alone (fF) | Largest alone (fF) | Mean wire in the block (fF) | Largest in the block (fF) |
 |---|---|---|---|---|---|
-| `cot_maj3_1` | 14 | 0.87 | 2.26 | 0.71 | 1.79 |
-| `cot_th35_1` | 14 | 2.15 | 6.28 | 2.12 | 4.35 |
+| `cot_maj3_1` | 14 | 0.87 | 2.26 | 0.85 | 1.44 |
+| `cot_th35_1` | 14 | 2.81 | 5.80 | 3.13 | 6.45 |
 | `cot_xor2_1` | 16 | 0.51 | 1.47 | 0.51 | 1.15 |
 | NOT MAJ3 | 19 | 0.70 | 1.55 | | |
 | NOT T_3^5 | 79 | 1.37 | 6.67 | | |
 | `sg13g2_xor2_1` | 7 | 0.81 | 1.54 | | |
 
-The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the build of commit 44187dd, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1024 um in all (1076 um with the one-row `cot_maj3_1` in the clean-clone CI run of commit e94945a, and 1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. In the run of commit e94945a the one-row MAJ3 ring carried 1.16 fF a stage net on average, and the folded one-row rings before it 9.45 fF, with rails coupled to each other by up to 10 fF.
+The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the build of commit COMMIT_RINGS, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1126 um in all (1076 um with the one-row `cot_maj3_1` and `cot_th35_1` in the clean-clone CI run of commit e94945a, and 1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. In the run of commit e94945a the one-row MAJ3 ring carried 1.16 fF a stage net on average, and the folded one-row rings before it 9.45 fF, with rails coupled to each other by up to 10 fF.
 
 A row must hold each half-loop between its taps, because a stage cannot straddle one. OpenROAD's tapcell puts the taps of an inner row 38.88 um apart, the first one 19.20 um in (even rows) or 38.88 um in (odd rows), so `src/cotally/rings.py` widens the rows from the loop share of 0.8 until every half-loop packs between the taps of its own row.
 
 `signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction (capacitance only, with no wire resistance), and runs `src/cotally/ring_bench.py` on each extracted ring. The CPL rings run at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C), and the kit rings at tt and ss only, because they never reach the die. The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient lasts 11 of the periods that `benches/ring_periods.toml` expects for that ring and corner (about 1.2 times the simulated ones). The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count, after the enable stage's own rise and fall delays, measured in the same transient, are taken out where it is another cell. A second run at tt and ff enables each ring from the supply ramp and reports whether it runs, which every ring did. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
 
-These figures come from `signoff run signoff/rings.toml` on commit 44187dd. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
+These figures come from `signoff run signoff/rings.toml` on commit COMMIT_RINGS. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
 
 | Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio, slowest inputs | Study ratio, fastest inputs | Target |
 |---|---|---|---|---|---|---|---|---|
 | `cot_maj3_1` | tt | 431.9 | 165.4 | 483.9 | 161.5 | 0.98 | 0.96 | missed |
 | `cot_maj3_1` | ss | 261.5 | 273.1 | 302.7 | 258.2 | 0.95 | 0.95 | missed |
-| `cot_th35_1` | tt | 175.2 | 407.8 | 214.6 | 369.8 | 0.91 | 0.58 | missed |
-| `cot_th35_1` | ss | 105.4 | 677.8 | 133.9 | 592.1 | 0.87 | 0.57 | missed |
+| `cot_th35_1` | tt | 210.5 | 339.3 | 214.6 | 369.8 | 1.09 | 0.66 | met |
+| `cot_th35_1` | ss | 127.0 | 562.3 | 133.9 | 592.1 | 1.05 | 0.65 | met |
 | `cot_xor2_1` | tt | 489.7 | 119.8 | 652.7 | 116.4 | 0.97 | 0.85 | none set |
 | `cot_xor2_1` | ss | 298.5 | 196.4 | 410.6 | 185.0 | 0.94 | 0.85 | none set |
 
 | Ring | Stage delay at tt, ss, ff, sf (ps) | Energy a period at tt (fJ) |
 |---|---|---|
 | `cot_maj3_1` | 165.4, 273.1, 111.5, 235.8 | 523 |
-| `cot_th35_1` | 407.8, 677.8, 280.7, 613.9 | 1006 |
+| `cot_th35_1` | 339.3, 562.3, 232.3, 500.9 | 818 |
 | `cot_xor2_1` | 119.8, 196.4, 80.9, 164.7 | 538 |
 | NOT MAJ3, delay map from C | 161.5, 258.2 | 264 |
 | NOT T_3^5, delay map from C | 369.8, 592.1 | 572 |
 | `sg13g2_xor2_1` from B | 116.4, 185.0 | 184 |
 
-Against the one-row rings through A that came before (commit 91f86a7), the two-row placement took the MAJ3 stage from 297.5 to 183.0 ps and T_3^5 from 596.9 to 407.8 ps at tt, and the two-row `cot_maj3_1` then took the MAJ3 stage to 165.4 ps, and the kit rings through their slowest inputs run at 161.5 ps (NOT MAJ3, against 175.6 ps for the area map from A) and 369.8 ps (NOT T_3^5, against 184.2 ps from A). Every latched ring ran at sf and -40 C, where the latch write is hardest.
+Against the one-row rings through A that came before (commit 91f86a7), the two-row placement took the MAJ3 stage from 297.5 to 183.0 ps and T_3^5 from 596.9 to 407.8 ps at tt, and the two-row cells then took them to 165.4 and 339.3 ps, and the kit rings through their slowest inputs run at 161.5 ps (NOT MAJ3, against 175.6 ps for the area map from A) and 369.8 ps (NOT T_3^5, against 184.2 ps from A). Every latched ring ran at sf and -40 C, where the latch write is hardest.
 
 The XOR2 ring is also disabled while it runs, at four moments a quarter of a period apart, at tt. Its `cot_maj3_1` enable stage forces the loop to one state, which it held at all four moments when judged 8 periods after the disable, and each time it restarted at its period to within 0.01% (`xor2_disable`).
 
@@ -252,15 +254,15 @@ As a second simulation, the MAJ3 and XOR2 rings are also built from their cells'
 
 | Part of the prediction error | MAJ3 tt | MAJ3 ss | XOR2 tt | XOR2 ss | T_3^5 tt | T_3^5 ss |
 |---|---|---|---|---|---|---|
-| whole error against the extracted ring | -14.24% | -14.92% | -13.80% | -14.13% | -7.47% | -7.99% |
+| whole error against the extracted ring | -14.24% | -14.92% | -13.80% | -14.13% | -8.79% | -9.30% |
 | extracted ring against the lumped ring, coupling kept | +5.5% | +5.6% | +3.4% | +3.6% | | |
 | coupling grounded as the prediction counts it | -0.5% | -0.9% | -0.1% | -0.1% | | |
 | the tables against the lumped ring with grounded coupling | -9.07% | -9.34% | -10.81% | -10.94% | | |
-| falling rail's lag behind the rising one at a stage's inputs | 90 ps | 152 ps | 75 ps | 129 ps | 187 ps | 314 ps |
-| one stage's rising output with that lag, against both rails together | +10.4% | +13.7% | +6.1% | +10.6% | +10.4% | +11.4% |
-| the tables at that stage's slew and load, against both rails together | -0.7% | -0.8% | -0.6% | -0.6% | -0.9% | -0.7% |
+| falling rail's lag behind the rising one at a stage's inputs | 90 ps | 152 ps | 75 ps | 129 ps | 163 ps | 274 ps |
+| one stage's rising output with that lag, against both rails together | +10.3% | +13.7% | +6.1% | +10.6% | +10.6% | +12.1% |
+| the tables at that stage's slew and load, against both rails together | -0.7% | -0.8% | -0.6% | -0.6% | -0.8% | -0.7% |
 
-The extracted ring is 3.4% (XOR2) to 5.6% (MAJ3 at ss) slower than its cells' own netlists with the same routed wire, against 2.9% for the one-row MAJ3 ring. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire above them and to their neighbours, which it puts to ground. The two-row cell gives the router its Metal3 and Metal4 over a denser cell, which may be why this part grew, but it was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 and XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -7.5% and -8.0%.
+The extracted ring is 3.4% (XOR2) to 5.6% (MAJ3 at ss) slower than its cells' own netlists with the same routed wire, against 2.9% for the one-row MAJ3 ring. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire above them and to their neighbours, which it puts to ground. The two-row cell gives the router its Metal3 and Metal4 over a denser cell, which may be why this part grew, but it was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 and XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -8.8% and -9.3%.
 
 ## Speed and area study
 
@@ -293,6 +295,6 @@ With the second patch, `logic` found 17 of its 102 input steps wrong at tt and a
 
 `signoff run` prints one line a check and ends with the verdict. Its full report is `build/signoff/cotally/report.json` (and `build/signoff/rings/report.json` for the rings, whose bench logs under `spec/` hold every printed figure), with the figures of the run (areas, wiring capacitance) and each tool's script and log in the same folder. A failed item that is known stands as `[open: reason]` with its row of `signoff/pending`.
 
-The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans, two-row loops, schematics and stage-net wire, the ring bench's waveform reading, rail skew and lumped rings, the ring prediction against a ring worked out from straight tables and one with stated coupling worked out by hand, the platform parts, the restoring study, the speed and area study (its configuration, ring and latch-write decks, the side states and slowest inputs of every input, its readings of signoff's DRC and bench reports, and the adopted cells' study figures against a Liberty prediction and a hand calculation of their energy) and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
+The unit tests cover the steering networks on every input pattern, the template's rule checks, the cell-list loader, the stick compiler's errors and its pin-access rule, OpenROAD's pin access on every cell under that rule, the dense multiplier's netlist against the library's Verilog in Icarus, the LEF, Liberty and Verilog writers, the characteriser against a hand-written ngspice deck and its progress lines, the table comparison between two characterisation runs, the kit reference mapping with its delay map, the reading of kit Liberty functions, OpenSTA reports, mapped netlists and SPEF wire, the equal-load transients against the kit tables, the standalone and kit reference rings with their floorplans, rows sized for their taps, two-row loops, schematics and stage-net wire, the ring bench's waveform reading, rail skew and lumped rings, the ring prediction against a ring worked out from straight tables and one with stated coupling worked out by hand, the platform parts, the restoring study, the speed and area study (its configuration, ring and latch-write decks, the side states and slowest inputs of every input, its readings of signoff's DRC and bench reports, and the adopted cells' study figures against a Liberty prediction and a hand calculation of their energy) and a gate-level simulation of the test block in Icarus. Their inputs are in `tests/cases/`, and the files taken from other tools in `tests/fixtures/`.
 
-`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets, the Fibonacci fault and the pin-access rule for new cells with its review's findings, each with its reason. It also holds the figures that are measured and not met: the rate of the MAJ3 and T_3^5 rings against their kit references (routed and in the study), the T_3^5 area, the two-row layouts that do not route, the ring prediction of MAJ3 at ss and of XOR2, with the measured parts of their error, and one point of the equal-load second simulation.
+`signoff/pending` lists what the plan still holds and this library does not: the cells `cot_maj3u_1`, `cot_fa_1`, `cot_fib5_1`, `cot_d2s_1`, `cot_nand2_1` and `cot_dff_1` and the next release, the `cot_inv_1` ring, the divider and the T_3^5 chain, the die, the fast corner, more drives, the datasheets, the Fibonacci fault, and `cot_xor2_1`, which is not yet redrawn under the pin-access rule, each with its reason. It also holds the figures that are measured and not met: the study rates of MAJ3 and T_3^5 against the aim of 1.3 and on the fastest inputs, the routed MAJ3 ring's rate, the T_3^5 area against 0.6 of the kit's, the ring prediction of MAJ3 and of XOR2, with the measured parts of their error, the energy second calculations of the two-row cells in the study, one point of the equal-load second simulation, and the 2-core budget of the sign-off stages.

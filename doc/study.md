@@ -32,14 +32,14 @@ The variants are these. Every width is in um, and a variant not named for a size
 | output pMOS 0.70, output pMOS 0.75, output 0.55 and 0.75 | the output inverters, skewed toward the rising output that starts the next stage |
 | input first | the first column's four transistors removed and its nodes taken from the A pair itself, as in *Practical Low-Cost CPL Implementations of Threshold Logic Functions* (section 3); A and A_N then drive the pass network |
 | two rows | the true rail in the nMOS band and the complement rail in an upper nMOS row under a stepped NWell, node for node on shared gates (design review N1 to N7) |
-| two rows, pin access | the two-row MAJ3 redrawn under the pin-access rule: three strips a row with every gate pin at a strip end beside a free track, own Metal2 only on tracks that no pin uses, and the steering nodes on the six in-cell Metal3 lines (design review P1 to P9) |
+| two rows, pin access | the two-row MAJ3 and T_3^5 redrawn under the pin-access rule: every gate pin at a strip end beside a free track, own Metal2 only on tracks that no pin uses, and the steering nodes on the six in-cell Metal3 lines, which T_3^5 reaches only by splitting its strips at four repeated columns (design review P1 to P9) |
 | two rows, pin access, latch L 0.20 and 0.30 | the same with both latch pMOS 0.20 or 0.30 um long at W 0.30, which weakens the latch against the output inverter's fight; the latch region is one site wider |
 
 The output pMOS of the one-row cells and the latch can be varied by the row widths of the stick file alone. The input-first and two-row layouts were drawn as their own stick files in `cells/study/`.
 
 ## Results
 
-These tables come from `make study` (`python -m cotally.study --jobs 8`) on commit 5b1355d, with the adopted cells, and `doc/study_results.json` holds the same run's figures. The `cot_maj3_1` table was run again, with the pin-access variants, by `python -m cotally.study --only variants --jobs 4 cot_maj3_1` on the sources of commit 0a5f5a9; every variant that it shares with the first run gave the same figures. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
+These tables come from `make study` (`python -m cotally.study --jobs 8`) on commit 5b1355d, with the adopted cells, and `doc/study_results.json` holds the same run's figures. The `cot_maj3_1` table was run again, with the pin-access variants, by `python -m cotally.study --only variants --jobs 4 cot_maj3_1` on the sources of commit 0a5f5a9; every variant that it shares with the first run gave the same figures. The three pin-access variants of `cot_th35_1` were run by the same command with a configuration that held only them and the cell's kit references, on the sources of commit fdcc29c, and the kit references gave the same figures as in the first run. A blank ss cell means that the layout breaks DRC, so its slow corners were not run. The kit reference of `cot_xor2_1` is `sg13g2_xor2_1` alone, without the `sg13g2_xnor2_1` that the README's area column adds.
 
 Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and inside stages, enabled 5 ns after a 1 ns supply ramp. The CPL rings close through a cot_maj3_1 enable stage, whose delays and supply are taken out.
 
@@ -78,10 +78,13 @@ Seven-stage rings of extracted cells, 4.60 fF of wire on every net between and i
 | output pMOS 0.75 | 88.91 | 395.5 | 193.9 |  |  | 63.49 |  | not run | 11.83 | pass | fails Gat.d |
 | output 0.55 and 0.75 | 88.91 | 395.8 | 193.8 |  |  | 61.54 |  | not run | 11.83 | pass | fails Gat.d |
 | output pMOS 0.75, latch 0.22 | 88.91 | 389.2 | 193.9 |  |  | 69.83 |  | not run | 16.01 | pass | fails Cnt.c, Gat.d |
-| output pMOS 0.70 (adopted) | 88.91 | 397.1 | 196.5 | 658.7 | 323.1 | 61.72 | 50.27 | yes | 11.83 | pass | clean |
+| output pMOS 0.70 | 88.91 | 397.1 | 196.5 | 658.7 | 323.1 | 61.72 | 50.27 | yes | 11.83 | pass | clean |
 | two rows (held back, see below) | 49.39 | 289.1 | 179.7 | 477.1 | 293.9 | 39.17 | 31.75 | yes | 13.06 | pass | clean |
 | two rows, output pMOS 0.75, latch 0.22 (held back, see below) | 49.39 | 277.6 | 168.8 |  |  | 46.13 |  | not run | 17.73 | pass | fails Cnt.c, Gat.d |
 | two rows, output pMOS 0.70 (held back, see below) | 49.39 | 284.1 | 174.4 | 469.6 | 285.9 | 41.47 | 33.72 | yes | 13.06 | pass | clean |
+| two rows, pin access (adopted) | 57.86 | 299.4 | 171.2 | 496.2 | 280.4 | 44.83 | 36.52 | yes | 12.81 | pass | clean |
+| two rows, pin access, latch L 0.20 | 59.27 | 308.3 | 180.9 | 511.1 | 296.1 | 54.29 | 43.25 | yes | 14.54 | pass | clean |
+| two rows, pin access, latch L 0.30 | 59.27 | 328.5 | 204.6 | 543.8 | 334.7 | 66.46 | 53.05 | yes | 15.77 | pass | clean |
 | cot_th35_1_ref_area | 83.46 | 297.8 | 243.3 | 482.7 | 396.1 | 73.96 | 59.49 |  |  |  |  |
 | cot_th35_1_ref_delay | 97.98 | 177.8 | 355.9 | 289.6 | 576.9 | 23.70 | 19.09 |  |  |  |  |
 
@@ -107,7 +110,7 @@ The variant tables run each ring from two inputs, and the first rings compared t
 
 The slowest input of a cell or map is the one with the largest sum of its tt and ss stage delays, and the fastest the least. The rate ratio is the kit reference's stage delay over the cell's, so the cell is faster above 1. In each column the kit reference is whichever map is faster in that column, and the table names it. `python -m cotally.study --only inputs` runs this part alone, and writes `benches/ring_inputs.toml`, which gives the routed rings of `signoff/rings.toml` the cell's and the faster reference's slowest input and side state.
 
-These tables come from `python -m cotally.study --only inputs --jobs 6` on the adopted cells of commit 1f5866a, and `doc/study_inputs.json` holds the same run's figures. The `cot_maj3_1` tables come from the same command with `cot_maj3_1` alone on the two-row cell of commit 44187dd, and its kit references gave the same figures as before.
+These tables come from `python -m cotally.study --only inputs --jobs 6` on the adopted cells of commit 1f5866a, and `doc/study_inputs.json` holds the same run's figures. The `cot_maj3_1` and `cot_th35_1` tables come from the same command with that cell alone, on the two-row cells of commits 44187dd and e54e4ac, and their kit references gave the same figures as before. The slowest side state of the two-row T_3^5's A is B = D = 1, C = E = 0 (303.8 ps at tt against 299.8 ps with B = C = 1, D = E = 0), and its routed ring now runs in it.
 
 #### `cot_maj3_1`
 
@@ -131,43 +134,43 @@ These tables come from `python -m cotally.study --only inputs --jobs 6` on the a
 
 | Input and side state | cot_th35_1 tt (ps) | cot_th35_1 ss (ps) | NOT T_3^5, area map tt (ps) | NOT T_3^5, area map ss (ps) | NOT T_3^5, delay map tt (ps) | NOT T_3^5, delay map ss (ps) |
 |---|---|---|---|---|---|---|
-| A (B=0 C=0 D=1 E=1) | 383.6 | 636.1 | 411.2 | 662.1 | 180.9 | 291.4 |
-| A (B=0 C=1 D=0 E=1) | 376.5 | 624.4 | 502.7 | 806.7 | 180.9 | 291.4 |
-| A (B=0 C=1 D=1 E=0) | 373.2 | 619.1 | 393.6 | 633.5 | 180.9 | 291.4 |
-| A (B=1 C=0 D=0 E=1) | 388.3 | 643.8 | 325.5 | 521.9 | 180.9 | 291.4 |
-| A (B=1 C=0 D=1 E=0) | 385.6 | 639.4 | 494.5 | 797.6 | 180.9 | 291.4 |
-| A (B=1 C=1 D=0 E=0) | 396.4 | 657.4 | 302.7 | 485.7 | 180.9 | 291.4 |
-| B (A=0 C=0 D=1 E=1) | 347.2 | 572.3 | 412.8 | 663.4 | 328.8 | 530.4 |
-| B (A=0 C=1 D=0 E=1) | 341.9 | 563.9 | 503.8 | 807.4 | 328.8 | 530.4 |
-| B (A=0 C=1 D=1 E=0) | 339.2 | 559.7 | 394.9 | 634.6 | 328.8 | 530.4 |
-| B (A=1 C=0 D=0 E=1) | 353.1 | 581.9 | 326.9 | 525.0 | 193.7 | 311.2 |
-| B (A=1 C=0 D=1 E=0) | 350.6 | 578.1 | 489.6 | 788.5 | 193.4 | 310.6 |
-| B (A=1 C=1 D=0 E=0) | 359.8 | 593.4 | 304.5 | 489.3 | 193.7 | 311.2 |
-| C (A=0 B=0 D=1 E=1) | 309.5 | 507.8 | 196.0 | 315.1 | 386.3 | 626.4 |
-| C (A=0 B=1 D=0 E=1) | 334.6 | 550.1 | 196.0 | 315.0 | 402.1 | 649.2 |
-| C (A=0 B=1 D=1 E=0) | 332.6 | 547.3 | 239.5 | 386.9 | 405.0 | 648.9 |
-| C (A=1 B=0 D=0 E=1) | 332.8 | 547.1 | 196.0 | 315.0 | 363.0 | 584.3 |
-| C (A=1 B=0 D=1 E=0) | 330.5 | 543.7 | 239.5 | 386.9 | 366.5 | 585.2 |
-| C (A=1 B=1 D=0 E=0) | 318.7 | 523.4 | 239.3 | 386.4 | 363.4 | 582.6 |
-| D (A=0 B=0 C=1 E=1) | 255.9 | 421.2 | 350.5 | 563.5 | 370.0 | 599.5 |
-| D (A=0 B=1 C=0 E=1) | 272.7 | 449.5 | 260.8 | 419.7 | 385.2 | 620.5 |
-| D (A=0 B=1 C=1 E=0) | 282.3 | 466.0 | 240.9 | 387.9 | 385.1 | 620.3 |
-| D (A=1 B=0 C=0 E=1) | 276.7 | 456.6 | 260.8 | 419.7 | 346.1 | 555.6 |
-| D (A=1 B=0 C=1 E=0) | 277.3 | 457.0 | 240.9 | 387.9 | 345.9 | 555.4 |
-| D (A=1 B=1 C=0 E=0) | 254.6 | 419.0 | 384.2 | 618.2 | 322.2 | 518.0 |
-| E (A=0 B=0 C=1 D=1) | 203.9 | 334.7 | 114.2 | 183.2 | 387.9 | 628.8 |
-| E (A=0 B=1 C=0 D=1) | 214.1 | 351.6 | 246.6 | 398.6 | 402.1 | 645.8 |
-| E (A=0 B=1 C=1 D=0) | 212.8 | 349.6 | 114.2 | 183.2 | 402.3 | 648.6 |
-| E (A=1 B=0 C=0 D=1) | 212.2 | 348.2 | 246.6 | 398.6 | 363.7 | 582.3 |
-| E (A=1 B=0 C=1 D=0) | 212.8 | 349.3 | 114.2 | 183.2 | 363.2 | 583.7 |
-| E (A=1 B=1 C=0 D=0) | 197.0 | 322.7 | 246.3 | 398.0 | 360.7 | 580.0 |
+| A (B=0 C=0 D=1 E=1) | 300.9 | 498.4 | 411.2 | 662.1 | 180.9 | 291.4 |
+| A (B=0 C=1 D=0 E=1) | 301.5 | 499.2 | 502.7 | 806.7 | 180.9 | 291.4 |
+| A (B=0 C=1 D=1 E=0) | 301.8 | 499.8 | 393.6 | 633.5 | 180.9 | 291.4 |
+| A (B=1 C=0 D=0 E=1) | 303.3 | 502.2 | 325.5 | 521.9 | 180.9 | 291.4 |
+| A (B=1 C=0 D=1 E=0) | 303.8 | 503.0 | 494.5 | 797.6 | 180.9 | 291.4 |
+| A (B=1 C=1 D=0 E=0) | 299.8 | 496.3 | 302.7 | 485.7 | 180.9 | 291.4 |
+| B (A=0 C=0 D=1 E=1) | 276.3 | 454.7 | 412.8 | 663.4 | 328.8 | 530.4 |
+| B (A=0 C=1 D=0 E=1) | 276.6 | 455.2 | 503.8 | 807.4 | 328.8 | 530.4 |
+| B (A=0 C=1 D=1 E=0) | 276.8 | 455.3 | 394.9 | 634.6 | 328.8 | 530.4 |
+| B (A=1 C=0 D=0 E=1) | 277.9 | 457.0 | 326.9 | 525.0 | 193.7 | 311.2 |
+| B (A=1 C=0 D=1 E=0) | 278.3 | 457.7 | 489.6 | 788.5 | 193.4 | 310.6 |
+| B (A=1 C=1 D=0 E=0) | 275.0 | 452.3 | 304.5 | 489.3 | 193.7 | 311.2 |
+| C (A=0 B=0 D=1 E=1) | 251.9 | 412.0 | 196.0 | 315.1 | 386.3 | 626.4 |
+| C (A=0 B=1 D=0 E=1) | 269.6 | 441.7 | 196.0 | 315.0 | 402.1 | 649.2 |
+| C (A=0 B=1 D=1 E=0) | 269.9 | 442.0 | 239.5 | 386.9 | 405.0 | 648.9 |
+| C (A=1 B=0 D=0 E=1) | 269.0 | 440.5 | 196.0 | 315.0 | 363.0 | 584.3 |
+| C (A=1 B=0 D=1 E=0) | 269.4 | 441.1 | 239.5 | 386.9 | 366.5 | 585.2 |
+| C (A=1 B=1 D=0 E=0) | 247.5 | 404.5 | 239.3 | 386.4 | 363.4 | 582.6 |
+| D (A=0 B=0 C=1 E=1) | 212.3 | 347.6 | 350.5 | 563.5 | 370.0 | 599.5 |
+| D (A=0 B=1 C=0 E=1) | 228.1 | 374.2 | 260.8 | 419.7 | 385.2 | 620.5 |
+| D (A=0 B=1 C=1 E=0) | 229.3 | 376.4 | 240.9 | 387.9 | 385.1 | 620.3 |
+| D (A=1 B=0 C=0 E=1) | 230.8 | 378.8 | 260.8 | 419.7 | 346.1 | 555.6 |
+| D (A=1 B=0 C=1 E=0) | 225.6 | 370.2 | 240.9 | 387.9 | 345.9 | 555.4 |
+| D (A=1 B=1 C=0 E=0) | 209.1 | 342.6 | 384.2 | 618.2 | 322.2 | 518.0 |
+| E (A=0 B=0 C=1 D=1) | 174.0 | 283.8 | 114.2 | 183.2 | 387.9 | 628.8 |
+| E (A=0 B=1 C=0 D=1) | 186.0 | 304.1 | 246.6 | 398.6 | 402.1 | 645.8 |
+| E (A=0 B=1 C=1 D=0) | 186.0 | 303.8 | 114.2 | 183.2 | 402.3 | 648.6 |
+| E (A=1 B=0 C=0 D=1) | 185.9 | 303.8 | 246.6 | 398.6 | 363.7 | 582.3 |
+| E (A=1 B=0 C=1 D=0) | 185.6 | 303.1 | 114.2 | 183.2 | 363.2 | 583.7 |
+| E (A=1 B=1 C=0 D=0) | 172.5 | 281.2 | 246.3 | 398.0 | 360.7 | 580.0 |
 
 | Corner | Column | Cell input | Cell (ps) | Kit reference | Reference input | Reference (ps) | Rate ratio |
 |---|---|---|---|---|---|---|---|
-| tt | slowest | A (B=1 C=1 D=0 E=0) | 396.4 | NOT T_3^5, delay map | C (A=0 B=1 D=1 E=0) | 405.0 | 1.02 |
-| tt | fastest | E (A=1 B=1 C=0 D=0) | 197.0 | NOT T_3^5, area map | E (A=1 B=0 C=1 D=0) | 114.2 | 0.58 |
-| ss | slowest | A (B=1 C=1 D=0 E=0) | 657.4 | NOT T_3^5, delay map | C (A=0 B=1 D=0 E=1) | 649.2 | 0.99 |
-| ss | fastest | E (A=1 B=1 C=0 D=0) | 322.7 | NOT T_3^5, area map | E (A=0 B=0 C=1 D=1) | 183.2 | 0.57 |
+| tt | slowest | A (B=1 C=0 D=1 E=0) | 303.8 | NOT T_3^5, delay map | C (A=0 B=1 D=1 E=0) | 405.0 | 1.33 |
+| tt | fastest | E (A=1 B=1 C=0 D=0) | 172.5 | NOT T_3^5, area map | E (A=1 B=0 C=1 D=0) | 114.2 | 0.66 |
+| ss | slowest | A (B=1 C=0 D=1 E=0) | 503.0 | NOT T_3^5, delay map | C (A=0 B=1 D=0 E=1) | 649.2 | 1.29 |
+| ss | fastest | E (A=1 B=1 C=0 D=0) | 281.2 | NOT T_3^5, area map | E (A=0 B=0 C=1 D=1) | 183.2 | 0.65 |
 
 #### `cot_xor2_1`
 
@@ -194,11 +197,11 @@ Each kind of figure is held to a second calculation at the adopted cells by the 
 
 | Figure | Second calculation | MAJ3 | T_3^5 | XOR2 |
 |---|---|---|---|---|
-| stage delay from A at tt (ps) | the Liberty prediction of the same ring, following each stage's rising output, within 15% | 161.1 against 171.9 | 380.6 against 397.1 | 134.8 against 145.0 |
-| energy a transition at tt (fJ) | both outputs' internal energy from the tables plus the rising net's charge, within 15% | 27.9 against 33.6 (listed miss) | 49.6 against 61.7 (listed miss) | 28.8 against 33.3 |
-| latch write margin at sf | the slowest write time read from the waveforms at the margin (at most 10 ns) and one step past it (over 10 ns or never) | 9.94 ns, never | 9.81 ns, never | 9.89 ns, never |
+| stage delay from A at tt (ps) | the Liberty prediction of the same ring, following each stage's rising output, within 15% | 161.1 against 171.9 | 293.7 against 299.4 | 134.8 against 145.0 |
+| energy a transition at tt (fJ) | both outputs' internal energy from the tables plus the rising net's charge, within 15% | 27.9 against 33.6 (listed miss) | 36.8 against 44.8 (listed miss) | 28.8 against 33.3 |
+| latch write margin at sf | the slowest write time read from the waveforms at the margin (at most 10 ns) and one step past it (over 10 ns or never) | 9.94 ns, never | 9.97 ns, never | 9.89 ns, never |
 
-The T_3^5 energy reads 20% above its tables, and the two-row MAJ3's 20% as well (the one-row MAJ3 read 37.5 against 32.3 fJ, inside the 15%), so both stand in `signoff/pending` as listed misses. The tables take the internal energy of each A arc in its slowest side state, which is not the ring's (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5); that may account for it, but it was not measured apart.
+The two-row T_3^5 ring's energy reads 22% above its tables and the two-row MAJ3's 20% (the one-row cells read 61.7 against 49.6 fJ, and 37.5 against 32.3 fJ, inside the 15%), so both stand in `signoff/pending` as listed misses. The tables take the internal energy of each A arc in its slowest side state, which is not the ring's (B = 1, C = 0 for MAJ3, B = C = 1 and D = E = 0 for T_3^5); that may account for it, but it was not measured apart.
 
 The study's rings load every net with the same 4.60 fF of wire to ground. The routed rings, placed over two rows, carry 0.6 to 2.2 fF a stage net on average, so the adopted `cot_maj3_1` takes 171.9 ps a stage in the study and 165.4 ps in its routed ring at tt (the one-row cell 190.3 and 183.0 ps, and 297.5 ps when the rings were folded into one row). The study ranks the variants, and the routed rings of `signoff/rings.toml` give the figure to quote for silicon.
 
@@ -207,18 +210,18 @@ The study's rings load every net with the same 4.60 fF of wire to ground. The ro
 | Cell | Adopted variant | Area (um2) | tt stage from the first input (ps) | Faster kit reference on its slowest input at tt (ps) | Rate ratio at tt, slowest inputs | Rate ratio at tt, fastest inputs |
 |---|---|---|---|---|---|---|
 | `cot_maj3_1` | two rows, pin access | 35.28 | 171.9 | 190.4 (NOT MAJ3, delay map, from C) | 1.10 | 0.96 |
-| `cot_th35_1` | output pMOS 0.70, one row | 88.91 | 397.1 | 405.0 (NOT T_3^5, delay map, from C) | 1.02 | 0.58 |
+| `cot_th35_1` | two rows, pin access | 57.86 | 299.4 | 405.0 (NOT T_3^5, delay map, from C) | 1.33 | 0.66 |
 | `cot_xor2_1` | output pMOS 0.70 | 29.64 | 145.0 | 136.8 (`sg13g2_xor2_1`, from B) | 0.94 | 0.85 |
 
 The ratios come from the tables of every input above, where the first input is the slowest of each cell.
 
 Every adopted cell has pass devices 0.69 um wide, a 0.30 um latch and output inverters of 0.40 um nMOS and 0.70 um pMOS. Widening the pass devices from 0.40 um to the whole band gave most of the gain (MAJ3 303.2 to 197.6 ps, T_3^5 617.8 to 402.5 ps, XOR2 205.1 to 151.9 ps), and skewing the output inverters toward the rising output gave a few percent more. The narrower latch was as fast, but a 0.22 um latch cannot hold a contact (Cnt.c), and 0.75 um output pMOS bring the gate poly too close to the active (Gat.d), so neither is drawable with this template.
 
-The first two-row layouts were the fastest and smallest variants of MAJ3 (172.2 ps, 29.64 um2) and T_3^5 (284.1 ps, 49.39 um2, under the NOT T_3^5 area map's 83.4 um2). They pass DRC, LVS, abutment and the LEF check, but OpenROAD's detailed route of the test block left 365 Metal2 spacing violations and shorts at their pins, and the MAJ3 ring 105, because their Metal2 stubs and drops leave the router no clear vertical track out of a pin, so they stay held back (design review D5). The MAJ3 redrawn under the pin-access rule is four sites wider (35.28 um2) and as fast (171.9 ps), and it routes: the test block, the six rings and a dense 8 x 8 multiplier of the library's cells (`make dense`, three router seeds) all finished detailed routing with 0 violations. It is adopted. Its latch variants are slower, because a longer latch gate loads P and Q more than the weaker fight gains, and they take more energy.
+The first two-row layouts were the fastest and smallest variants of MAJ3 (172.2 ps, 29.64 um2) and T_3^5 (284.1 ps, 49.39 um2, under the NOT T_3^5 area map's 83.4 um2). They pass DRC, LVS, abutment and the LEF check, but OpenROAD's detailed route of the test block left 365 Metal2 spacing violations and shorts at their pins, and the MAJ3 ring 105, because their Metal2 stubs and drops leave the router no clear vertical track out of a pin, so they stay held back (design review D5). The MAJ3 redrawn under the pin-access rule is four sites wider (35.28 um2) and as fast (171.9 ps), and it routes: the test block, the six rings and a dense 8 x 8 multiplier of the library's cells (`make dense`, three router seeds) all finished detailed routing with 0 violations. It is adopted. The T_3^5 redrawn under the rule is six sites wider than the first two-row layout (57.86 against 49.39 um2) and 299.4 ps against 284.1 ps at tt, 25% faster than the one-row cell in 35% less area, and it routes as well, so it is adopted too. Their latch variants are slower, because a longer latch gate loads P and Q more than the weaker fight gains, and they take more energy.
 
 The input-first variants are slower from A (MAJ3 246.1 ps, XOR2 183.7 ps), because the driving stage then pushes its current through the pass network into the latch, and they are faster only from the last input. The plan keeps such a variant only if its Liberty still predicts its ring within 10%, and since it lost on rate that was not tried.
 
-The routed rings of `signoff/rings.toml`, placed over two rows as in the test block and run through each side's slowest input, give 0.98 (MAJ3), 0.91 (T_3^5) and 0.97 (XOR2) of the kit reference rings' rate at tt (README, section Rings), against 0.88, 0.91 and 0.95 with the one-row MAJ3. Folded into one row and run from A, they gave 0.59, 0.31 and 0.43. The study's rings put 4.60 fF on every net, where the routed rings carry 0.5 to 2.2 fF a stage net, and the MAJ3 cell gains less from the lighter wire than the kit's NOT MAJ3, so the two-row MAJ3 meets the kit's rate in the study (1.10 at tt) but not in its routed ring.
+The routed rings of `signoff/rings.toml`, placed over two rows as in the test block and run through each side's slowest input, give 0.98 (MAJ3), 1.09 (T_3^5) and 0.97 (XOR2) of the kit reference rings' rate at tt (README, section Rings), against 0.88, 0.91 and 0.95 with the one-row cells. Folded into one row and run from A, they gave 0.59, 0.31 and 0.43. The study's rings put 4.60 fF on every net, where the routed rings carry 0.5 to 2.2 fF a stage net, and the MAJ3 cell gains less from the lighter wire than the kit's NOT MAJ3, so the two-row MAJ3 meets the kit's rate in the study (1.10 at tt) but not in its routed ring.
 
 ## Restoration after three devices
 
@@ -231,4 +234,4 @@ The routed rings of `signoff/rings.toml`, placed over two rows as in the test bl
 
 ## Still short
 
-No adopted cell reaches the kit reference's rate at both corners, and the T_3^5 area stays above the kit reference's. On the slowest inputs `cot_th35_1` meets it at tt (1.02) and misses at ss (0.99), and `cot_maj3_1` comes within 2%. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 (`speed_area:maj3_rate`, `speed_area:th35_rate`), the T_3^5 area (`speed_area:th35_area`), the two-row layouts that do not route (`speed_area:two_rows`), and the routed ring rates (`miss:rings:maj3_rate`, `miss:rings:th35_rate`). The two-row layouts, measured from A before every input was run, are 10% (MAJ3) and 28% (T_3^5) faster than the adopted ones, and only the two-row T_3^5 meets the area.
+On their slowest inputs both two-row cells now reach the kit reference's rate in the study at tt and ss (MAJ3 1.10 and 1.08, T_3^5 1.33 and 1.29), and the routed T_3^5 ring does too (1.09 and 1.05). The routed MAJ3 ring stays behind (0.98 and 0.95), because the kit's NOT MAJ3 gains more from the routed rings' lighter wire than the CPL cell does. On the fastest inputs both cells stay behind the kit maps (MAJ3 0.96 and 0.95, T_3^5 0.66 and 0.65), and the T_3^5 area is 0.69 of the NOT T_3^5 area map's. These stand in `signoff/pending` with their figures: the study rates of MAJ3 and T_3^5 against the aim of 1.3 (`speed_area:maj3_rate`, `speed_area:th35_rate`), the T_3^5 area (`speed_area:th35_area`), the routed MAJ3 ring rate (`miss:rings:maj3_rate`) and the energy second calculations (`miss:study:maj3_energy`, `miss:study:th35_energy`).
