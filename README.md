@@ -216,13 +216,13 @@ Each CPL cell has a ring of seven stages of its own, built as the test block bui
 | NOT T_3^5 | 79 | 1.37 | 6.67 | | |
 | `sg13g2_xor2_1` | 7 | 0.81 | 1.54 | | |
 
-The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the build of commit COMMIT_RINGS, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1126 um in all (1076 um with the one-row `cot_maj3_1` and `cot_th35_1` in the clean-clone CI run of commit e94945a, and 1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. In the run of commit e94945a the one-row MAJ3 ring carried 1.16 fF a stage net on average, and the folded one-row rings before it 9.45 fF, with rails coupled to each other by up to 10 fF.
+The largest net is the one that the output buffer taps, which global placement puts in a different place in each design. In the build of commit fa19c39, OpenROAD's detailed route ended with 0 violations in the test block, whose routed wire is 1126 um in all (1076 um with the one-row `cot_maj3_1` and `cot_th35_1` in the clean-clone CI run of commit e94945a, and 1818 um in the build of commit 1f5866a, where the rings were placed freely), and 0 in each of the six rings. In the run of commit e94945a the one-row MAJ3 ring carried 1.16 fF a stage net on average, and the folded one-row rings before it 9.45 fF, with rails coupled to each other by up to 10 fF.
 
 A row must hold each half-loop between its taps, because a stage cannot straddle one. OpenROAD's tapcell puts the taps of an inner row 38.88 um apart, the first one 19.20 um in (even rows) or 38.88 um in (odd rows), so `src/cotally/rings.py` widens the rows from the loop share of 0.8 until every half-loop packs between the taps of its own row.
 
 `signoff/rings.toml` judges the six rings with the kit's DRC, LVS against their schematics and extraction (capacitance only, with no wire resistance), and runs `src/cotally/ring_bench.py` on each extracted ring. The CPL rings run at tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C) and sf (1.08 V, -40 C), and the kit rings at tt and ss only, because they never reach the die. The bench ramps the supply in 1 ns with the enable held low, enables the ring at 5 ns, and counts its full cycles, which must reach 10. Each transient lasts 11 of the periods that `benches/ring_periods.toml` expects for that ring and corner (about 1.2 times the simulated ones). The bench prints the frequency, the supply energy a period and the stage delay, which is the period over twice the stage count, after the enable stage's own rise and fall delays, measured in the same transient, are taken out where it is another cell. A second run at tt and ff enables each ring from the supply ramp and reports whether it runs, which every ring did. Hold the enables low at power-up all the same, as rings of extracted cells stuck when enabled from a ramp in an earlier trial (design review R12).
 
-These figures come from `signoff run signoff/rings.toml` on commit COMMIT_RINGS. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
+These figures come from `signoff run signoff/rings.toml` on commit fa19c39. The rate ratio is the kit ring's stage delay over the cotally ring's, so the cell is faster above 1. The headline is the routed ratio on the slowest inputs, and the study's ratio on the fastest inputs stands beside it, from its rings with 4.60 fF on every net. The target is at least 1 on MAJ3 and T_3^5.
 
 | Cell | Corner | cotally ring (MHz) | Stage delay (ps) | Kit reference ring (MHz) | Stage delay (ps) | Rate ratio, slowest inputs | Study ratio, fastest inputs | Target |
 |---|---|---|---|---|---|---|---|---|
