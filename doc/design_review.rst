@@ -626,11 +626,17 @@ The findings of the reviewer follow.
        and four for T_3^5, so MAJ3 takes all six in-cell lines and T_3^5
        needs eight, which a cell does not have.
      - Serious
-     - The compiler counts strap lines a row region and refuses more than
-       six. T_3^5 gets a second strap layer (Metal5 through Via3 and Via4
-       stacks on tracks that already carry own Metal2).
-     - A compiler test on the T_3^5 stick file, with the search kept as a
-       cross-check.
+     - The compiler allows own Metal3 only on the six in-cell lines and
+       refuses straps closer than 0.21 um. The plan overruled a Metal5 strap
+       layer (cells draw nothing on Via3 or above), so T_3^5 splits its
+       strips instead: four columns repeat the node before them on Metal1
+       inside their own row and take no drop, so that no strap ends on the
+       track next to another's start, and three lines a row hold all of
+       them. A search over every strip split and order of the T_3^5 rail
+       found no layout in three lines without such splits.
+     - ``cot_th35_1`` (41 sites, 57.86 um2) compiles with the six lines and
+       passes DRC, LVS, abutment and LEF, and the compiler's space check
+       refuses two straps that end on adjacent tracks of one line.
    * - P4
      - Pins at the cell's ends reach only one pin a band line at each end
        (4 of MAJ3's 6 inputs), and the study's layouts widened keep their
@@ -708,12 +714,12 @@ The findings of the reviewer follow.
        and MAJ3 needs 10.
      - Minor
      - The compiler prints each cell's own tracks, and the width floor comes
-       from that count. In ``cot_maj3_1`` a crossing column's lower VDD
-       climbs on its own track and the upper VSS descends on Metal1 beside
-       the strip, so a crossing costs one track.
+       from that count. A crossing column's lower VDD climbs on its own
+       track and the upper VSS descends on Metal1 beside the strip, so a
+       crossing costs one track.
      - ``test_maj3_takes_eleven_tracks``: the two-row ``cot_maj3_1`` takes 11
        of its 25 tracks (the reviewer's 10 and one for a crossing's climb),
-       and its 8 pins have 14 free tracks.
+       and the compiler prints 22 of 41 for ``cot_th35_1``.
 
 Review after the rings moved to two rows
 ----------------------------------------
@@ -741,8 +747,9 @@ After the rings moved to two rows).
      - Serious
      - The channel's lines go into ``spec/template.toml`` (``channel``), and
        the compiler refuses Metal1 lines that overfill the channel their
-       pads leave. ``cot_maj3_1`` keeps only its pin row there and puts its
-       straps on Metal3.
+       pads leave. ``cot_maj3_1`` and ``cot_th35_1`` keep only their pin row
+       there and put their straps on Metal3, so T_3^5 did not have to stay
+       in one row.
      - ``test_channel_fits_one_pin_row_and_two_straps``,
        ``test_channel_refuses_two_pin_rows`` and
        ``test_channel_refuses_two_contact_lower_pads``.
