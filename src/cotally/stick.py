@@ -792,7 +792,7 @@ class Compiler:
                 middle = (box.left + box.right) / 2000
                 index = (middle - t.tracks.vertical_offset) / pitch
                 if box.width() != um(r.metal2_width) or abs(index - round(index)) > 1e-6:
-                    self.stick.fail(1, f"Metal2 at {box.left / 1000:.3f},{box.bottom / 1000:.3f} is not a "
+                    self.stick.fail(self.line_at("Metal2", box), f"Metal2 at {box.left / 1000:.3f},{box.bottom / 1000:.3f} is not a "
                                     f"{r.metal2_width} um line centred on a vertical track")
 
         # Spacing on Metal2 and Metal3, which neighbouring drops and straps can break
