@@ -45,10 +45,14 @@ add_pdn_connect -grid {{grid}} -layers {{Metal2 Metal3}}
 """
 
 
+def tap_distance(template):
+    """The tapcell -distance: half the pitch of taps in one row, since alternate rows are offset by it"""
+    return template.taps.max_pitch / 2 - template.row.site_width
+
+
 def tapcell(template):
-    # tapcell -distance is half the pitch of taps in one row, since alternate rows are offset by it.
     # The tap also closes both ends of every row, so that a row whose well has no partner still has its own ties.
-    distance = template.taps.max_pitch / 2 - template.row.site_width
+    distance = tap_distance(template)
     return (f"# Taps of the cotally7t template, written by src/cotally/platform.py\n"
             f"tapcell -distance {distance:g} -tapcell_master {template.taps.cell} -endcap_master {template.taps.cell}\n")
 

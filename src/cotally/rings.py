@@ -8,7 +8,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from cotally import liberty, template as template_module
+from cotally import liberty, platform, template as template_module
 
 ROOT = template_module.ROOT
 MODULE = "cotally_block"
@@ -329,7 +329,7 @@ def fits_between_taps(widths, span, row, lef, template):
     tap = width(template.taps.cell, lef)
     # OpenROAD's tapcell puts the taps of an inner row twice its distance apart, the first one its distance in
     # for an even row and twice its distance in for an odd one, each rounded down to whole sites
-    distance = template.taps.max_pitch / 2 - site
+    distance = platform.tap_distance(template)
     pitch = math.floor(2 * distance / site + 1e-9) * site
     offset = pitch if row % 2 else math.floor(distance / site + 1e-9) * site
     return packs(widths, span, row_taps(span, tap, pitch, offset), site)

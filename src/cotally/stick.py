@@ -727,17 +727,14 @@ class Compiler:
         """Via1 on the pad, Metal2 along the nearest vertical track, and a Via1 or Via2 at the target"""
         r, d = self.r, self.drawing
         index, track = self.nearest_track(x, net, line)
-        half, end = r.via1_size / 2, r.via1_size / 2 + r.via1_endcap
-        d.box("Via1", track - half, pad - half, track + half, pad + half)
-        d.box("Metal1", track - half - r.via1_in_metal, pad - end, track + half + r.via1_in_metal, pad + end, net)
+        end = r.via1_size / 2 + r.via1_endcap
+        self.via(track, pad, net, along="y")
         low, high = min(pad, target) - end, max(pad, target) + end
         d.box("Metal2", track - r.metal2_width / 2, low, track + r.metal2_width / 2, high, net)
         self.drops.append([index, net, low, high, line])
         if top == "via1":
-            long, short = half + r.via1_endcap, half + r.via1_in_metal
-            d.box("Via1", track - half, target - half, track + half, target + half)
-            d.box("Metal1", track - long, target - short, track + long, target + short, net)
-            return (track - long, track + long)
+            self.via(track, target, net, along="x")
+            return (track - end, track + end)
         half2 = r.via2_size / 2
         reach = half2 + r.via2_endcap
         d.box("Via2", track - half2, target - half2, track + half2, target + half2)
