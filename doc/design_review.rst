@@ -903,3 +903,10 @@ Findings from the sign-off runs
      - ``test_even_row_needs_room_for_stages_pushed_past_a_tap`` and
        ``test_standalone_rows_hold_each_half_loop_between_the_taps``, and
        the rings' place and route.
+   * - D9
+     - The README forbade a pair's inputs high together past an edge, which
+       every CPL-to-CPL connection breaks, and left unsaid that the tables
+       are optimistic there.
+     - Minor
+     - Sections Views and Cells restate both.
+     - The rings' lag rows.

@@ -256,7 +256,7 @@ def routed(text, ring_netlist, cell_netlists):
 
 
 def opposite_pairs(text):
-    """The two outputs of every dual-rail stage, which switch the opposite way at once"""
+    """The two outputs of every dual-rail stage, which switch the opposite way in the same edge"""
     return {frozenset((pins["Y"], pins["Y_N"])) for _, pins in instances(text).values() if "Y" in pins and "Y_N" in pins}
 
 
@@ -264,7 +264,7 @@ def ring_wires(text, ring_netlist, cell_netlists):
     """Routed wire in pF of every net, as the prediction loads it
 
     Each coupling counts once on both of its nets, and twice between the two outputs of a stage, which
-    switch the opposite way together.
+    switch the opposite way in the same edge.
     """
     opposite = opposite_pairs(text)
     found = {}

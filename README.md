@@ -73,7 +73,7 @@ The project's sign-off is `signoff`, a tool the project needs and does not conta
 | Kit reference maps | the threshold vectors | `src/cotally/reference.py`, Yosys and ABC | `reference/{cell}_ref_area.v` and `reference/{cell}_ref_delay.v`, committed |
 | Kit reference tables | the kit cells' `signoff extract` netlists | `src/cotally/characterise.py --kit` and `src/cotally/kit.py` | `build/kit/lib/`, not committed |
 
-Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The characteriser runs ngspice in batch mode with one thread a run and as many runs at once as there are cores, each in its own folder under `build/char/runs/`. It uses the kit's thresholds (delay at 50%, slew from 20% to 80%), a straight input ramp and a 5 x 5 grid of input slew (15 ps to 1.3 ns) and load (1 fF to 100 fF). Both edges of an arc share one transient and all grid points share one run, and an arc with several sensitising side states takes the slowest, found by a one-point scan. Dual-rail pairs switch together, as `legal` states in `signoff/cotally.toml`. The Verilog function of a threshold cell is a weighted sum against its threshold, written from the vector alone, and each specify delay is the middle entry of its Liberty table. `signoff` holds each committed view equal to the one just built (`rebuilt`). The stick format is described in `doc/stick_format.md`, and the plan's review with the cover of each finding in `doc/design_review.rst`.
+Hdl21 and ihp-hdl21 installed from PyPI, so no fallback writer is used. The characteriser runs ngspice in batch mode with one thread a run and as many runs at once as there are cores, each in its own folder under `build/char/runs/`. It uses the kit's thresholds (delay at 50%, slew from 20% to 80%), a straight input ramp and a 5 x 5 grid of input slew (15 ps to 1.3 ns) and load (1 fF to 100 fF). Both edges of an arc share one transient and all grid points share one run, and an arc with several sensitising side states takes the slowest, found by a one-point scan. The characteriser switches both rails of an input pair together, so that they always hold the opposite levels that `legal` in `signoff/cotally.toml` requires. A CPL cell's own output pair does not switch together, because its rising rail leads. Where one CPL cell drives another, an output that follows a falling true pin moves on the complement's earlier rise, well before its arc. An output that follows a rising true pin moves later than its arc, because the late falling complement fights it: one stage driven with the lag of its routed ring ran 6.1% to 13.7% slower than with both rails together, which the tables match within 1% (section Prediction, from `signoff run signoff/rings.toml` on commit fa19c39). With these tables, hold checks on such paths are optimistic, and so can be setup checks on paths of rising rails. The Verilog function of a threshold cell is a weighted sum against its threshold, written from the vector alone, and each specify delay is the middle entry of its Liberty table. `signoff` holds each committed view equal to the one just built (`rebuilt`). The stick format is described in `doc/stick_format.md`, and the plan's review with the cover of each finding in `doc/design_review.rst`.
 
 ## Cells
 
@@ -92,7 +92,7 @@ The cotally areas are the `CELL.area_um2` figures of `signoff run signoff/cotall
 
 Every pass device of the CPL cells is 0.69 um wide, the whole nMOS band, and the output pMOS are 0.70 um, as `doc/study.md` chose. `cot_maj3_1` and `cot_th35_1` have two nMOS rows under a stepped NWell: the true rail in the nMOS band and the complement rail in a second nMOS row above it, node for node on shared gates, with the latch and the output inverters beside them in the template's own rows. Every gate pin's contact sits at a strip end in one pin row between the nMOS rows, beside a vertical track that holds none of the cell's Metal2. The steering nodes run on Metal3 straps on the six horizontal tracks inside the cell, three a row, reached through Metal2 drops on tracks that no pin uses. Three lines a row hold no order of the T_3^5 straps, because two straps on one line cannot end on neighbouring tracks, so `cot_th35_1` splits its strips at four columns that repeat the node before them on Metal1 and take no drop, and those columns' tracks carry the pins of C, D and D_N. Every pin of both cells offers OpenROAD at least one Via1 on a free track in all four orientations. `cot_xor2_1` keeps its one-row layout, drawn before this pin-access rule: the complement gates are contacted on a Metal1 line just above the band and the true gates on poly straps above that, the steering nodes run on Metal1 tracks reached through Metal2 drops and on a Metal3 strap, and gaps between the devices leave its pins a Via1 clear of the cell's Metal2. All own Metal2 and Metal3 is declared as OBS. The rule is described in `doc/stick_format.md` (section Pin access), and the one-row `cot_maj3_1` and `cot_th35_1` and the earlier two-row layouts stay in `cells/study/` with their figures in `doc/study.md`.
 
-Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must never be high together for longer than an edge. The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um) in the build of commit bef5261:
+Dual-rail inputs and outputs come in pairs `X` and `X_N`, and the two inputs of a pair must settle to opposite levels. A CPL output pair may drive an input pair directly. Its rising rail leads, so both inputs are high together for part of every edge: at the stage inputs of the routed rings the falling rail crosses mid-supply 75 to 274 ps after the rising one (section Prediction, from `signoff run signoff/rings.toml` on commit fa19c39). The CPL cells have no restoring stage and a chain as deep as their inputs (3 for `cot_maj3_1`, 5 for `cot_th35_1`, 2 for `cot_xor2_1`). `cot_th35_1` keeps its five-deep chain because a variant with a pMOS latch on the three node pairs after the third device was slower. `make restore` simulates both schematic netlists from A with B = C = 1 and D = E = 0, a 50 ps input slew and 4 fF on each output, with the characteriser's solver settings, and printed these A to Y delays at the adopted sizes (pass 0.69 um, latch 0.30 um, output pMOS 0.70 um) in the build of commit bef5261:
 
 | Netlist | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|
@@ -248,7 +248,7 @@ The XOR2 ring is also disabled while it runs, at four moments a quarter of a per
 
 ### Prediction
 
-The bench predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives. The load is the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. Each coupling capacitance of the routed wire counts once on both of its nets, and twice between the two outputs of a stage, which switch the opposite way together. A unit test works a three-stage ring with stated coupling out by hand and holds the code to it. The ff and sf rows have no prediction until the fast corner is characterised.
+The bench predicts each CPL ring's period from the Liberty file alone (`src/cotally/prediction.py`), following each stage's rising output at the slew and load that the ring gives. The load is the input pins on each net and its routed wire, taken from the extracted ring less the wiring inside the cells, which the tables already carry. Each coupling capacitance of the routed wire counts once on both of its nets, and twice between the two outputs of a stage, which switch the opposite way in the same edge. A unit test works a three-stage ring with stated coupling out by hand and holds the code to it. The ff and sf rows have no prediction until the fast corner is characterised.
 
 As a second simulation, the MAJ3 and XOR2 rings are also built from their cells' own extracted netlists with the routed wire lumped, once with each coupling kept as a capacitor between its two nets and once with every coupling grounded as the prediction counts it. The extracted MAJ3 ring runs at 0.948 (tt) and 0.947 (ss) of the first one's frequency, inside the row's 0.9 to 1.1. The second one is within 0.9% of the first at both corners, so the double count of the rails' coupling holds at ss as well, where the rising rail leads the falling one by more.
 
@@ -262,7 +262,7 @@ As a second simulation, the MAJ3 and XOR2 rings are also built from their cells'
 | one stage's rising output with that lag, against both rails together | +10.3% | +13.7% | +6.1% | +10.6% | +10.6% | +12.1% |
 | the tables at that stage's slew and load, against both rails together | -0.7% | -0.8% | -0.6% | -0.6% | -0.8% | -0.7% |
 
-The extracted ring is 3.4% (XOR2) to 5.6% (MAJ3 at ss) slower than its cells' own netlists with the same routed wire, against 2.9% for the one-row MAJ3 ring. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire above them and to their neighbours, which it puts to ground. The two-row cell gives the router its Metal3 and Metal4 over a denser cell, which may be why this part grew, but it was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together, as `legal` in `signoff/cotally.toml` states, and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply 76 to 314 ps after the rising one, and until it does the first column fights the rising output, which makes that stage 6.5% to 11.7% slower. No factor is fitted, so the MAJ3 and XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -8.8% and -9.3%.
+The extracted ring is 3.4% (XOR2) to 5.6% (MAJ3 at ss) slower than its cells' own netlists with the same routed wire, against 2.9% for the one-row MAJ3 ring. The extraction has no wire resistance, so this part can only be capacitance that the lumped ring places differently, such as the cells' inner nodes coupled to the routed wire above them and to their neighbours, which it puts to ground. The two-row cell gives the router its Metal3 and Metal4 over a denser cell, which may be why this part grew, but it was not split further. Most of the rest is the late falling rail. The tables are taken with both rails of a pair switching together (section Views), and they match a stage driven that way within 1%. In the ring the falling rail crosses mid-supply after the rising one, and until it does the first column fights the rising output, which makes that stage slower by the figures in the table above. No factor is fitted, so the MAJ3 and XOR2 rows stand in `signoff/pending` with these parts. `cot_th35_1` passes at -8.8% and -9.3%.
 
 ## Speed and area study
 
